@@ -1,0 +1,42 @@
+blodrive headroom bench
+* ---------------------------------------------------------------------------
+* headroom.sp : operating points, stack budget and mirror ratios
+* ---------------------------------------------------------------------------
+.param vdd=3.3 vofs=1.2
+.include ../spice/blodrive.spice
+.include ../spice/load.spice
+.options savecurrents
+
+* supply and reference
+VCC     vcc   0     {vdd}
+IREF    vcc   iref  1m
+
+* idle 100 ohm differential source at VCC - 0.2 V
+VSP     sp    0     {vdd-0.2}
+VSN     sn    0     {vdd-0.2}
+RSP     sp    inp   50
+RSN     sn    inn   50
+XPADS   inp   inn   0     input_pads
+
+* offset control through its source impedance
+VOFS    vofsrc 0    {vofs}
+ROFS    vofsrc vofs 1k
+
+XDUT    vcc 0 inp inn outp outn vofs iref blodrive
+XLOAD   outp outn 0 eam_load
+
+.control
+set filetype=ascii
+op
+write headroom.raw
+
+* stack budget at 1.0 Vppd and the nominal offset
+let vbe_sum_v      = v(inp) - v(xdut.xcore.xout.ep)
+let pair_emitter_v = v(xdut.xcore.xout.ep)
+let output_cm_v    = (v(outp) + v(outn)) / 2
+let trough_v       = output_cm_v - abs(v(outp) - v(outn)) / 2 - 0.25
+let room_v         = trough_v - pair_emitter_v - 0.045
+let cp_v           = v(xdut.xcore.cp)
+print vbe_sum_v pair_emitter_v output_cm_v trough_v room_v cp_v
+.endc
+.end

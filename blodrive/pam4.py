@@ -1,0 +1,100 @@
+# -----------------------------------------------------------------------------
+# pam4.py : de Bruijn PAM-4 pattern and PWL source
+# -----------------------------------------------------------------------------
+import argparse
+import sys
+
+
+def de_bruijn(k=4, n=3):
+    """Lexicographically least de Bruijn sequence B(k, n)."""
+    sequence = []
+    a = [0] * (k * n)
+
+    def extend(t, p):
+        if t > n:
+            if n % p == 0:
+                sequence.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        extend(t + 1, p)
+        for j in range(a[t - p] + 1, k):
+            a[t] = j
+            extend(t + 1, t)
+
+    extend(1, 1)
+    return sequence
+
+
+def pattern(settle, repeat):
+    """Settling symbols (the tail of the cycle) then the counted cycles."""
+    cycle = de_bruijn()
+    if settle > len(cycle):
+        raise ValueError(f"at most {len(cycle)} settling symbols")
+    head = cycle[len(cycle) - settle:] if settle else []
+    return head, cycle * repeat
+
+
+def pwl_points(symbols, period, low, high, edge, delay):
+    """Corner points of a PAM-4 waveform, edges starting at each symbol boundary."""
+    levels = [low + (high - low) * level / 3 for level in range(4)]
+    points = [(0.0, levels[symbols[0]])]
+    for index in range(1, len(symbols)):
+        if symbols[index] == symbols[index - 1]:
+            continue
+        boundary = delay + index * period
+        points.append((boundary, levels[symbols[index - 1]]))
+        points.append((boundary + edge, levels[symbols[index]]))
+    points.append((delay + len(symbols) * period, levels[symbols[-1]]))
+    return points
+
+
+def format_pwl(name, node_p, node_n, points, per_line=4):
+    lines = [f"{name} {node_p} {node_n} PWL("]
+    for first in range(0, len(points), per_line):
+        chunk = points[first:first + per_line]
+        lines.append("+ " + "  ".join(f"{t:.6e} {v:.6e}" for t, v in chunk))
+    lines[-1] += " )"
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# command line
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m blodrive.pam4")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for command in ("pwl", "info"):
+        sub = commands.add_parser(command)
+        if command == "pwl":
+            sub.add_argument("name")
+            sub.add_argument("node_p")
+            sub.add_argument("node_n")
+            sub.add_argument("--low", type=float, required=True, help="level of symbol 0 in V")
+            sub.add_argument("--high", type=float, required=True, help="level of symbol 3 in V")
+            sub.add_argument("--edge", type=float, required=True, help="linear edge in s")
+        sub.add_argument("--period", type=float, required=True, help="symbol period in s")
+        sub.add_argument("--settle", type=int, default=0, help="settling symbols before the count")
+        sub.add_argument("--repeat", type=int, default=1, help="counted cycles of 64 symbols")
+        sub.add_argument("--delay", type=float, default=0.0, help="time of the first symbol in s")
+    args = parser.parse_args(argv)
+    if args.period <= 0 or args.repeat < 1 or args.settle < 0:
+        parser.error("period and repeat must be positive, settle not negative")
+
+    head, counted = pattern(args.settle, args.repeat)
+    if args.command == "info":
+        start = args.delay + len(head) * args.period
+        print(f"period = {args.period:.9e}")
+        print(f"start = {start:.9e}")
+        print("symbols = " + " ".join(str(symbol) for symbol in counted))
+        return 0
+
+    if not 0 < args.edge < args.period:
+        parser.error("edge must lie between 0 and one period")
+    points = pwl_points(head + counted, args.period, args.low, args.high, args.edge, args.delay)
+    print(format_pwl(args.name, args.node_p, args.node_n, points))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+# -----------------------------------------------------------------------------
+# test_pam4.py : de Bruijn pattern and PWL source
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from blodrive.pam4 import de_bruijn, main
+
+
+def test_de_bruijn_holds_every_triple_once():
+    sequence = de_bruijn(4, 3)
+    assert len(sequence) == 64
+    triples = {tuple((sequence + sequence[:2])[index:index + 3]) for index in range(64)}
+    assert len(triples) == 64
+    assert sequence[:12] == [0, 0, 0, 1, 0, 0, 2, 0, 0, 3, 0, 1]
+    assert sequence[-4:] == [2, 3, 3, 3]
+
+
+def test_de_bruijn_small_case():
+    assert de_bruijn(2, 3) == [0, 0, 0, 1, 0, 1, 1, 1]
+
+
+def read_pwl(text):
+    first, *rest = text.strip().splitlines()
+    assert first == "VIN inp 0 PWL("
+    assert rest[-1].endswith(" )")
+    numbers = [float(word) for line in rest for word in line.lstrip("+").replace(")", "").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_pwl_levels_at_mid_symbol(capsys):
+    period, settle, delay = 35.714e-12, 5, 20e-12
+    main(["pwl", "VIN", "inp", "0", "--period", str(period), "--low", "2.9", "--high", "3.2",
+          "--edge", "8e-12", "--settle", str(settle), "--delay", str(delay)])
+    time, volts = read_pwl(capsys.readouterr().out)
+    assert np.all(np.diff(time) > 0)
+    sent = de_bruijn()[-settle:] + de_bruijn()
+    middles = delay + (np.arange(len(sent)) + 0.6) * period
+    np.testing.assert_allclose(np.interp(middles, time, volts), 2.9 + 0.1 * np.array(sent), atol=1e-9)
+
+
+def test_info_matches_the_source(capsys):
+    main(["info", "--period", "40e-12", "--settle", "6", "--delay", "1e-10", "--repeat", "2"])
+    lines = capsys.readouterr().out.splitlines()
+    assert float(lines[0].split("=")[1]) == pytest.approx(40e-12)
+    assert float(lines[1].split("=")[1]) == pytest.approx(1e-10 + 6 * 40e-12)
+    assert [int(word) for word in lines[2].split("=")[1].split()] == de_bruijn() * 2
+
+
+def test_edge_must_fit_the_period():
+    with pytest.raises(SystemExit):
+        main(["pwl", "VIN", "inp", "0", "--period", "1e-11", "--low", "0", "--high", "1", "--edge", "2e-11"])
