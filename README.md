@@ -61,6 +61,52 @@ table.
 Open items, each with its reason, are listed in `signoff/pending`, which
 `make check` prints.
 
+## Headroom and collector-emitter voltages
+
+The stack between the pair's emitter and the output trough is the tightest
+budget. This table is printed by the `headroom` bench of `make corners`, on
+the schematic at VOFS = 1.2 V. The trough assumes 1.0 Vppd, and the room
+subtracts the 45 mV emitter swing.
+
+| Corner | Sum of three Vbe | Pair emitter | CP | Output CM | Worst trough | Room above pair emitter |
+|---|---|---|---|---|---|---|
+| tt | 2.557 V | 0.643 V | 1.155 V | 2.043 V | 1.688 V | 1.000 V |
+| slow_cold | 2.656 V | 0.374 V | 0.893 V | 1.774 V | 1.440 V | 1.021 V |
+| slow_hot | 2.454 V | 0.576 V | 1.010 V | 1.736 V | 1.375 V | 0.753 V |
+| fast_cold | 2.590 V | 0.779 V | 1.336 V | 2.342 V | 1.986 V | 1.162 V |
+
+The next table gives the range of V(c) - V(e) of each npn13G2 group over the
+`vce` bench of `make corners`: 3.465 V, 0 C and 85 C, 1.0 Vppd at 5 GHz, at
+VOFS 0.6 V and 1.8 V, on the schematic. Each corner's process and passives
+are kept and its supply and temperature are replaced, so slow_cold and
+slow_hot run the same four cases. The group names are the instance paths in
+`spice/blodrive.spice` and the cells.
+
+| Group | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| xcore.xbias.xqf | 0.84 to 0.90 | 0.72 to 0.78 | 0.72 to 0.78 | 0.96 to 1.02 |
+| xcore.xbias.xqh | 1.01 to 1.06 | 0.93 to 0.95 | 0.93 to 0.95 | 1.09 to 1.14 |
+| xcore.xbias.xqi | 0.51 to 0.66 | 0.47 to 0.61 | 0.47 to 0.61 | 0.55 to 0.71 |
+| xcore.xbias.xqo | 1.15 to 1.22 | 1.19 to 1.26 | 1.19 to 1.26 | 1.10 to 1.18 |
+| xcore.xbias.xqr | 0.43 to 0.60 | 0.35 to 0.52 | 0.35 to 0.52 | 0.52 to 0.70 |
+| xcore.xbias.xqv | 1.11 to 1.20 | 0.96 to 1.02 | 0.96 to 1.02 | 1.25 to 1.39 |
+| xcore.xbias.xqvf | 1.23 to 1.30 | 1.27 to 1.35 | 1.27 to 1.35 | 1.18 to 1.25 |
+| xcore.xofs.xqoa | 0.70 to 1.10 | 0.60 to 1.00 | 0.60 to 1.00 | 0.79 to 1.20 |
+| xcore.xofs.xqob | 0.80 to 1.06 | 0.71 to 0.96 | 0.71 to 0.96 | 0.88 to 1.16 |
+| xcore.xofs.xqot | 0.27 to 0.48 | 0.30 to 0.51 | 0.30 to 0.51 | 0.25 to 0.46 |
+| xcore.xout.xqcn | 0.46 to 1.34 | 0.41 to 1.29 | 0.41 to 1.29 | 0.53 to 1.40 |
+| xcore.xout.xqcp | 0.32 to 1.25 | 0.29 to 1.19 | 0.29 to 1.19 | 0.38 to 1.32 |
+| xcore.xout.xqpn | 0.39 to 0.59 | 0.35 to 0.57 | 0.35 to 0.57 | 0.42 to 0.61 |
+| xcore.xout.xqpp | 0.40 to 0.61 | 0.37 to 0.59 | 0.37 to 0.59 | 0.43 to 0.63 |
+| xcore.xout.xqtn | 0.70 to 0.95 | 0.66 to 0.90 | 0.66 to 0.90 | 0.74 to 0.99 |
+| xcore.xout.xqtp | 0.70 to 0.95 | 0.66 to 0.90 | 0.66 to 0.90 | 0.74 to 0.99 |
+| xin.xqdn | 0.80 to 0.87 | 0.81 to 0.88 | 0.81 to 0.88 | 0.78 to 0.86 |
+| xin.xqdp | 0.80 to 0.87 | 0.81 to 0.88 | 0.81 to 0.88 | 0.78 to 0.86 |
+| xin.xqen | 0.84 to 1.02 | 0.85 to 1.04 | 0.85 to 1.04 | 0.82 to 1.01 |
+| xin.xqep | 0.84 to 1.02 | 0.85 to 1.04 | 0.85 to 1.04 | 0.82 to 1.01 |
+| xin.xqsn | 1.07 to 1.31 | 0.99 to 1.24 | 0.99 to 1.24 | 1.14 to 1.38 |
+| xin.xqsp | 1.07 to 1.31 | 0.99 to 1.24 | 0.99 to 1.24 | 1.14 to 1.38 |
+
 ## Use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem,
