@@ -3,27 +3,19 @@ blodrive headroom bench
 * headroom.sp : operating points, stack budget and mirror ratios
 * ---------------------------------------------------------------------------
 .param vdd=3.3 vofs=1.2
-.include ../spice/blodrive.spice
-.include ../spice/load.spice
+.include driver.spice
 .options savecurrents
 
 * supply and reference
 VCC     vcc   0     {vdd}
 IREF    vcc   iref  1m
 
-* idle 100 ohm differential source at VCC - 0.2 V
+* idle source EMFs at VCC - 0.2 V
 VSP     sp    0     {vdd-0.2}
 VSN     sn    0     {vdd-0.2}
-RSP     sp    inp   50
-RSN     sn    inn   50
-XPADS   inp   inn   0     input_pads
 
-* offset control through its source impedance
+* offset control
 VOFS    vofsrc 0    {vofs}
-ROFS    vofsrc vofs 1k
-
-XDUT    vcc 0 inp inn outp outn vofs iref blodrive
-XLOAD   outp outn 0 eam_load
 
 .control
 set filetype=ascii

@@ -3,27 +3,19 @@ blodrive pam4 bench
 * pam4.sp : 28 GBaud PAM-4 eye, order-3 de Bruijn sequence
 * ---------------------------------------------------------------------------
 .param vdd=3.3 vofs=1.2
-.include ../spice/blodrive.spice
-.include ../spice/load.spice
+.include driver.spice
 
 * supply and reference
 VCC     vcc   0     {vdd}
 IREF    vcc   iref  1m
 
-* 100 ohm differential source at VCC - 0.2 V, 10 ps edges
+* source EMFs around VCC - 0.2 V, 10 ps edges
 VSPDC   spdc  0     {vdd-0.2}
 VSNDC   sndc  0     {vdd-0.2}
 .include ../build/pam4_source.spice
-RSP     sp    inp   50
-RSN     sn    inn   50
-XPADS   inp   inn   0     input_pads
 
-* offset control through its source impedance
+* offset control
 VOFS    vofsrc 0    {vofs}
-ROFS    vofsrc vofs 1k
-
-XDUT    vcc 0 inp inn outp outn vofs iref blodrive
-XLOAD   outp outn 0 eam_load
 
 .control
 set wr_singlescale

@@ -3,26 +3,18 @@ blodrive power bench
 * power.sp : supply power after a ramp, idle inputs
 * ---------------------------------------------------------------------------
 .param vdd=3.3 vofs=1.2
-.include ../spice/blodrive.spice
-.include ../spice/load.spice
+.include driver.spice
 
 * supply ramp and reference
 VCC     vcc   0     pwl(0 0 20n {vdd})
 IREF    vcc   iref  pwl(0 0 20n 1m)
 
-* idle 100 ohm differential source at VCC - 0.2 V
+* idle source EMFs at VCC - 0.2 V
 VSP     sp    0     pwl(0 0 20n {vdd-0.2})
 VSN     sn    0     pwl(0 0 20n {vdd-0.2})
-RSP     sp    inp   50
-RSN     sn    inn   50
-XPADS   inp   inn   0     input_pads
 
-* offset control through its source impedance
+* offset control
 VOFS    vofsrc 0    pwl(0 0 20n {vofs})
-ROFS    vofsrc vofs 1k
-
-XDUT    vcc 0 inp inn outp outn vofs iref blodrive
-XLOAD   outp outn 0 eam_load
 
 .control
 save v(vcc) i(vcc) v(outp) v(outn)

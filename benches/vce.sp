@@ -3,27 +3,19 @@ blodrive vce bench
 * vce.sp : collector-emitter voltages at 1.0 Vppd and both offset ends
 * ---------------------------------------------------------------------------
 .param vdd=3.3 vofs=1.2
-.include ../spice/blodrive.spice
-.include ../spice/load.spice
+.include driver.spice
 .csparam vddc={vdd}
 
 * supply and reference
 VCC     vcc   0     {vdd}
 IREF    vcc   iref  1m
 
-* 100 ohm differential source, 5 GHz sine around VCC - 0.2 V
+* source EMFs, 5 GHz sine around VCC - 0.2 V
 VSP     sp    0     dc {vdd-0.2} ac 0.5 sin({vdd-0.2} 0.1 5g)
 VSN     sn    0     dc {vdd-0.2} ac -0.5 sin({vdd-0.2} -0.1 5g)
-RSP     sp    inp   50
-RSN     sn    inn   50
-XPADS   inp   inn   0     input_pads
 
-* offset control through its source impedance
+* offset control
 VOFS    vofsrc 0    {vofs}
-ROFS    vofsrc vofs 1k
-
-XDUT    vcc 0 inp inn outp outn vofs iref blodrive
-XLOAD   outp outn 0 eam_load
 
 .control
 set filetype=ascii

@@ -126,14 +126,20 @@ def phase_margin_deg(freq, loop_gain):
 # large signal
 # -----------------------------------------------------------------------------
 
-def fundamental_amplitude(time, values, freq, t_start, t_stop):
-    """Amplitude at freq, fitted over whole periods from t_start."""
+def time_series(time, values, what):
+    """Time and values as float arrays, checked for length and finite values."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(time) < 2 or len(values) != len(time):
-        raise DataError("time data is empty or does not match its vector")
+        raise DataError(f"{what} is empty or does not match its time vector")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise DataError("time data holds NaN or infinite values")
+        raise DataError(f"{what} holds NaN or infinite values")
+    return time, values
+
+
+def fundamental_amplitude(time, values, freq, t_start, t_stop):
+    """Amplitude at freq, fitted over whole periods from t_start."""
+    time, values = time_series(time, values, "time data")
     if np.any(np.diff(time) < 0):
         raise DataError("time must not decrease")
     periods = int(np.floor((t_stop - t_start) * freq + 1e-6))
@@ -195,13 +201,8 @@ def compression_point(source_amplitude, output_amplitude, drop_db=1.0):
 
 def pam4_eye(time, values, period, symbols, start, delay_min, delay_max, steps_per_symbol=64):
     """Best eye ratio over sampling delays from delay_min to delay_max."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
+    time, values = time_series(time, values, "eye data")
     symbols = np.asarray(symbols, dtype=int)
-    if len(time) < 2 or len(values) != len(time):
-        raise DataError("eye data is empty or does not match its time vector")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise DataError("eye data holds NaN or infinite values")
     if period <= 0 or delay_max < delay_min:
         raise DataError("symbol period or delay range is invalid")
     if np.any((symbols < 0) | (symbols > 3)):

@@ -31,16 +31,21 @@ def parse_number(token, where):
     return value
 
 
+def read_lines(path):
+    """Lines of a file that ngspice finished writing."""
+    text = read_text(path)
+    if not text.endswith("\n"):
+        raise DataError(f"{path}: last line is cut short (file truncated)")
+    return text.splitlines()
+
+
 # -----------------------------------------------------------------------------
 # wrdata with wr_singlescale and wr_vecnames
 # -----------------------------------------------------------------------------
 
 def read_wrdata(path):
     """Return (scale name, scale array, {vector name: array})."""
-    text = read_text(path)
-    if not text.endswith("\n"):
-        raise DataError(f"{path}: last line is cut short (file truncated)")
-    lines = text.splitlines()
+    lines = read_lines(path)
     names = lines[0].split()
     if not names:
         raise DataError(f"{path}: header line is empty")
@@ -105,10 +110,7 @@ def vector(vectors, name, path, complex_data=None):
 
 def read_raw_plots(path):
     """Return every plot of an ASCII raw file as a dict with name, flags and vectors."""
-    text = read_text(path)
-    if not text.endswith("\n"):
-        raise DataError(f"{path}: last line is cut short (file truncated)")
-    lines = text.splitlines()
+    lines = read_lines(path)
     plots = []
     index = 0
     while index < len(lines):
