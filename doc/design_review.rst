@@ -7,10 +7,10 @@
 Plan review table
 =================
 
-The plan was reviewed before any design work by readers who had only the
-specification and the plan. Each finding below was shown with a failing case.
-The table gives the fix that the design carries and the bench, row or run of
-this project that covers it. Rows are judged by ``signoff run
+Before any design work the plan was read against the specification alone,
+and each finding below was shown with a failing case worked by hand. The
+table gives the fix that the design carries and the bench, row or run of this
+project that covers it. Rows are judged by ``signoff run
 signoff/blodrive.toml``. A run marked pending is listed in ``signoff/pending``.
 
 .. list-table::
