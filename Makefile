@@ -2,16 +2,21 @@
 # Makefile : netlists, benches, corners and the sign-off run
 # ---------------------------------------------------------------------------
 CONFIG   := signoff/blodrive.toml
+CORE     := signoff/core.toml
 CELLS    := input_ef output_stage offset_stage bias_mirror offset_buffer
-BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop
+LEAVES   := output_stage offset_stage bias_mirror
+BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop powerup
 CORNERS  := tt slow_cold slow_hot fast_cold
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORE_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist typ corners offset headroom plots check test clean
+.PHONY: all netlist layout extract typ corners crossed offset headroom plots check test clean
 
-all: netlist
+all: netlist layout
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -25,6 +30,39 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $*' $@
+
+# ---------------------------------------------------------------------------
+# Layout of the core
+# ---------------------------------------------------------------------------
+# Devices come from the kit's KLayout PCells, the wiring from Magic. The
+# core's LVS schematic is its three leaves under spice/core.spice.
+layout: build/layout/core.gds build/layout/core_schematic.spice
+
+build/layout/devices.gds: layout/devices.py $(CORE_NETLISTS)
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/devices.py $(CORE_NETLISTS) --out $@
+
+build/layout/core.gds: build/layout/devices.gds $(wildcard layout/*.tcl)
+	rm -f build/layout/core.gds build/layout/core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@if grep -n -i -E '^(error|.*not found|.*unknown|invalid command)' build/layout/magic.log; then \
+	  echo "layout: Magic reported the errors above (build/layout/magic.log)"; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/png.py $@ build/layout/core.png
+
+build/layout/core_schematic.spice: $(CORE_NETLISTS) spice/core.spice
+	@mkdir -p build/layout
+	cat $(CORE_NETLISTS) spice/core.spice | grep -v -i '^\.end$$' > $@
+
+# Extracted core, its picture, then the core's own bench and the lane's
+# benches on it at tt
+extract: layout doc/plots/layout.png
+	signoff extract $(CORE) core
+	signoff sim $(CORE) core_ac --corner tt --out $(RUNS)/core_ac
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(RUNS)/extracted
+
+# Picture for the README and the datasheet
+doc/plots/layout.png: build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
 # PAM-4 drive: 0.18 Vppd at the pins is +/-0.09 V of EMF on each side
 PAM4     := --period 35.714e-12 --settle 8
@@ -47,28 +85,47 @@ comma    := ,
 ALL      := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RUNS     := build/signoff
 
-typ: netlist
-	$(SIM) $(BENCHES) headroom --corner tt --out $(RUNS)/typ
-	@cat $(RUNS)/typ/spec/headroom/tt/post.log
+# The headroom table groups devices by their schematic names, which the
+# extracted core does not keep, so it runs on the schematic.
+typ: netlist layout
+	$(SIM) $(BENCHES) --corner tt --out $(RUNS)/typ
+	$(SIM) headroom --schematic --corner tt --out $(RUNS)/typ-headroom
+	@cat $(RUNS)/typ-headroom/spec/headroom/tt/post.log
 
 # Every bench at every corner, the offset rows with their eight mismatch
-# samples, then the headroom tables and the highest Vce of each device.
-corners: netlist
-	$(SIM) $(BENCHES) headroom --corner $(ALL) --out $(RUNS)/corners
+# samples, the headroom tables at both offset ends and the middle, and the
+# offset bench over 30 samples, whose worst ends are printed last.
+corners: netlist layout
+	$(SIM) $(BENCHES) --corner $(ALL) --out $(RUNS)/corners
+	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/corners-headroom
+	$(SIM) offset --corner $(ALL) --samples 30 --out $(RUNS)/corners-offset30
+	@for log in $(RUNS)/corners-headroom/spec/headroom/*/post.log; do echo "=== headroom, $$log"; cat $$log; done
+	@for log in $(RUNS)/corners/spec/vce/*/post.log; do echo "=== vce, $$log"; cat $$log; done
+	@echo "=== offset over 30 samples, worst sample at each end"
 	@for corner in $(CORNERS); do \
-	  echo "=== headroom at $$corner"; cat $(RUNS)/corners/spec/headroom/$$corner/post.log; \
-	  for log in $(RUNS)/corners/spec/vce/$${corner}_*/post.log; do echo "=== vce, $$log"; cat $$log; done; \
+	  cat $(RUNS)/corners-offset30/spec/offset/$${corner}_sample_*/post.log | \
+	  awk -v corner=$$corner '$$1 == "offset_max_v" { if (high == "" || $$3 < high) high = $$3 } \
+	    $$1 == "offset_min_v" { if (low == "" || $$3 > low) low = $$3; count++ } \
+	    END { printf "%-10s %3d samples  offset_max_v >= %.4f V  offset_min_v <= %.4f V\n", corner, count, high, low }'; \
 	done
 
-offset: netlist
+offset: netlist layout
 	$(SIM) offset --corner tt --out $(RUNS)/offset
 	@for log in $(RUNS)/offset/spec/offset/tt*/post.log; do echo "=== $$log"; cat $$log; done
 
-headroom: netlist
-	$(SIM) headroom --corner $(ALL) --out $(RUNS)/headroom
-	@for corner in $(CORNERS); do \
-	  echo "=== headroom at $$corner"; cat $(RUNS)/headroom/spec/headroom/$$corner/post.log; \
-	done
+headroom: netlist layout
+	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/headroom
+	@for log in $(RUNS)/headroom/spec/headroom/*/post.log; do echo "=== $$log"; cat $$log; done
+
+# Crossed corners of signoff/crossed.toml, never part of CI. A miss is
+# reported and does not stop the target; rows of a single corner (gain_typ,
+# power, pam4_typ) are printed at every crossing and mean nothing there.
+CROSSED  := fast_slowpass_cold,fast_slowpass_hot,slow_fastpass_cold,slow_fastpass_hot,fast_hot_lowvdd,slow_cold_highvdd
+
+crossed: netlist layout
+	-signoff sim signoff/crossed.toml $(BENCHES) --corner $(CROSSED) --out $(RUNS)/crossed
+	-signoff sim signoff/crossed.toml headroom --schematic --corner $(CROSSED) --out $(RUNS)/crossed-headroom
+	@cat $(RUNS)/crossed/spec/table.md
 
 # Datasheet curves from the last corner run (needs matplotlib)
 plots:
@@ -80,8 +137,10 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: netlist layout test
+	@status=0; \
+	signoff run $(CORE) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

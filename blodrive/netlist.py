@@ -168,6 +168,9 @@ def transistors(path, folder=None):
             if model == NPN_MODEL:
                 if len(actual) != 4:
                     raise DataError(f"npn13G2 {name} has {len(actual)} nodes where c b e s are expected")
+                # a layout dummy has collector, base and emitter on one net
+                if actual[0] == actual[1] == actual[2]:
+                    continue
                 found.append(Transistor(name, actual[0], actual[1], actual[2],
                                         number(parameters.get("nx", "1"))))
             elif model in subcircuits:

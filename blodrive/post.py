@@ -28,6 +28,15 @@ DELAY_SYMBOLS         = 4
 MIRROR_LINE           = "vbn"
 MIRROR_DENSITY        = 0.5e-3
 
+# design current per Nx of sources that do not run at the mirror's density
+SOURCE_DENSITY        = {"xqot": 24e-3 / 60, "xqi": 0.1e-3}
+
+# transients of the powerup bench, with the reference current late and absent
+POWERUP_CASES         = ("iref", "noiref")
+
+# collector-emitter flag of the npn13G2 model (vce_max)
+VCE_FLAG              = 1.6
+
 
 def load(folder, name):
     path = Path(folder) / name
@@ -171,7 +180,7 @@ def post_pam4(folder):
 
 
 # -----------------------------------------------------------------------------
-# vce and headroom
+# vce, powerup and headroom
 # -----------------------------------------------------------------------------
 
 def node_voltage(vectors, node, device, path):
@@ -183,12 +192,9 @@ def node_voltage(vectors, node, device, path):
     return values
 
 
-def post_vce(folder):
+def vce_extremes(folder, files):
+    """Lowest and highest Vce of every npn13G2 over the given raw files."""
     devices = transistors(Path(folder) / "run.sp", folder)
-    files = sorted(Path(folder).glob("vce_*.raw"))
-    if not files:
-        raise DataError(f"{folder}: no vce_*.raw files")
-
     extremes = {}
     for path in files:
         for plot in read_raw_plots(path):
@@ -206,6 +212,14 @@ def post_vce(folder):
 
     highest = max((extremes[(device.path, "max")] for device in devices), key=lambda entry: entry[0])
     lowest = min((extremes[(device.path, "min")] for device in devices), key=lambda entry: entry[0])
+    return devices, extremes, highest, lowest
+
+
+def post_vce(folder):
+    files = sorted(Path(folder).glob("vce_*.raw"))
+    if not files:
+        raise DataError(f"{folder}: no vce_*.raw files")
+    devices, extremes, highest, lowest = vce_extremes(folder, files)
     lines = [("vce_max_v", highest[0]), ("vce_min_v", lowest[0]),
              f"highest Vce {highest[0]:.4f} V in {highest[1]}, {highest[2]}",
              f"lowest Vce {lowest[0]:.4f} V in {lowest[1]}, {lowest[2]}",
@@ -213,6 +227,29 @@ def post_vce(folder):
     for device in sorted(devices, key=lambda device: device.path):
         lines.append(f"{device.path:<40}{extremes[(device.path, 'min')][0]:12.4f}"
                      f"{extremes[(device.path, 'max')][0]:12.4f}")
+    return lines
+
+
+def post_powerup(folder):
+    files = [Path(folder) / f"powerup_{case}.raw" for case in POWERUP_CASES]
+    devices, extremes, highest, _ = vce_extremes(folder, files)
+    lines = [("vce_max_ramp_v", highest[0]),
+             f"highest Vce {highest[0]:.4f} V in {highest[1]}, {highest[2]}"]
+
+    # groups of devices past the model's flag, each with its worst member
+    groups = {}
+    for device in devices:
+        entry = extremes[(device.path, "max")]
+        if entry[0] > VCE_FLAG:
+            worst = groups.setdefault(re.sub(r"\d+$", "", device.path), [0, entry])
+            worst[0] += 1
+            if entry[0] > worst[1][0]:
+                worst[1] = entry
+    if groups:
+        title = f"group over {VCE_FLAG} V"
+        lines.append(f"{title:<32}{'count':>6}{'Vce max (V)':>13}  where")
+        for name, (count, entry) in sorted(groups.items(), key=lambda item: -item[1][1][0]):
+            lines.append(f"{name:<32}{count:>6}{entry[0]:13.4f}  {entry[2]}")
     return lines
 
 
@@ -247,11 +284,12 @@ def post_headroom(folder):
         current = "n/a" if None in currents else f"{sum(currents) * 1e3:.3f}"
         nx_text = "n/a" if math.isnan(nx) else f"{nx:g}"
         mirrored = all(entry[4] for entry in entries) and None not in currents and not math.isnan(nx)
-        ratio = f"{sum(currents) / nx / MIRROR_DENSITY:.3f}" if mirrored else "-"
+        density = SOURCE_DENSITY.get(name.split(".")[-1], MIRROR_DENSITY)
+        ratio = f"{sum(currents) / nx / density:.3f}" if mirrored else "-"
         lines.append(f"{name:<36}{len(entries):>6}{nx_text:>6}{min(vce):9.3f}{max(vce):9.3f}"
                      f"{vbe:8.3f}{current:>10}{ratio:>8}")
-    lines.append(f"ratio: collector current per Nx of a source on {MIRROR_LINE.upper()} over the mirror's "
-                 f"{MIRROR_DENSITY * 1e3:g} mA per Nx")
+    lines.append(f"ratio: collector current per Nx of a source on {MIRROR_LINE.upper()} over its design "
+                 f"current per Nx, the mirror's {MIRROR_DENSITY * 1e3:g} mA unless SOURCE_DENSITY says otherwise")
     return lines
 
 
@@ -266,6 +304,7 @@ BENCHES = {
     "pam4": post_pam4,
     "vce": post_vce,
     "headroom": post_headroom,
+    "powerup": post_powerup,
 }
 
 

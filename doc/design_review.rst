@@ -8,7 +8,8 @@ Plan review table
 =================
 
 Before any design work the plan was read against the specification alone,
-and each finding below was shown with a failing case worked by hand. The
+and each finding below was shown with a failing case worked through from the
+kit's device parameters, without simulation. The
 table gives the fix that the design carries and the bench, row or run of this
 project that covers it. Rows are judged by ``signoff run
 signoff/blodrive.toml``. A run marked pending is listed in ``signoff/pending``.
@@ -103,6 +104,170 @@ signoff/blodrive.toml``. A run marked pending is listed in ``signoff/pending``.
    * - R11
      - The locked models configuration runs no DRC, LVS or extraction.
      - medium
-     - The core gets ``signoff/core.toml`` of kind analog once drawn.
-     - Pending: the core is not drawn yet (``core-layout`` in
-       ``signoff/pending``).
+     - The core has ``signoff/core.toml`` of kind analog, with the locked
+       ``signoff/core.limits.toml`` and the bench ``core_ac``.
+     - DRC, LVS and row ``core_bandwidth`` of ``signoff run
+       signoff/core.toml``.
+
+======================
+First-cut review table
+======================
+
+The landed first cut was run from a fresh clone and read as netlists,
+benches and operating points. The table gives each finding, its fix and the
+run that covers it. Figures named "extracted" come from ``signoff sim`` or
+``signoff run`` with the drawn core in the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12
+     - ``buffer_loop`` and ``mirror_loop`` measured stand-in copies of the
+       offset pair and the tails with ideal sources, not the driver.
+     - high
+     - Both benches run the whole lane (``benches/driver.spice``) with every
+       cell in place. Two AC current probes at the ends of the series
+       resistor next to the high-impedance node (XR2 before the gate of XM6,
+       XRC before REF) give the lane's two-port there, the resistor is taken
+       out as 1/R, and Middlebrook's voltage and current ratios give the loop
+       gain of a break at that node. At tt the method agreed with a series
+       probe inserted in a scratch copy of the netlist to four decimals
+       (buffer) and within 0.03 degrees (mirror). The buffer runs at VOFS
+       0.6 V, 1.2 V and 1.8 V.
+     - Rows ``buffer_phase_margin`` (locked) and ``mirror_phase_margin``
+       (own) at every corner, extracted core.
+   * - R13
+     - The offset tail ran 3.8 % low at fast_cold, and the -0.4 V end kept
+       25 mV of margin over 30 samples.
+     - high
+     - The offset tail is ten Nx=6 units at 2.4 mA (0.4 mA per Nx, below the
+       mirror density), so it carries 24 mA and keeps out of soft
+       saturation at its lowest Vce. The follower sources' collector rppd
+       went from 46 ohm to 72 ohm, which moves their ratio from 1.036 to
+       within 0.999 and 1.018. OB was lifted 40 mV (RX 6 um). On the
+       extracted core both offset ends keep 72 mV or more over 30 samples at
+       every corner. Design notes section 10 gives the five attempts.
+     - Offset rows with 8 samples in CI, the 30-sample run of ``make
+       corners`` (datasheet), and the headroom table of ``make headroom`` at
+       VOFS 0.6 V, 1.2 V and 1.8 V.
+   * - R14
+     - A cascode reached 0.2 V at the trough at a crossed corner.
+     - medium
+     - Listed, not fixed. Lowering VCB gives the cascode room but takes it
+       from the pair and the conducting offset device at slow_cold, which
+       share CP (design notes section 11). On the extracted core at the four
+       corners the lowest Vce is 0.21 V (P cascode, slow passives, 85 C,
+       3.465 V, VOFS 1.8 V, where the offset is about -0.53 V), and P1dB at
+       that control end stays at 1.04 Vppd or more.
+     - ``vce_min_v`` of bench ``vce``, ``p1db_high_vppd`` of bench
+       ``compression``, and the crossed-corner table of the datasheet.
+   * - R15
+     - Power-up was shown only as an average current.
+     - medium
+     - Bench ``powerup`` ramps VCC, then IREF 40 ns later, and runs once
+       with IREF absent. It prints VBN, VCB, the output common mode and the
+       offset after settling, and the highest Vce. With IREF absent every
+       source is off and the off devices reach VCC (3.47 V at 3.465 V), below
+       BVcbo (3.8 V minimum) with their bases held low. The case is listed in
+       ``signoff/pending``.
+     - ``make typ`` and ``make corners`` (bench ``powerup``).
+   * - R16
+     - Two documents said that work was done by hand.
+     - low
+     - Both now say what was run.
+     - Reading this table and ``doc/design-notes.md``.
+
+=====================
+Layout review table
+=====================
+
+The layout plan was read against the netlists as built and the kit's process
+specification. The drawn core follows it as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - The back-termination at 24 um meets the rppd limit at 34 mA, and a
+       PCell strip fed at one end carries 26 times its Metal1 rating.
+     - high
+     - The back-termination is 30 um by 5.5 um (49.98 ohm in a tt run of
+       the kit's rppd), 1.17 mA/um at 35 mA. Every strip is strapped along
+       its length, and the script states each wire's current and rating.
+     - Comments of ``layout/output_stage.tcl``, ``offset_stage.tcl`` and
+       ``bias_mirror.tcl``, against the process specification's current
+       densities.
+   * - R18
+     - Emitter wiring resistance moves the gain, and extraction cannot see
+       it.
+     - high
+     - The emitter stacks, straps and R_EE's end strips are stacked over
+       their full width: 0.148 ohm from the pair's emitters to R_EE on EP and
+       0.179 ohm on EN, computed in the script from sheet resistance, lengths
+       and cut counts. R_EE is shortened to 3.674 ohm (54.43 um), so R_EE and
+       its wiring make 4.0 ohm.
+     - Row ``gain_typ`` on the extracted core, and the resistance budget in
+       ``layout/output_stage.tcl``.
+   * - R19
+     - A VSS strap fed from the axis lifts the far tails by 5.3 mV.
+     - high
+     - Each tail row has its own TopMetal1 and TopMetal2 strap over the row,
+       the reference units sit in slots on the axis inside the tail rows,
+       and the VSS pin is on the TopMetal2 spine between the two rows. Feet
+       spread by 0.22 mV in row T1, 0.11 mV in row T2 and 0.13 mV in the
+       bias star, and the spine adds 0.21 mV, 0.16 mV and 0.09 mV to the
+       pin (computed in the scripts from sheet and via resistance).
+     - Offset rows on the extracted core, and the drop budgets in
+       ``layout/core.tcl`` and the leaf scripts.
+   * - R20
+     - One VSS plate sized for 80 mA needs metal wider than 30 um.
+     - medium
+     - VSS runs in straps of 20 um to 22 um on TopMetal1 and TopMetal2.
+     - DRC of ``signoff run signoff/core.toml``.
+   * - R21
+     - Mirror-image wiring cannot hold in an interleaved row, and the
+       emitter MIM loads EN alone.
+     - medium
+     - EP and EN use the same layers, and EP is 6 % longer. BP and BN carry
+       29.7 fF and 32.8 fF, so BN misses the 30 fF budget by 2.8 fF (listed
+       in ``signoff/pending``). The MIM's bottom plate (about 8 fF) loads EN
+       alone, as the script notes.
+     - Extracted capacitances of ``signoff extract signoff/core.toml``, and
+       rows ``bandwidth`` and ``gain`` on the extracted core.
+
+==================
+Model review table
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - With the core drawn, a slip in a core leaf's schematic moves no row.
+     - high
+     - The circuit fault moved to ``input_ef``: both input terminations are
+       drawn at the length of 100 ohm. The ``sparam`` bench on the
+       schematic gave Sdd11 of -7.7 dB at tt against -10 dB.
+     - The faults check of ``signoff run signoff/blodrive.toml`` (fault
+       ``long_input_terminations``, row ``input_match``).
+
+Findings R22 and R24 to R26 concern the model, which is not built yet, and
+stand in ``signoff/pending``.

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_netlist.py : npn13G2 flattening, vce and headroom posts
+# test_netlist.py : npn13G2 flattening, vce, powerup and headroom posts
 # -----------------------------------------------------------------------------
 import shutil
 from pathlib import Path
@@ -57,6 +57,15 @@ def test_continuation_and_comments(folder):
               "* top-level device\nXQ9     VDD  ina\n+ EM   0    NPN13G2 ; trailing note\n+ Nx=3 $ more")
     top = [device for device in transistors(folder / "run.sp", folder) if device.path == "xq9"][0]
     assert (top.emitter, top.nx) == ("em", 3)
+
+
+def test_shorted_dummy_is_skipped(folder):
+    edit_deck(folder, "XQ9     VDD  ina  EM   0    NPN13G2 Nx=2",
+              "XQ9     VDD  ina  EM   0    NPN13G2 Nx=2\nXQD     0    0    0    0    NPN13G2 Nx=3\n"
+              "XQE     em   em   ina  0    NPN13G2 Nx=3")
+    paths = {device.path for device in transistors(folder / "run.sp", folder)}
+    assert "xqd" not in paths
+    assert "xqe" in paths
 
 
 def test_no_npn_is_an_error(tmp_path):
@@ -123,6 +132,40 @@ def test_vce_needs_raw_files(folder):
 
 
 # -----------------------------------------------------------------------------
+# powerup
+# -----------------------------------------------------------------------------
+
+def powerup_files(folder, iref, noiref):
+    (folder / iref).rename(folder / "powerup_iref.raw")
+    (folder / noiref).rename(folder / "powerup_noiref.raw")
+
+
+@pytest.mark.parametrize("iref, noiref", [("vce_a.raw", "vce_b.raw"), ("vce_b.raw", "vce_a.raw")])
+def test_powerup_highest_over_both_cases(folder, iref, noiref):
+    powerup_files(folder, iref, noiref)
+    lines = post.run("powerup", folder)
+    assert figures(lines) == {"vce_max_ramp_v": pytest.approx(2.05, abs=1e-9)}
+    source = "powerup_iref.raw" if iref == "vce_a.raw" else "powerup_noiref.raw"
+    assert f"xq9, {source}" in lines[1]
+    assert lines[2].startswith("group over 1.6 V")
+    assert [line.split()[:3] for line in lines[3:]] == [["xq", "1", "2.0500"]]
+
+
+def test_powerup_truncated_raw(folder):
+    powerup_files(folder, "vce_a.raw", "vce_b.raw")
+    text = (folder / "powerup_noiref.raw").read_text()
+    (folder / "powerup_noiref.raw").write_text(text[:len(text) // 2])
+    with pytest.raises(DataError, match="powerup_noiref.raw"):
+        post.run("powerup", folder)
+
+
+def test_powerup_needs_both_cases(folder):
+    (folder / "vce_a.raw").rename(folder / "powerup_iref.raw")
+    with pytest.raises(DataError, match="powerup_noiref.raw: file not found"):
+        post.run("powerup", folder)
+
+
+# -----------------------------------------------------------------------------
 # headroom
 # -----------------------------------------------------------------------------
 
@@ -152,6 +195,14 @@ def test_headroom_mirror_ratio(folder):
     assert float(rows["xdut.x1.xqtail"][6]) == pytest.approx(tail / 10 / 0.5e-3, abs=1e-3)
     assert rows["xdut.x1.xqa"][6] == "-"
     assert rows["xq"][6] == "-"
+
+
+def test_headroom_own_density(folder, monkeypatch):
+    monkeypatch.setitem(post.SOURCE_DENSITY, "xqtail", 0.25e-3)
+    rows = table(post.run("headroom", folder))
+    data = read_raw(CASES / "headroom.raw")
+    tail = sum(data[f"i(@q.xdut.x1.xqtail{index}.qnpn13g2[ic])"][0] for index in (1, 2))
+    assert float(rows["xdut.x1.xqtail"][6]) == pytest.approx(tail / 10 / 0.25e-3, abs=1e-3)
 
 
 def test_headroom_without_currents(folder):

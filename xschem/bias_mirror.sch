@@ -13,10 +13,10 @@ C {devices/opin.sym} -400 -300 0 0 {name=p5 lab=VCB}
 C {devices/opin.sym} -400 -260 0 0 {name=p6 lab=OB}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=IBUF}
 T {Reference and beta helper} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RX w=4u l=5.125u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -460 0 0 {name=RX w=4u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -490 0 0 {name=l1 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l2 sig_type=std_logic lab=REF}
-T {IREF pin sits 0.35 V over REF, sets OB} 40 -470 0 0 0.2 0.2 {}
+T {IREF pin sits 0.4 V over REF, lifts OB and the offset tail} 40 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RZ w=2u l=0.885u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l3 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l4 sig_type=std_logic lab=CZ}

@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 280 370 0 1 {name=l81 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l82 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 280 430 0 1 {name=l83 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=RCP w=10e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {46 ohm, 0.46 V off the sources when hot} 550 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=RCP w=10e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {72 ohm, source Vce near the reference for 2 % matching} 550 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l85 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l86 sig_type=std_logic lab=SCP}
 C {sg13g2_pr/npn13G2.sym} 780 400 0 0 {name=QSP1 model=npn13G2 spiceprefix=X Nx=2}
@@ -310,8 +310,8 @@ C {devices/lab_pin.sym} 540 1170 0 1 {name=l223 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l224 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l225 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l226 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RCN w=10e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {46 ohm, 0.46 V off the sources when hot} 810 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RCN w=10e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {72 ohm, source Vce near the reference for 2 % matching} 810 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l227 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l228 sig_type=std_logic lab=SCN}
 C {sg13g2_pr/npn13G2.sym} 1040 1200 0 0 {name=QSN1 model=npn13G2 spiceprefix=X Nx=2}

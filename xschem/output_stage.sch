@@ -298,8 +298,8 @@ C {devices/lab_pin.sym} 540 1170 0 1 {name=l209 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l210 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l211 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RBP w=24e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {50 ohm back-termination, 24 um for 25 mA} 810 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RBP w=30e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 ohm back-termination, 30 um for 35 mA at 1.2 mA/um} 810 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l213 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l214 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/npn13G2.sym} 1040 1200 0 0 {name=QCN1 model=npn13G2 spiceprefix=X Nx=10}
@@ -318,12 +318,12 @@ C {devices/lab_pin.sym} 1580 1170 0 1 {name=l223 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1540 1200 0 0 {name=l224 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1580 1230 0 1 {name=l225 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 1580 1200 0 1 {name=l226 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1820 1200 0 0 {name=RBN w=24e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {50 ohm back-termination, 24 um for 25 mA} 1850 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1820 1200 0 0 {name=RBN w=30e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 ohm back-termination, 30 um for 35 mA at 1.2 mA/um} 1850 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l227 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l228 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=50e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {4 ohm between emitters, sets 13 dB} 2110 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=54.43e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.67 ohm, shortened for the drawn emitter wiring (0.33 ohm), 4 ohm between emitters in all, sets 13 dB} 2110 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2080 1170 0 0 {name=l229 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2080 1230 0 0 {name=l230 sig_type=std_logic lab=EN}
 C {sg13g2_pr/cap_cmim.sym} 2340 1200 0 0 {name=CEE model=cap_cmim spiceprefix=X w=25.8e-6 l=25.8e-6 m=1}

@@ -1,0 +1,62 @@
+blodrive powerup bench
+* ---------------------------------------------------------------------------
+* powerup.sp : start-up with the reference current late and absent
+* ---------------------------------------------------------------------------
+.param vdd=3.3 vofs=1.2
+.include driver.spice
+.csparam vddc={vdd}
+.csparam sourcec={vdd-0.2}
+
+* supply first, reference current 40 ns after it
+VCC     vcc   0     pwl(0 0 20n {vdd})
+IREF    vcc   iref  pwl(0 0 60n 0 80n 1m)
+
+* idle source EMFs ramp to VCC - 0.2 V
+VSP     sp    0     pwl(0 0 20n {vdd-0.2})
+VSN     sn    0     pwl(0 0 20n {vdd-0.2})
+
+* offset control, present from the start
+VOFS    vofsrc 0    {vofs}
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* Every node is saved (no save list), so the Vce scan reads the collector and
+* emitter of every npn13G2 whether the core is extracted or schematic.
+
+* ---------------------------------------------------------------------------
+* ramps with the reference current late, then absent
+* ---------------------------------------------------------------------------
+tran 0.1n 400n 0 1n uic
+write powerup_iref.raw
+let cm = (v(outp) + v(outn)) / 2
+let offset = v(outp) - v(outn)
+meas tran powerup_vbn_v avg v(xdut.vbn) from=380n to=400n
+meas tran powerup_vcb_v avg v(xdut.xcore.vcb) from=380n to=400n
+meas tran powerup_cm_v avg cm from=380n to=400n
+meas tran powerup_offset_v avg offset from=380n to=400n
+
+alter @iref[pwl] = [ 0 0 400n 0 ]
+tran 0.1n 400n 0 1n uic
+write powerup_noiref.raw
+let cm = (v(outp) + v(outn)) / 2
+let offset = v(outp) - v(outn)
+meas tran noiref_powerup_vbn_v avg v(xdut.vbn) from=380n to=400n
+meas tran noiref_powerup_vcb_v avg v(xdut.xcore.vcb) from=380n to=400n
+meas tran noiref_powerup_cm_v avg cm from=380n to=400n
+meas tran noiref_powerup_offset_v avg offset from=380n to=400n
+
+* operating point for comparison
+alter @vcc[pwl] = [ 0 $&vddc 1 $&vddc ]
+alter @vsp[pwl] = [ 0 $&sourcec 1 $&sourcec ]
+alter @vsn[pwl] = [ 0 $&sourcec 1 $&sourcec ]
+alter @iref[pwl] = [ 0 1m 1 1m ]
+op
+let vbn = v(xdut.vbn)
+let vcb = v(xdut.xcore.vcb)
+let cm = (v(outp) + v(outn)) / 2
+let offset = v(outp) - v(outn)
+echo "operating point: VBN $&vbn V, VCB $&vcb V, output CM $&cm V, offset $&offset V"
+.endc
+.end

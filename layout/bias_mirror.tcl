@@ -1,0 +1,560 @@
+# ---------------------------------------------------------------------------
+# bias_mirror.tcl : reference, helper, VCB and OB sources, mirror outputs
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+# Metal1 up to metal `to` over a box, each level painted so the cuts land
+proc bias_pad {to x1 y1 x2 y2} {
+    for {set level 1} {$level <= $to} {incr level} {
+        rect [metal $level] $x1 $y1 $x2 $y2
+    }
+    if {$to > 1} { stack 1 $to $x1 $y1 $x2 $y2 }
+}
+
+# Painted levels from `from` to `to` with their vias over a box
+proc bias_run {from to x1 y1 x2 y2} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [metal $level] $x1 $y1 $x2 $y2
+    }
+    if {$to > $from} { stack $from $to $x1 $y1 $x2 $y2 }
+}
+
+# npn13G2 turned by 180 degrees about (x, y), the emitter of an Nx=1 at x:
+# collector strip at y-1.46..-1.02, base strip at y+1.02..+1.26, emitter
+# bar at y-0.77..+0.785. The base tab goes right, stacked to metal `to`.
+proc bias_npn_down {cell x y name to} {
+    place $cell $x $y $name 180
+    rect metal1 [expr {$x + 0.925}] [expr {$y + 1.02}] [expr {$x + 2.3}] [expr {$y + 1.26}]
+    set tab [list [expr {$x + 1.3}] [expr {$y + 1.02}] [expr {$x + 2.3}] [expr {$y + 1.8}]]
+    rect metal1 {*}$tab
+    stack 1 $to {*}$tab
+    return $tab
+}
+
+# sg13_hv_nmos from the kit's PCell, which has no gate contact. Each
+# source/drain strip (0.16 um) is widened to 0.34 um and strapped to Metal3
+# along its length: the strips carry up to 0.8 mA, over a 0.16 um strip's
+# Metal1 rating. The fingers are joined by a poly bar with contacts on the
+# side `gate` (top or bottom), and the even strips by a Metal1 bar on the
+# other side. Returns {gate bar} {even bar} {strip centres}.
+proc bias_nmos {cell x y name gate} {
+    place $cell $x $y $name
+    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $cell -> wtag ng
+    set w [expr {[tag_value $wtag] / $ng}]
+    set centres {}
+    for {set k 0} {$k <= $ng} {incr k} {
+        set cx [expr {$x + 0.15 + 0.88 * $k}]
+        lappend centres $cx
+        rect metal1 [expr {$cx - 0.17}] $y [expr {$cx + 0.17}] [expr {$y + $w}]
+        bias_run 1 3 [expr {$cx - 0.17}] [expr {$y + 0.05}] [expr {$cx + 0.17}] [expr {$y + $w - 0.05}]
+    }
+    set px1 [expr {$x + 0.34}]
+    set px2 [expr {$x + 0.84 + 0.88 * ($ng - 1)}]
+    if {$gate eq "top"} {
+        set g1 [expr {$y + $w + 0.1}] ; set g2 [expr {$y + $w + 0.97}]
+        set c1 [expr {$y + $w + 0.45}] ; set c2 [expr {$y + $w + 0.9}]
+        set b1 [expr {$y - 1.1}] ; set b2 [expr {$y - 0.3}]
+    } else {
+        set g1 [expr {$y - 0.97}] ; set g2 [expr {$y - 0.1}]
+        set c1 [expr {$y - 0.9}] ; set c2 [expr {$y - 0.45}]
+        set b1 [expr {$y + $w + 0.3}] ; set b2 [expr {$y + $w + 1.1}]
+    }
+    rect poly $px1 $g1 $px2 $g2
+    for {set k 0} {$k < $ng} {incr k} {
+        set fx [expr {$x + 0.44 + 0.88 * $k}]
+        rect polycont $fx $c1 [expr {$fx + 0.3}] $c2
+    }
+    rect metal1 $px1 $c1 $px2 $c2
+    set e1 [expr {[lindex $centres 0] - 0.17}]
+    set e2 [expr {[lindex $centres end] + 0.17}]
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set cx [lindex $centres $k]
+        if {$gate eq "top"} {
+            rect metal1 [expr {$cx - 0.17}] $b1 [expr {$cx + 0.17}] $y
+        } else {
+            rect metal1 [expr {$cx - 0.17}] [expr {$y + $w}] [expr {$cx + 0.17}] $b2
+        }
+    }
+    bias_run 1 3 $e1 $b1 $e2 $b2
+    return [list [list $px1 $c1 $px2 $c2] [list $e1 $b1 $e2 $b2] $centres]
+}
+
+# odd strips of an nmos tied to its gate bar (gate = drain)
+proc bias_nmos_diode {info y w gate} {
+    lassign [lindex $info 0] gx1 gy1 gx2 gy2
+    set centres [lindex $info 2]
+    for {set k 1} {$k < [llength $centres]} {incr k 2} {
+        set cx [lindex $centres $k]
+        if {$gate eq "top"} {
+            rect metal1 [expr {$cx - 0.17}] [expr {$y + $w}] [expr {$cx + 0.17}] $gy2
+        } else {
+            rect metal1 [expr {$cx - 0.17}] $gy1 [expr {$cx + 0.17}] $y
+        }
+    }
+}
+
+# rppd of this leaf placed with its top contact strip at `top`; returns
+# the origin y
+proc bias_rppd_top_at {name x top instance} {
+    set l [rppd_length $name]
+    set y [expr {$top - 0.13 - $l}]
+    place $name $x $y $instance
+    return $y
+}
+
+# ---------------------------------------------------------------------------
+# Bias mirror
+# ---------------------------------------------------------------------------
+
+proc draw_bias_mirror {} {
+    global fp
+
+    # -----------------------------------------------------------------------
+    # Mirror outputs, a row on the axis with the emitter feet on a strap
+    # -----------------------------------------------------------------------
+    # Devices turned over so the collectors face down to their loads and the
+    # rppd feet meet on one VSS strap, whose middle is the star point.
+    set feet    34.13                        ;# top contact strips, 34.13..34.43
+    set strap2  40.6
+    set unit    [dev bias_mirror XRO1]
+    set ul      [rppd_length $unit]
+    set yu      [expr {$feet - 0.13 - $ul}]
+    set yq      [expr {$yu - 4.34}]          ;# npn origin under its rppd
+    set row     {XQV1 -34.5 XRV1 XQV2 -23 XRV2 XQV3 -11.5 XRV3 XQI 0 XRI
+                 XQO1 11.5 XRO1 XQO2 23 XRO2 XQO3 34.5 XRO3}
+    set vbn_y1  [expr {$yq + 1.02}]
+    set vbn_y2  [expr {$yq + 2.3}]
+
+    foreach {q x r} $row {
+        set rname [dev bias_mirror $r]
+        set rw [rppd_width $rname]
+        set rl [rppd_length $rname]
+        set yr [expr {$feet - 0.13 - $rl}]
+        set y  [expr {$yr - 4.34}]
+        set cy($q) $y
+        place $rname [expr {$x - $rw / 2.0}] $yr $r
+        set tab [bias_npn_down [dev bias_mirror $q] $x $y $q 4]
+
+        # emitter up to the rppd, 0.5 mA on 1.85 um of Metal2
+        rppd_bottom [expr {$x - $rw / 2.0}] $yr $rw 2
+        rect metal2 [expr {$x - 0.925}] [expr {$y + 0.5}] [expr {$x + 0.925}] [expr {$yr - 0.13}]
+        netlabel 2 [expr {$x - 0.925}] [expr {$y + 2.0}] [expr {$x + 0.925}] [expr {$y + 2.5}] E[string range $q 2 end]
+
+        # foot onto the strap through a Metal1 plate, so Via1 is an array
+        # rather than one row along the contact strip
+        set fx1 [expr {$x - $rw / 2.0 + 0.02}]
+        set fx2 [expr {$x + $rw / 2.0 - 0.02}]
+        rect metal1 $fx1 $feet $fx2 [expr {$feet + 2.3}]
+        stack 1 4 $fx1 $feet $fx2 [expr {$feet + 2.3}]
+
+        # collector strap, riser added per net below
+        stack 1 3 [expr {$x - 0.925}] [expr {$y - 1.46}] [expr {$x + 0.925}] [expr {$y - 1.02}]
+        rect metal1 [expr {$x - 0.925}] [expr {$y - 1.46}] [expr {$x + 0.925}] [expr {$y - 1.02}]
+        if {$y < $yq} {
+            rect metal4 [lindex $tab 0] [lindex $tab 1] [lindex $tab 2] $vbn_y1
+        }
+    }
+
+    # VSS strap, Metal2 to Metal4 6.47 um wide, 1.6 mA a side (38 mA). With
+    # the Via1 arrays and the lanes, every foot, the references' included,
+    # sits 0.08 to 0.21 mV above the star point at tt currents.
+    bias_run 2 4 -40.5 $feet 40.5 $strap2
+
+    # VBN along the row, 1.28 um Metal4; XQH's 1.1 mA reaches XRB over
+    # 10 um of it (2.6 mA)
+    rect metal4 -45.0 $vbn_y1 43.0 $vbn_y2
+
+    # star point: the lane from the reference slots lands here, and a stack
+    # up to TopMetal2 meets the VSS spine
+    bias_run 4 7 -4.0 35.0 0.6 39.8
+    rect metal6 -4.42 34.58 1.02 40.22
+    netlabel 3 -4.0 39.6 0.6 40.6 VSS
+
+    # -----------------------------------------------------------------------
+    # Reference units in the tail-row slots
+    # -----------------------------------------------------------------------
+    # Lanes down the axis: VSS on Metal3 (x -5..1.6) and Metal2 (narrowed
+    # beside each unit's emitter), RCOL on Metal2 (x 2..3.4), VBN on Metal4
+    # (x 3.8..5). The tail rows' VBN lines cross on Metal4, the same net.
+    set rref [dev bias_mirror XRR1]
+    set rrw  [rppd_width $rref]
+    set rrl  [rppd_length $rref]
+    set lane_top 0
+    set vbn_top  0
+    set zones {}
+    foreach {q r slot} {XQR1 XRR1 ref_slot_t1 XQR2 XRR2 ref_slot_t2} {
+        lassign $fp($slot) sx1 sy1 sx2 sy2
+        set y  [expr {$sy1 + 16.0}]           ;# same height as the tails
+        set yr [expr {$y - 7.9 - $rrl}]
+        place [dev bias_mirror $q] 0.0 $y $q
+        place $rref [expr {-$rrw / 2.0}] $yr $r
+
+        # emitter down to the rppd, Metal2 1.85 um
+        stack 1 2 -0.9 [expr {$yr + $rrl + 0.13}] 0.9 [expr {$yr + $rrl + 0.43}]
+        rect metal2 -0.925 [expr {$yr + $rrl + 0.13}] 0.925 [expr {$y - 0.5}]
+        netlabel 2 -0.925 [expr {$y - 4.0}] 0.925 [expr {$y - 3.5}] E[string range $q 2 end]
+
+        # foot to the VSS lane through a Metal1 plate under the strip
+        set fx1 [expr {-$rrw / 2.0 + 0.02}]
+        rect metal1 $fx1 [expr {$yr - 2.43}] [expr {-$fx1}] [expr {$yr - 0.13}]
+        bias_run 1 3 $fx1 [expr {$yr - 2.43}] 1.6 [expr {$yr - 0.13}]
+
+        # collector to the RCOL lane, 0.5 mA on 0.88 um of Metal2
+        stack 1 2 -0.925 [expr {$y + 1.02}] 0.925 [expr {$y + 1.46}]
+        rect metal2 -0.925 [expr {$y + 1.02}] 3.4 [expr {$y + 1.9}]
+
+        # base to the VBN lane on Metal1, stacked at the lane
+        rect metal1 0.925 [expr {$y - 1.8}] 5.0 [expr {$y - 1.02}]
+        stack 1 4 3.8 [expr {$y - 1.8}] 5.0 [expr {$y - 1.02}]
+        rect metal4 3.8 [expr {$y - 1.8}] 5.0 [expr {$y - 1.02}]
+
+        lappend zones [expr {$yr - 2.43}] [expr {$y + 3.8}]
+        set lane_top [expr {max($lane_top, $y + 1.9)}]
+        set vbn_top  [expr {max($vbn_top, $y - 1.02)}]
+    }
+    lassign $zones t1_lo t1_hi t2_lo t2_hi
+
+    # VSS lane, 0.5 mA from the upper unit and 1 mA below the lower one
+    # (0.14 and 0.07 mV to the star point)
+    rect metal3 -5.0 $strap2 1.6 $t1_lo
+    rect metal2 -5.0 $strap2 1.6 $t2_lo
+    rect metal2 -5.0 $t2_lo -1.35 $t1_lo
+    stack 2 3 -4.8 [expr {$strap2 + 0.2}] 1.4 [expr {$t2_lo - 0.2}]
+    stack 2 3 -4.8 $t2_hi -1.55 [expr {$t1_lo - 0.1}]
+
+    # Metal4 joins the VSS lane clear of the VBN crossings: its own turn at
+    # the band's top, the offset tail row's line, and all of row T1, which
+    # the output stage draws
+    lassign $fp(ref_slot_t1) sx1 t1_bottom sx2 sy2
+    set cross1 [expr {$t2_hi - 8.0}]
+    set cross2 [expr {$t2_hi - 4.3}]
+    foreach {y1 y2} [list 44.8 $cross1 $cross2 [expr {$t1_bottom - 0.5}]] {
+        rect metal4 -5.0 $y1 3.4 $y2
+        stack 3 4 -4.8 [expr {$y1 + 0.2}] 1.4 [expr {$y2 - 0.2}]
+    }
+
+    # RCOL lane and its turn to XRC, 1 mA on 1.4 um Metal2 (2.8 mA)
+    rect metal2 2.0 41.2 3.4 $lane_top
+    netlabel 2 2.0 46.0 3.4 47.0 RCOL
+
+    # VBN lane and its turn to the left end of the row
+    rect metal4 3.8 43.0 5.0 $vbn_top
+    rect metal4 -45.0 43.0 5.0 44.4
+    rect metal4 -45.0 $vbn_y1 -43.6 44.4
+
+    # -----------------------------------------------------------------------
+    # Reference node, helper and VBN pull-down (right of the row)
+    # -----------------------------------------------------------------------
+    # XRC, top contact fixed under the RCOL turn
+    set name [dev bias_mirror XRC]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set yc [bias_rppd_top_at $name 44.0 39.08 XRC]
+    rppd_top 44.0 $yc $w $l 2
+    rect metal2 44.02 [expr {$yc + $l + 0.13}] 47.98 42.6
+    rect metal2 2.0 41.2 47.98 42.6
+    rppd_bottom 44.0 $yc $w 2
+
+    # REF line, Metal2 from the XMI gate to XRX; 1 mA from XRX to XRC on
+    # 1.2 um (2.4 mA). It runs under the OB line's edge rather than under
+    # the line, to keep REF's coupling to OB small.
+    set ref_y1 18.6
+    set ref_y2 19.8
+    rect metal2 2.0 $ref_y1 66.2 $ref_y2
+    rect metal2 44.02 [expr {$yc - 0.43}] 47.98 $ref_y2
+    netlabel 2 30.0 $ref_y1 31.0 $ref_y2 REF
+
+    # XQH helper, Nx=2: base on REF, emitter on VBN (1.1 mA), collector HCOL
+    set xh 52.0
+    set yh 28.0
+    place [dev bias_mirror XQH] $xh $yh XQH
+    lassign [npn_base $xh $yh 2 left 2] bx1 by1 bx2 by2
+    rect metal2 $bx1 $ref_y1 $bx2 $by2
+    npn_emitter $xh $yh 2 4
+    rect metal4 [expr {$xh - 0.925}] [expr {$yh - 0.785}] [expr {$xh + 2.775}] $vbn_y2
+    rect metal4 40.6 $vbn_y1 [expr {$xh + 2.775}] $vbn_y2
+
+    # XRB pull-down, VBN at the bottom, foot back to the star point on
+    # its own Metal3 line (1 mA on 1.6 um) so its current stays off the strap
+    set name [dev bias_mirror XRB]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xb 40.8
+    set yb 31.8
+    place $name $xb $yb XRB
+    rppd_bottom $xb $yb $w 4
+    rect metal4 $xb $vbn_y1 [expr {$xb + $w}] [expr {$yb - 0.13}]
+    rppd_top $xb $yb $w $l 3
+    rect metal3 [expr {$xb + 0.02}] [expr {$yb + $l + 0.13}] [expr {$xb + $w - 0.02}] 42.6
+    rect metal3 -1.0 41.0 [expr {$xb + $w - 0.02}] 42.6
+
+    # XMH, VCC to HCOL (1.1 mA), gate and drain on VCC
+    set name [dev bias_mirror XMH]
+    set xm 59.2
+    set ym 25.5
+    set info [bias_nmos $name $xm $ym XMH top]
+    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $name -> wtag ng
+    set wm [expr {[tag_value $wtag] / $ng}]
+    bias_nmos_diode $info $ym $wm top
+    lassign [lindex $info 0] gx1 gy1 gx2 gy2
+    lassign [lindex $info 1] ex1 ey1 ex2 ey2
+    rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + 1.0}]
+    bias_pad 5 $gx1 [expr {$gy2 + 0.1}] $gx2 [expr {$gy2 + 1.0}]
+    # 1.1 mA down a 1.5 um Metal5 riser (3 mA) to the rail
+    set vcc_h [list $gx1 [expr {$gy2 + 0.1}] 63.5 [expr {$gy2 + 1.0}]]
+    rect metal5 {*}$vcc_h
+    rect metal5 62.0 0.5 63.5 [lindex $vcc_h 3]
+
+    # HCOL: collector strap to Metal3, 1.1 mA on 0.88 um (1.76 mA) over to
+    # the sources' bar
+    npn_collector $xh $yh 2 3
+    rect metal3 [expr {$xh - 0.925}] [expr {$yh + 1.02}] 58.7 [expr {$yh + 1.9}]
+    rect metal3 57.9 $ey1 58.7 [expr {$yh + 1.9}]
+    rect metal3 57.9 $ey1 $ex2 $ey2
+    netlabel 3 57.9 26.0 58.7 26.5 HCOL
+
+    # XRZ and the CZ riser to the TopMetal1 line
+    set name [dev bias_mirror XRZ]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xz 55.8
+    set yz 22.0
+    place $name $xz $yz XRZ
+    rppd_bottom $xz $yz $w 2
+    rect metal2 [expr {$xz + 0.02}] $ref_y1 [expr {$xz + $w - 0.02}] [expr {$yz - 0.13}]
+    rppd_top $xz $yz $w $l 4
+    set cz_y1 43.0                           ;# 0.6 um over XCR's MIM edge
+    set cz_y2 44.8
+    set cz_x2 [expr {$xz + $w + 0.5}]
+    rect metal4 $xz [expr {$yz + $l + 0.13}] [expr {$xz + $w}] 44.6
+    bias_run 4 5 $xz 43.2 [expr {$xz + $w}] 44.6
+    rect via5 [expr {$xz + 0.1}] 43.4 [expr {$xz + $w - 0.1}] 44.4
+    netlabel 4 $xz 30.0 [expr {$xz + $w}] 31.0 CZ
+
+    # XRX, IREF at the bottom and REF at the top
+    set name [dev bias_mirror XRX]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xx 61.8
+    set yx [bias_rppd_top_at $name $xx 20.13 XRX]
+    rppd_top $xx $yx $w $l 2
+    rect metal2 [expr {$xx + 0.02}] $ref_y1 [expr {$xx + $w - 0.02}] [expr {$yx + $l + 0.43}]
+    rppd_bottom $xx $yx $w 2
+
+    # XQF follower, Nx=3: base IREF, emitter OB (1.57 mA), collector FCOL
+    set xf 71.0
+    set yf 14.0
+    place [dev bias_mirror XQF] $xf $yf XQF
+    lassign [npn_base $xf $yf 3 left 2] bx1 by1 bx2 by2
+    rect metal2 [expr {$xx + 0.02}] $by1 $bx2 $by2
+    rect metal2 [expr {$xx + 0.02}] $by1 [expr {$xx + $w - 0.02}] [expr {$yx - 0.13}]
+    # IREF pin stub, 1 mA on 1.5 um Metal2 (3 mA)
+    rect metal2 63.0 0.5 64.5 $by2
+    netlabel 2 63.0 0.5 64.5 2.5 IREF
+
+    # XMF, VCC to FCOL (1.57 mA), gate and drain on VCC
+    set name [dev bias_mirror XMF]
+    set xm 81.0
+    set ym 11.0
+    set info [bias_nmos $name $xm $ym XMF top]
+    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $name -> wtag ng
+    set wm [expr {[tag_value $wtag] / $ng}]
+    bias_nmos_diode $info $ym $wm top
+    lassign [lindex $info 0] gx1 gy1 gx2 gy2
+    lassign [lindex $info 1] ex1 ey1 ex2 ey2
+    rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + 1.0}]
+    bias_pad 5 $gx1 [expr {$gy2 + 0.1}] $gx2 [expr {$gy2 + 1.0}]
+    # 1.57 mA down a 2 um Metal5 riser (4 mA) to the rail
+    rect metal5 $gx1 [expr {$gy2 + 0.1}] 88.0 [expr {$gy2 + 1.0}]
+    rect metal5 86.0 0.5 88.0 [expr {$gy2 + 1.0}]
+
+    # FCOL: collector strap, 1.2 um Metal3 (2.4 mA) down to the sources' bar
+    npn_collector $xf $yf 3 3
+    rect metal3 [expr {$xf - 0.925}] [expr {$yf + 1.02}] 80.5 [expr {$yf + 2.2}]
+    rect metal3 79.3 $ey1 80.5 [expr {$yf + 2.2}]
+    rect metal3 79.3 $ey1 $ex2 $ey2
+    netlabel 3 79.3 12.0 80.5 12.5 FCOL
+
+    # -----------------------------------------------------------------------
+    # OB, VSNK, VSNKX and ICOL from the row's collectors
+    # -----------------------------------------------------------------------
+    # OB collects 3 x 0.525 mA on 1.5 um Metal3, with XQF's 1.57 mA down a
+    # 1.9 um Metal4 riser to the trunk line
+    set ob_y1 20.5
+    set ob_y2 22.0
+    foreach q {XQO1 XQO2 XQO3} x {11.5 23 34.5} {
+        rect metal3 [expr {$x - 0.6}] $ob_y1 [expr {$x + 0.6}] [expr {$cy($q) - 1.02}]
+    }
+    rect metal3 10.9 $ob_y1 72.0 $ob_y2
+    npn_emitter $xf $yf 3 4
+    rect metal4 70.1 5.5 72.0 $ob_y2
+    stack 3 4 70.3 [expr {$ob_y1 + 0.1}] 71.8 [expr {$ob_y2 - 0.1}]
+    lassign $fp(trunk_ob) tx1 ty1 tx2 ty2
+    rect metal4 70.1 5.5 $tx2 7.0
+    rect metal5 $tx1 5.2 $tx2 7.3
+    stack 4 5 [expr {$tx1 + 0.3}] 5.7 [expr {$tx2 - 0.3}] 6.8
+    netlabel 4 [expr {$tx1 - 2.0}] 5.5 [expr {$tx1 - 1.0}] 7.0 OB
+
+    # VSNK from XQV2 and XQV3 (1.03 mA) on 1.5 um Metal3 to XRSNK
+    foreach q {XQV2 XQV3} x {-23 -11.5} {
+        rect metal3 [expr {$x - 0.6}] $ob_y1 [expr {$x + 0.6}] [expr {$cy($q) - 1.02}]
+    }
+    rect metal3 -51.0 $ob_y1 -10.9 $ob_y2
+    netlabel 3 -30.0 $ob_y1 -29.0 $ob_y2 VSNK
+
+    # ICOL from XQI down to XMI's sources
+    set name [dev bias_mirror XMI]
+    set xi -1.03
+    set yi 12.0
+    set info [bias_nmos $name $xi $yi XMI bottom]
+    lassign [lindex $info 0] gx1 gy1 gx2 gy2
+    lassign [lindex $info 1] ex1 ey1 ex2 ey2
+    rect metal3 -0.9 $ey1 0.9 [expr {$cy(XQI) - 1.02}]
+    netlabel 3 -0.9 19.0 0.9 19.5 ICOL
+
+    # XMI gate from REF, drain (middle strip) down to IBUF
+    rect metal1 $gx1 $gy1 2.6 $gy2
+    stack 1 2 2.0 $gy1 2.6 $gy2
+    rect metal2 2.0 $gy1 2.6 $ref_y2
+    rect metal3 -0.3 0.5 0.3 [expr {$yi + 0.5}]
+    netlabel 3 -0.3 0.5 0.3 2.5 IBUF
+
+    # VSNKX from XQV1 down on Metal2, on to XRSNKX's left end below
+    set xv -34.5
+    stack 1 2 [expr {$xv - 0.925}] [expr {$cy(XQV1) - 1.46}] [expr {$xv + 0.925}] [expr {$cy(XQV1) - 1.02}]
+    rect metal2 [expr {$xv - 0.8}] 2.6 [expr {$xv + 0.8}] [expr {$cy(XQV1) - 1.02}]
+
+    # -----------------------------------------------------------------------
+    # VCB follower and VX filter (left of the row)
+    # -----------------------------------------------------------------------
+    # XRSNKX lies along x under the trunk lines: VX at its right end,
+    # VSNKX at its left end
+    set name [dev bias_mirror XRSNKX]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set sx [expr {-44.8 - $l - 0.43}]
+    set sy 8.0
+    place $name $sx $sy XRSNKX 90
+    set left1  [expr {$sx - 0.43}]
+    set right1 [expr {$sx + $l + 0.13}]
+    bias_run 1 2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.3}] [expr {$sy - 0.02}]
+    bias_run 1 2 $left1 [expr {$sy - $w + 0.02}] [expr {$left1 + 0.3}] [expr {$sy - 0.02}]
+
+    # XQVF, Nx=2: collector VCC (1.1 mA), base VX, emitter VCB
+    set xq -54.5
+    set yv 14.5
+    place [dev bias_mirror XQVF] $xq $yv XQVF
+    lassign [npn_base $xq $yv 2 left 2] bx1 by1 bx2 by2
+
+    # XRVCB above it, VX at the bottom and VCC at the top
+    set name [dev bias_mirror XRVCB]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xr -57.0
+    set yr 20.5
+    place $name $xr $yr XRVCB
+    rppd_bottom $xr $yr $w 2
+    rect metal1 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + $w - 0.02}] [expr {$yr + $l + 0.9}]
+    bias_pad 5 -56.4 [expr {$yr + $l + 0.13}] -54.6 [expr {$yr + $l + 0.9}]
+
+    # VX: base tab, XRVCB foot, XCV top plate and XRSNKX, Metal2
+    rect metal2 -57.0 $by1 -56.0 [expr {$yr - 0.13}]
+    rect metal2 $bx1 $by1 -56.0 $by2
+    rect metal2 -57.0 9.0 $right1 9.8
+    rect metal2 -57.0 9.0 -56.0 $by2
+    rect metal2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.8}] 9.8
+    netlabel 2 -57.0 10.0 -56.0 10.5 VX
+
+    # VSNKX: left end of XRSNKX under the row to XQV1 on Metal2
+    rect metal2 $left1 2.6 [expr {$left1 + 0.8}] [expr {$sy - 0.02}]
+    rect metal2 $left1 2.6 [expr {$xv + 0.8}] 3.5
+    netlabel 2 -40.0 2.6 -39.0 3.5 VSNKX
+
+    # VCC: collector strap to Metal5, 1.1 um wide (2.2 mA), and a 1.8 um
+    # Metal5 riser (3.6 mA) from the rail to XRVCB's top
+    npn_collector $xq $yv 2 5
+    rect metal5 -56.4 [expr {$yv + 0.8}] [expr {$xq + 2.775}] [expr {$yv + 1.9}]
+    rect metal5 -56.4 0.5 -54.6 [expr {$yr + $l + 0.9}]
+
+    # VCB: emitter to XRSNK's top (1.03 mA, 1.2 um Metal4) and the trunk
+    set name [dev bias_mirror XRSNK]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xs -51.0
+    set ys 21.5
+    place $name $xs $ys XRSNK
+    rppd_bottom $xs $ys $w 3
+    rppd_top $xs $ys $w $l 4
+    npn_emitter $xq $yv 2 4
+    rect metal4 [expr {$xq + 2.775}] [expr {$yv - 0.785}] -50.1 [expr {$yv + 0.77}]
+    rect metal4 -51.3 [expr {$yv - 0.785}] -50.1 [expr {$ys + $l + 0.43}]
+    rect metal4 -51.3 [expr {$ys + $l + 0.13}] [expr {$xs + $w}] [expr {$ys + $l + 1.2}]
+    rect metal4 [expr {$xq - 0.925}] 8.0 [expr {$xq + 2.775}] [expr {$yv + 0.77}]
+    lassign $fp(trunk_vcb) tx1 ty1 tx2 ty2
+    rect metal4 $tx1 8.0 [expr {$xq + 2.775}] 9.5
+    rect metal5 $tx1 7.7 $tx2 9.8
+    stack 4 5 [expr {$tx1 + 0.3}] 8.2 [expr {$tx2 - 0.3}] 9.3
+    netlabel 4 [expr {$tx2 + 1.0}] 8.0 [expr {$tx2 + 2.0}] 9.5 VCB
+
+    # VBN from the row's left end down to its trunk
+    lassign $fp(trunk_vbn) tx1 ty1 tx2 ty2
+    rect metal4 -45.0 5.5 -43.6 $vbn_y1
+    rect metal4 $tx1 5.5 -43.6 7.0
+    rect metal5 $tx1 5.2 $tx2 7.3
+    stack 4 5 [expr {$tx1 + 0.3}] 5.7 [expr {$tx2 - 0.3}] 6.8
+    netlabel 4 [expr {$tx2 + 1.0}] 5.5 [expr {$tx2 + 2.0}] 7.0 VBN
+
+    # -----------------------------------------------------------------------
+    # MIMs at the left side
+    # -----------------------------------------------------------------------
+    # XCR: CZ on the top plate, VSS on the bottom plate (Metal5)
+    set name [dev bias_mirror XCR]
+    lassign $::devbox($name) bx1 by1 bx2 by2
+    set cx [expr {-87.0 - $bx2}]
+    set cyr 10.8
+    place $name $cx $cyr XCR
+    set plate_top [expr {$cyr + $by2}]
+    rect metal6 [expr {$cx + 20.0}] [expr {$plate_top - 3.0}] [expr {$cx + $bx2 - 0.65}] $cz_y2
+    rect metal6 [expr {$cx + 20.0}] $cz_y1 $cz_x2 $cz_y2
+
+    # XCV: VCC on the bottom plate, VX on the top plate
+    set name [dev bias_mirror XCV]
+    lassign $::devbox($name) bx1 by1 bx2 by2
+    set vx0 [expr {-59.0 - $bx2}]
+    set vy0 10.8
+    place $name $vx0 $vy0 XCV
+    rect metal6 -61.0 16.0 -56.2 19.0
+    rect metal6 [expr {$vx0 + 0.3}] 16.0 -59.0 19.0
+    bias_run 2 5 -58.6 16.5 -57.0 18.5
+    rect via5 -58.3 16.8 -57.3 18.2
+    rect metal5 [expr {$vx0 + $bx1 + 2.0}] 0.5 [expr {$vx0 + $bx1 + 6.0}] [expr {$vy0 + 1.0}]
+
+    # -----------------------------------------------------------------------
+    # VCC rail and VSS line
+    # -----------------------------------------------------------------------
+    # VCC 4.3 mA on a 2.5 um Metal5 rail (5 mA) along the bottom edge
+    rect metal5 -118.0 0.5 88.0 3.0
+    netlabel 5 -20.0 0.5 -18.0 2.5 VCC
+
+    # VSS line along the top edge for the taps and XCR's bottom plate; it
+    # carries no DC current
+    rect metal2 -118.0 43.6 -5.0 44.6
+    rect metal1 -1.0 43.6 118.0 44.6
+    stack 1 2 -0.9 43.7 1.5 44.5
+    rect metal2 -1.0 43.6 1.6 44.6
+    set plate [expr {$cx + 8.0}]
+    rect metal5 $plate [expr {$plate_top - 0.6}] [expr {$plate + 6.0}] 44.6
+    bias_run 2 5 $plate 43.6 [expr {$plate + 6.0}] 44.6
+
+    # substrate ties beside the MOS devices and the row
+    foreach {cell x y name} {ptap1_w1_l10 -5.5 8.0 tap_xmi ptap1_w1_l20 62.3 24.0 tap_xmh
+                             ptap1_w1_l20 86.6 12.0 tap_xmf ptap1_w1_l10 -42.0 24.0 tap_row} {
+        place $cell $x $y $name
+        set top [expr {$y + [lindex $::devbox($cell) 3] - 0.25}]
+        rect metal1 [expr {$x + 0.08}] [expr {$top - 0.5}] [expr {$x + 0.92}] 44.6
+        bias_run 1 2 [expr {$x + 0.08}] 43.7 [expr {$x + 0.92}] 44.5
+    }
+}

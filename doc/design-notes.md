@@ -57,9 +57,9 @@ up by the level shift. The margin is 55 degrees or more at every corner.
 
 The plan took 0.35 pF of bases on VBN. With the real loads the line carries
 about 4 pF, which puts the helper's pole near 0.5 GHz to 1 GHz, and the
-1.5 pF reference MIM alone left 45 to 51 degrees (`mirror_loop` run by hand
-at five corners). A 150 ohm rppd in series with the MIM adds a zero near
-0.7 GHz, and the margin is now 98 to 101 degrees.
+1.5 pF reference MIM alone left 45 to 51 degrees (the first `mirror_loop`
+bench, run at five corners). A 150 ohm rppd in series with the MIM adds a
+zero near 0.7 GHz, and that bench then gave 98 to 101 degrees.
 
 ## 6 Buffer bench with collectors on VCC
 
@@ -85,3 +85,113 @@ fail, because with the peaking MIM the response still stood within 3 dB of
 its 1 GHz value at 40 GHz, and a bench that gives no value is no catch. The
 `sparam` sweep now runs to 100 GHz, where the faulty response falls (its
 bandwidth reads 74 GHz) and the gain reads 0.66 dB.
+
+## 9 Offset bench operating point failed on one sample
+
+At a crossed corner (ss MOS and HBT, fast passives, 85 C) the offset bench's
+DC sweep converged at every point, but the fresh operating point before two
+of its AC points failed on mismatch sample 3, through gmin stepping, source
+stepping and the transient start ("pivot not found" on the offset buffer's
+attenuator nodes). A run with k = 0.3 had failed the same way at fast_cold.
+A failed run voids the whole sample, so CI could fail on convergence alone.
+The saved deck of that sample runs through with `rshunt=1e12` (1 Tohm from
+every node to ground), which both configurations now set in `[spice]`.
+
+## 10 Offset margin at the -0.4 V end
+
+The first cut reached -0.425 V at worst over 30 samples at fast_cold, 25 mV
+of margin. Near the -0.4 V end the offset pair runs close to full steering,
+so the reach is the offset current times the load, and its spread is mostly
+the mirror reference's (two Nx=1 units, 3.6 % sigma of current). Each attempt
+below was run with 30 samples (`signoff sim ... offset --samples 30`).
+
+| Attempt | Change | Netlist | Worst -0.4 V end | Result |
+|---|---|---|---|---|
+| 1 | buffer gain k 0.25 to 0.30 | schematic, Nx=4 tail | -0.429 V (8 samples, fast_cold) | no gain at the saturated end; dropped |
+| 2 | offset tail resistors 16 um to 20 um, 22 mA | schematic | -0.456 V (fast_cold) | met, but row T2's 17 um pitch cannot take the resistor |
+| 3 | offset tail Nx 4 to 5, 22 mA | schematic | -0.478 V (fast_cold) | met on the schematic |
+| 3 | the same | extracted core | -0.441 V (slow_cold) | missed: the extracted core spreads 1.4 times wider (sigma 0.034 V against 0.025 V at tt, same seeds) |
+| 4 | attempt 3 with k = 0.30 | extracted core | -0.443 V (fast_cold) | missed at fast_cold, whose worst sample is fully steered |
+| 5 | offset tail Nx 6, 24 mA, k = 0.25 | extracted core | -0.472 V (slow_cold) | met at every corner, kept |
+
+With attempt 5 the +0.05 V end is +0.190 V or more. The extra 4 mA against
+the first cut lowers the output common mode by about 100 mV and adds 13 mW,
+and at slow_hot the gain falls by up to 0.24 dB (one of 30 samples) as the
+offset approaches -0.4 V, where the P cascode carries about 37 mA at low Vce.
+Nominal offset curves of the schematic and the extracted core agree to
+0.1 mV at fast_cold, so the wider spread comes from the mismatch draws on
+the flat extracted netlist, not from the wiring. Its cause was not found.
+
+## 11 Offset tail and offset device share CP's room
+
+Raising OB lifts the offset tail's Vce at the VOFS 0.6 V end, but at the
+VOFS 1.8 V end the conducting offset device sits between CP and a node
+0.19 V higher, and at slow_cold it saturated (0.21 V with RX at 7 um). From
+the operating points the two needs miss each other by about 0.18 V at the
+corners. RX is 6 um (OB 40 mV up), and the Nx=6 tail of section 10 runs at a
+lower density than the mirror (0.4 mA per Nx), which keeps it out of soft
+saturation at its lowest Vce. For the same
+reason VCB is not lowered to give the P cascode more room at the -0.4 V end
+crest (85 C, 3.465 V), which is listed in `signoff/pending`.
+
+## 12 Follower sources 3.6 % high
+
+The input followers' current sources sat at 1.0 V to 1.2 V against the
+reference's 0.5 V to 0.7 V, and ran 3.6 % to 3.8 % above their design current
+(self-heating and Early effect, about 8 % per volt). Their collector rppd went
+from 46 ohm to 72 ohm, which brings them to 0.999 to 1.018 of design at the
+four corners (`headroom` at tt, slow_cold, slow_hot and fast_cold).
+
+## 13 Reference resistor against a tail in row T1
+
+The first DRC of the whole core failed pSD.b and EXTB.c twice: the 10 um
+emitter rppd of the reference unit in the T1 slot reached 0.06 um under the
+corner of the next tail. It moved 0.4 um down.
+
+## 14 Core GDS without its devices
+
+Magic's `gds write` copies read-only cells from the file they were read
+from, by the path given to `gds read`. After `cd build/layout` a relative
+path no longer resolves and the core came out without devices. The core
+script reads the devices by their absolute path.
+
+## 15 Benches that probe the core by schematic names
+
+With the core extracted, `mirror_loop`, `headroom` and `powerup` failed:
+Magic and netgen keep schematic names only for nets and devices they match
+uniquely, flattened with underscores (`xbias_ref` for `xbias.ref`), and the
+parallel units of a group come back as plain numbers. `mirror_loop` now
+probes the extracted names and takes XRC's current from IREF less the two
+single devices' base currents. `powerup` saves every node, so its Vce scan
+reads whatever devices the netlist holds. `headroom` groups devices by
+schematic name, so it runs on the schematic (`--schematic`). The Vce scan
+also skips the layout's shorted dummies, which read 0 V.
+
+## 16 VSS spine drop
+
+With the VSS pin at the bottom edge, the 50 mA of the tail rows crossed the
+spine between the bias band's star and the rows, and lifted the tails about
+0.66 mV above the reference feet. The pin moved onto the spine between the
+two tail rows, where only the bias band's 4.4 mA crosses the star's part of
+the spine.
+
+## 17 First circuit fault no longer caught
+
+Once the core runs from its layout, a patch to `output_stage.sch` moves no
+row. The old patch also no longer applied after the back-termination was
+widened. The circuit fault now edits `input_ef`, which stays schematic.
+
+## 18 Crossed corners
+
+`make crossed` on the final design (extracted core) met every row at five of
+six crossings. At fast HBT and MOS with slow passives, 85 C and 3.465 V, one
+of eight offset samples lost 0.41 dB of Sdd21 as its offset neared -0.4 V,
+and the P cascode fell to 0.14 V at the VOFS 1.8 V crest. The slow
+back-terminations and the offset tail's excess when hot (section 11) lower
+the output common mode, while the fast HBTs keep CP high. No fix was taken:
+lowering VCB costs the pair and the offset device their room at slow_cold,
+and less offset current gives back the -0.4 V margin of section 10. The case
+is listed in `signoff/pending`. The first cut's crossed run had also failed
+one offset sample's operating point and one power-up run; both converge with
+the `rshunt` option of section 9 (`signoff sim signoff/crossed.toml powerup
+--corner fast_hot_lowvdd`).
