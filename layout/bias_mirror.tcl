@@ -82,6 +82,21 @@ proc bias_nmos {cell x y name gate} {
     return [list [list $px1 $c1 $px2 $c2] [list $e1 $b1 $e2 $b2] $centres]
 }
 
+# An sg13_hv_nmos with gate and drain on VCC (the helper's and the OB
+# follower's collector cascodes): placed, diode-tied, and its gate padded up
+# to Metal5. Returns the gate and source boxes.
+proc bias_vcc_nmos {instance x y} {
+    set name [dev bias_mirror $instance]
+    set info [bias_nmos $name $x $y $instance top]
+    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $name -> wtag ng
+    set width [expr {[tag_value $wtag] / $ng}]
+    bias_nmos_diode $info $y $width top
+    lassign [lindex $info 0] gx1 gy1 gx2 gy2
+    rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + 1.0}]
+    bias_pad 5 $gx1 [expr {$gy2 + 0.1}] $gx2 [expr {$gy2 + 1.0}]
+    return $info
+}
+
 # odd strips of an nmos tied to its gate bar (gate = drain)
 proc bias_nmos_diode {info y w gate} {
     lassign [lindex $info 0] gx1 gy1 gx2 gy2
@@ -292,17 +307,9 @@ proc draw_bias_mirror {} {
     rect metal3 -1.0 41.0 [expr {$xb + $w - 0.02}] 42.6
 
     # XMH, VCC to HCOL (1.1 mA), gate and drain on VCC
-    set name [dev bias_mirror XMH]
-    set xm 59.2
-    set ym 25.5
-    set info [bias_nmos $name $xm $ym XMH top]
-    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $name -> wtag ng
-    set wm [expr {[tag_value $wtag] / $ng}]
-    bias_nmos_diode $info $ym $wm top
+    set info [bias_vcc_nmos XMH 59.2 25.5]
     lassign [lindex $info 0] gx1 gy1 gx2 gy2
     lassign [lindex $info 1] ex1 ey1 ex2 ey2
-    rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + 1.0}]
-    bias_pad 5 $gx1 [expr {$gy2 + 0.1}] $gx2 [expr {$gy2 + 1.0}]
     # 1.1 mA down a 1.5 um Metal5 riser (3 mA) to the rail
     set vcc_h [list $gx1 [expr {$gy2 + 0.1}] 63.5 [expr {$gy2 + 1.0}]]
     rect metal5 {*}$vcc_h
@@ -356,17 +363,9 @@ proc draw_bias_mirror {} {
     netlabel 2 63.0 0.5 64.5 2.5 IREF
 
     # XMF, VCC to FCOL (1.57 mA), gate and drain on VCC
-    set name [dev bias_mirror XMF]
-    set xm 81.0
-    set ym 11.0
-    set info [bias_nmos $name $xm $ym XMF top]
-    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $name -> wtag ng
-    set wm [expr {[tag_value $wtag] / $ng}]
-    bias_nmos_diode $info $ym $wm top
+    set info [bias_vcc_nmos XMF 81.0 11.0]
     lassign [lindex $info 0] gx1 gy1 gx2 gy2
     lassign [lindex $info 1] ex1 ey1 ex2 ey2
-    rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + 1.0}]
-    bias_pad 5 $gx1 [expr {$gy2 + 0.1}] $gx2 [expr {$gy2 + 1.0}]
     # 1.57 mA down a 2 um Metal5 riser (4 mA) to the rail
     rect metal5 $gx1 [expr {$gy2 + 0.1}] 88.0 [expr {$gy2 + 1.0}]
     rect metal5 86.0 0.5 88.0 [expr {$gy2 + 1.0}]

@@ -19,6 +19,14 @@ proc output_stack {from to x1 y1 x2 y2} {
 # The other half mirrors it, so the whole row reads P N N P ... N P.
 proc output_side {j} { lindex {P N N P P N N P P N} [expr {$j - 1}] }
 
+# Slots of a row from the left end to the right end, as {half j} pairs
+proc output_order {} {
+    set order {}
+    for {set j 1} {$j <= 10} {incr j} { lappend order [list -1 $j] }
+    for {set j 10} {$j >= 1} {incr j -1} { lappend order [list 1 $j] }
+    return $order
+}
+
 # Origin x of slot j (0 is the dummy, 10 the slot next to the axis) in a
 # half row of abutting npn13G2 boxes of width pitch. half is -1 (left) or 1
 # (right), outer the row's end.
@@ -120,9 +128,7 @@ proc output_tail_row {} {
     set far_y1  95.2 ; set far_y2  97.7
 
     set count(P) 0 ; set count(N) 0
-    set order {}
-    for {set j 1} {$j <= 10} {incr j} { lappend order [list -1 $j] }
-    for {set j 10} {$j >= 1} {incr j -1} { lappend order [list 1 $j] }
+    set order [output_order]
 
     set vbn_right -1e9
     foreach item $order {
@@ -315,9 +321,7 @@ proc output_pair_row {} {
     lassign $fp(bus_cp) cpx1 cpy1 cpx2 cpy2
 
     set count(P) 0 ; set count(N) 0
-    set order {}
-    for {set j 1} {$j <= 10} {incr j} { lappend order [list -1 $j] }
-    for {set j 10} {$j >= 1} {incr j -1} { lappend order [list 1 $j] }
+    set order [output_order]
 
     set bp_right -1e9
     foreach item $order {
