@@ -5,7 +5,7 @@ CONFIG   := signoff/blodrive.toml
 CORE     := signoff/core.toml
 CELLS    := input_ef output_stage offset_stage bias_mirror offset_buffer
 LEAVES   := output_stage offset_stage bias_mirror
-BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop powerup
+BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop powerup model
 CORNERS  := tt slow_cold slow_hot fast_cold
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
@@ -14,9 +14,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract typ corners crossed offset headroom plots check test clean
+.PHONY: all netlist layout model eye extract typ corners crossed offset headroom plots check test clean
 
-all: netlist layout
+all: netlist layout model
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -30,6 +30,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $*' $@
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+# Compiled once here, never inside a bench, because the corners run side by
+# side and every run loads the file at its start ([spice] osdi).
+model: build/model/blodrive.osdi
+
+build/model/blodrive.osdi: model/blodrive.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Layout of the core
@@ -55,7 +66,7 @@ build/layout/core_schematic.spice: $(CORE_NETLISTS) spice/core.spice
 
 # Extracted core, its picture, then the core's own bench and the lane's
 # benches on it at tt
-extract: layout doc/plots/layout.png
+extract: layout model doc/plots/layout.png
 	signoff extract $(CORE) core
 	signoff sim $(CORE) core_ac --corner tt --out $(RUNS)/core_ac
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(RUNS)/extracted
@@ -87,7 +98,7 @@ RUNS     := build/signoff
 
 # The headroom table groups devices by their schematic names, which the
 # extracted core does not keep, so it runs on the schematic.
-typ: netlist layout
+typ: netlist layout model
 	$(SIM) $(BENCHES) --corner tt --out $(RUNS)/typ
 	$(SIM) headroom --schematic --corner tt --out $(RUNS)/typ-headroom
 	@cat $(RUNS)/typ-headroom/spec/headroom/tt/post.log
@@ -95,7 +106,7 @@ typ: netlist layout
 # Every bench at every corner, the offset rows with their eight mismatch
 # samples, the headroom tables at both offset ends and the middle, and the
 # offset bench over 30 samples, whose worst ends are printed last.
-corners: netlist layout
+corners: netlist layout model
 	$(SIM) $(BENCHES) --corner $(ALL) --out $(RUNS)/corners
 	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/corners-headroom
 	$(SIM) offset --corner $(ALL) --samples 30 --out $(RUNS)/corners-offset30
@@ -109,11 +120,11 @@ corners: netlist layout
 	    END { printf "%-10s %3d samples  offset_max_v >= %.4f V  offset_min_v <= %.4f V\n", corner, count, high, low }'; \
 	done
 
-offset: netlist layout
+offset: netlist layout model
 	$(SIM) offset --corner tt --out $(RUNS)/offset
 	@for log in $(RUNS)/offset/spec/offset/tt*/post.log; do echo "=== $$log"; cat $$log; done
 
-headroom: netlist layout
+headroom: netlist layout model
 	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/headroom
 	@for log in $(RUNS)/headroom/spec/headroom/*/post.log; do echo "=== $$log"; cat $$log; done
 
@@ -122,14 +133,20 @@ headroom: netlist layout
 # power, pam4_typ) are printed at every crossing and mean nothing there.
 CROSSED  := fast_slowpass_cold,fast_slowpass_hot,slow_fastpass_cold,slow_fastpass_hot,fast_hot_lowvdd,slow_cold_highvdd
 
-crossed: netlist layout
+crossed: netlist layout model
 	-signoff sim signoff/crossed.toml $(BENCHES) --corner $(CROSSED) --out $(RUNS)/crossed
 	-signoff sim signoff/crossed.toml headroom --schematic --corner $(CROSSED) --out $(RUNS)/crossed-headroom
 	@cat $(RUNS)/crossed/spec/table.md
 
-# Datasheet curves from the last corner run (needs matplotlib)
+# Datasheet curves from the last corner run
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)/corners/spec
+
+# Model fit and PRBS13Q eye at tt, drawn beside the transistor eye
+eye: netlist layout model
+	$(SIM) model pam4 --corner tt --out $(RUNS)/eye
+	@cat $(RUNS)/eye/spec/model/tt/command.log
+	$(PYTHON) doc/plots.py --eye $(RUNS)/eye/spec
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -137,7 +154,7 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist layout test
+check: netlist layout model test
 	@status=0; \
 	signoff run $(CORE) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# pam4.py : de Bruijn PAM-4 pattern and PWL source
+# pam4.py : PAM-4 test patterns and PWL source
 # -----------------------------------------------------------------------------
 import argparse
 import sys
@@ -23,6 +23,32 @@ def de_bruijn(k=4, n=3):
 
     extend(1, 1)
     return sequence
+
+
+# PRBS13 of IEEE 802.3 clause 120.5.11.2.1, 1 + x + x^2 + x^12 + x^13. The
+# register starts from all ones, the seed that this project names.
+PRBS13_TAPS = (1, 2, 12, 13)
+PRBS13_SEED = 0x1FFF
+GRAY        = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+
+
+def prbs13(count, seed=PRBS13_SEED):
+    """Bits of the PRBS13 recurrence, the seed's bits first."""
+    if not 0 < seed < 1 << 13:
+        raise ValueError("a PRBS13 seed needs 13 bits, not all zero")
+    bits = [(seed >> (12 - index)) & 1 for index in range(13)]
+    while len(bits) < count:
+        bit = 0
+        for tap in PRBS13_TAPS:
+            bit ^= bits[-tap]
+        bits.append(bit)
+    return bits[:count]
+
+
+def prbs13q(seed=PRBS13_SEED):
+    """8191 Gray-coded PAM-4 symbols from two periods of PRBS13, first bit the MSB."""
+    bits = prbs13(2 * 8191, seed)
+    return [GRAY[(bits[index], bits[index + 1])] for index in range(0, len(bits), 2)]
 
 
 def pattern(settle, repeat):

@@ -74,17 +74,21 @@ def post_sparam(folder):
 # compression
 # -----------------------------------------------------------------------------
 
-def post_compression(folder):
-    window_path = Path(folder) / "compression_window.txt"
-    words = read_text(window_path).split()
+def compression_window(path):
+    words = read_text(path).split()
     if len(words) != 2:
-        raise DataError(f"{window_path}: expected two numbers, the start and stop of the window")
+        raise DataError(f"{path}: expected two numbers, the start and stop of the window")
     try:
         t_start, t_stop = (float(word) for word in words)
     except ValueError:
-        raise DataError(f"{window_path}: '{' '.join(words)}' are not two numbers") from None
+        raise DataError(f"{path}: '{' '.join(words)}' are not two numbers") from None
     if not (math.isfinite(t_start) and math.isfinite(t_stop) and t_stop > t_start):
-        raise DataError(f"{window_path}: the window must run forward in time")
+        raise DataError(f"{path}: the window must run forward in time")
+    return t_start, t_stop
+
+
+def post_compression(folder):
+    t_start, t_stop = compression_window(Path(folder) / "compression_window.txt")
 
     steps = {label: {} for label in COMPRESSION_LABELS}
     for found, path in numbered_files(folder, r"compression_(mid|low|high)_(\d+)\.dat", "compression_"):

@@ -260,6 +260,20 @@ Model review table
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R22
+     - The model is refitted to faulty transistors, so ``bw_error_pct``
+       stays at the fit error, and the stretch row ``rlm`` is dropped from a
+       fault run. No gating row saw a model fault.
+     - high
+     - The project's own binding row ``model_offset_low`` holds the model's
+       ``offset_min_v`` at -0.4 V or below at every corner. Its margin on
+       the product is 0.14 V or more (-0.544 V at slow_cold to -0.574 V at
+       tt). The second circuit fault draws the offset buffer's level-shift
+       resistor R12 at 3.84 um, and the model then gives -0.243 V to
+       -0.312 V.
+     - Row ``model_offset_low`` of ``signoff run signoff/blodrive.toml`` at
+       every corner, and its faults check (fault
+       ``short_level_shift_resistor``).
    * - R23
      - With the core drawn, a slip in a core leaf's schematic moves no row.
      - high
@@ -268,6 +282,38 @@ Model review table
        schematic gave Sdd11 of -7.7 dB at tt against -10 dB.
      - The faults check of ``signoff run signoff/blodrive.toml`` (fault
        ``long_input_terminations``, row ``input_match``).
-
-Findings R22 and R24 to R26 concern the model, which is not built yet, and
-stand in ``signoff/pending``.
+   * - R24
+     - A command bench can run the wrong supply (a deck's own ``.param vdd``
+       after the header) or the schematic core (``core.spice`` ahead of the
+       netlist), with only a "redefinition ignored" warning.
+     - high
+     - The model bench writes each deck as the header, the netlist, a lane
+       fixture without ``spice/core.spice`` (``spice/lane.spice``), the deck
+       body and ``.param vdd`` from ``$SIGNOFF_VDD`` last. Every deck records
+       V(VCC) as it ran, the bench prints ``supply_v`` and fails when it
+       differs from the corner's supply, and fails on any "redefinition" or
+       error line in a log.
+     - ``supply_v`` of the ``model`` bench at every corner (3.3 V, 3.135 V,
+       3.135 V and 3.465 V in ``signoff sim signoff/blodrive.toml model``
+       at the four corners). Pytest
+       ``tests/test_model_bench.py``, which runs a deck with a repeated
+       subcircuit and supply through ngspice and checks that the scan fails.
+   * - R25
+     - Compiling the model inside each corner's run breaks loading, because
+       the corners run side by side and each loads the file at its start.
+     - medium
+     - ``make model`` compiles ``model/blodrive.va`` once with OpenVAF into
+       ``build/model/blodrive.osdi``, which ``[spice] osdi`` lists. ``make
+       check`` builds it before either ``signoff run``, and the bench only
+       checks that it exists.
+     - ``bash .ci/run`` on a fresh clone.
+   * - R26
+     - Two real poles fitted to this response end with equal time constants
+       and miss the bandwidth.
+     - medium
+     - The core response is one pole pair (f0, Q) with Q bounded to 0.3 to
+       2. C_out is a fitted value that also absorbs the emitter MIM's zero,
+       and the datasheet says so (section 9).
+     - Row ``model_bandwidth`` at every corner (at most 1.22 % in the same
+       run). Pytest ``tests/test_fit.py`` recovers two pole pairs
+       through the coil's zero within 1 %.

@@ -3,18 +3,4 @@
 * ---------------------------------------------------------------------------
 .include core.spice
 .include coil.spice
-
-.subckt blodrive VCC VSS INP INN OUTP OUTN VOFS IREF
-XIN     VCC VSS INP INN VBN BP BN                   input_ef
-XCORE   VCC VSS IREF LP LN OUTP OUTN BP BN OA OB VBN IBUF core
-XBUF    VCC VSS VOFS OB IBUF OA                     offset_buffer
-XLP     VCC LP VSS                                  coil
-XLN     VCC LN VSS                                  coil
-
-* wire loads
-CWINP   INP   VSS   10f
-CWINN   INN   VSS   10f
-CWBP    BP    VSS   10f
-CWBN    BN    VSS   10f
-CWOA    OA    VSS   10f
-.ends blodrive
+.include lane.spice

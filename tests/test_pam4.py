@@ -1,10 +1,10 @@
 # -----------------------------------------------------------------------------
-# test_pam4.py : de Bruijn pattern and PWL source
+# test_pam4.py : PAM-4 patterns and PWL source
 # -----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from blodrive.pam4 import de_bruijn, main
+from blodrive.pam4 import PRBS13_SEED, de_bruijn, main, prbs13, prbs13q
 
 
 def test_de_bruijn_holds_every_triple_once():
@@ -50,3 +50,32 @@ def test_info_matches_the_source(capsys):
 def test_edge_must_fit_the_period():
     with pytest.raises(SystemExit):
         main(["pwl", "VIN", "inp", "0", "--period", "1e-11", "--low", "0", "--high", "1", "--edge", "2e-11"])
+
+
+def test_prbs13_period_and_seed():
+    bits = prbs13(2 * 8191 + 13)
+    assert bits[:13] == [1] * 13
+    assert bits[8191:8191 + 13] == bits[:13]
+    assert sum(bits[:8191]) == 4096
+    assert all(bits[index + 8191] == bits[index] for index in range(8191 + 13))
+
+
+def test_prbs13_recurrence():
+    bits = prbs13(100, seed=0x0001)
+    assert bits[:13] == [0] * 12 + [1]
+    for n in range(13, 100):
+        assert bits[n] == bits[n - 1] ^ bits[n - 2] ^ bits[n - 12] ^ bits[n - 13]
+
+
+def test_prbs13q_levels_and_gray_code():
+    symbols = prbs13q()
+    assert len(symbols) == 8191
+    assert [symbols.count(level) for level in range(4)] == [2047, 2048, 2048, 2048]
+    bits = prbs13(4)
+    assert symbols[0] == {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}[(bits[0], bits[1])]
+
+
+def test_prbs13_rejects_a_zero_seed():
+    with pytest.raises(ValueError):
+        prbs13(20, seed=0)
+    assert PRBS13_SEED == 0x1FFF

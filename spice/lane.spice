@@ -1,0 +1,20 @@
+* ---------------------------------------------------------------------------
+* lane.spice : driver lane joining its blocks and coils
+* ---------------------------------------------------------------------------
+* The blocks and the coil are defined elsewhere, so a deck can put the
+* extracted core ahead of this file.
+
+.subckt blodrive VCC VSS INP INN OUTP OUTN VOFS IREF
+XIN     VCC VSS INP INN VBN BP BN                   input_ef
+XCORE   VCC VSS IREF LP LN OUTP OUTN BP BN OA OB VBN IBUF core
+XBUF    VCC VSS VOFS OB IBUF OA                     offset_buffer
+XLP     VCC LP VSS                                  coil
+XLN     VCC LN VSS                                  coil
+
+* wire loads
+CWINP   INP   VSS   10f
+CWINN   INN   VSS   10f
+CWBP    BP    VSS   10f
+CWBN    BN    VSS   10f
+CWOA    OA    VSS   10f
+.ends blodrive

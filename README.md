@@ -10,7 +10,7 @@ electro-absorption modulator (EAM), a hard macro on IHP SG13G2 from one 3.3 V
 supply. Its offset stage steers a fixed current between the two output
 back-terminations, so it sets the DC voltage across the EAM while the output
 common mode stays put, and the modulator needs no bias-T and no second supply.
-The macro has no logic.
+The macro has no logic, so it has no logic bench, flow script or logic fault.
 
 ```
                 VCC                                   VCC -- coil 250 pH (lumped, outside the core)
@@ -38,8 +38,10 @@ Each figure is the worst over the four corners (tt, slow_cold, slow_hot,
 fast_cold) and, for the offset rows, over eight mismatch samples. They come
 from the run `make corners`, which runs the benches of `signoff run` through
 `signoff sim`, with the core extracted and the input stage and offset buffer
-on the schematic. No figure comes from the model. `make check` holds the same
-rows in CI.
+on the schematic. The model's rows come from the `model` bench, which fits
+the Verilog-A model to the same lane at each corner (`signoff sim
+signoff/blodrive.toml model` at the four corners, the bench that `make
+corners` also runs). `make check` holds the same rows in CI.
 
 | Row | Limit | Figure | Run and source |
 |---|---|---|---|
@@ -59,31 +61,33 @@ rows in CI.
 | ef_peaking | at most 2 dB | 0 dB | `make corners`, schematic input stage, extracted core as its load |
 | buffer_phase_margin | at least 45 deg | 53.3 deg (fast_cold) | `make corners`, in the lane, schematic buffer |
 | mirror_phase_margin (own row) | at least 45 deg | 72.8 deg (fast_cold) | `make corners`, in the lane, extracted core |
-| model_bandwidth | at most 10 % | not measured, pending | the model is not built |
-| rlm (stretch) | at least 0.95 | not measured, pending | the model is not built |
+| model_bandwidth | at most 10 % | 1.22 % (fast_cold) | `model` bench, model against the extracted core |
+| model_offset_low (own row) | at most -0.4 V | -0.544 V (slow_cold) | `model` bench, model fitted to the extracted core |
+| rlm (stretch) | at least 0.95 | 0.952 (fast_cold) | `model` bench, model, PRBS13Q at 28 GBaud |
 | group_delay (stretch) | at most 7.5 ps | 8.3 ps (fast_cold), missed | `make corners`, extracted core |
 
 Both offset ends keep 72 mV or more of margin over 30 mismatch samples at
 every corner (`make corners`, datasheet section 5). The core is 280 um by
 244.5 um. DRC, LVS and the planted layout fault are judged by `signoff run
-signoff/core.toml`, and the planted circuit fault by `signoff run
+signoff/core.toml`, and the two planted circuit faults by `signoff run
 signoff/blodrive.toml`, both in `make check`. Open items, each with its
 reason, are listed in `signoff/pending`, which `make check` prints. The
 datasheet (`doc/datasheet.md`) has the per-corner tables, the headroom,
-crossed-corner and power-up tables, and the layout budgets.
+crossed-corner and power-up tables, the model and its fitted parameters, and
+the layout budgets.
 
 ## Use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem,
-Magic, a Python with the klayout module (`$PYTHON_EXE`, for the kit's PCells
-and the layout picture), GNU make, Python 3 with numpy, scipy and pytest
-(`requirements.txt`), and the sign-off tool `signoff`. Only a `signoff run`
-whose last line is SIGNOFF PASS is signed off. `make plots` also needs
-matplotlib.
+Magic, OpenVAF, a Python with the klayout module (`$PYTHON_EXE`, for the
+kit's PCells and the layout picture), GNU make, Python 3 with numpy, scipy,
+matplotlib and pytest (`requirements.txt`), and the sign-off tool `signoff`.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ```
 make typ              # every bench at tt, then the headroom table
 make layout extract   # draw and extract the core, then rerun the benches
+make model eye        # compile the model, fit it at tt and draw its eye
 make check            # pytest, both signoff runs, then signoff/pending
 ```
 
@@ -98,17 +102,23 @@ every bench at the four corners, the headroom table on the schematic at VOFS
 `make crossed` runs the benches at six crossed corners of
 `signoff/crossed.toml`, which is never part of CI. `make offset` sweeps VOFS
 at tt. `make netlist` writes the cells' netlists from xschem into `build/`.
-The target `make model eye` of the specification does not exist yet.
+`make model` compiles `model/blodrive.va` with OpenVAF into
+`build/model/blodrive.osdi`, which every simulation loads, so it comes before
+any `signoff` command. `make eye` runs the `model` bench (transistor runs,
+fit, model response and a PRBS13Q eye on the model) and the `pam4` bench at
+tt, and draws `doc/plots/eye_model.png`. `make plots` draws the datasheet
+curves from the last `make corners`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: input_ef, output_stage, offset_stage, bias_mirror, offset_buffer |
-| `spice/` | core, top level, coil and the EAM load |
+| `spice/` | core, lane, top level, coil and the EAM load |
+| `model/` | Verilog-A model, its fit, the model bench and its deck bodies |
 | `layout/` | device generator, Magic scripts of the core and its leaves, layout picture |
 | `benches/` | ngspice decks, one for each bench |
-| `blodrive/` | measurement code (Sdd21, Sdd11, group delay, compression, eye, RLM) |
+| `blodrive/` | measurement code (Sdd21, Sdd11, group delay, compression, eye, RLM) and PAM-4 patterns |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | pytest cases, `cases/`, `faults/` |
 | `doc/` | datasheet, design review table, design notes, plots |

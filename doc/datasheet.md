@@ -20,13 +20,27 @@ collectors feed 50 ohm rppd back-terminations to VCC through lumped 250 pH
 shunt-peaking coils. A mirror with emitter degeneration biases every stage
 from the 1 mA reference current, and sets the cascode bases a fixed drop
 below VCC. A two-stage buffer maps the offset control onto the offset stage.
-The macro has no logic.
+The macro has no logic, so it has no logic bench, flow script or logic
+fault.
+
+The blocks and the nets between them are shown below.
+
+```
+INP, INN ---> input_ef ---BP, BN---> output_stage ---> OUTP, OUTN
+(50 ohm to VCC)   ^                    ^        ^      (50 ohm and coil to VCC)
+                  | VBN       VBN, VCB |        | CP, CN
+                  |                    |   offset_stage <--OA-- offset_buffer <--- VOFS
+                  |                    |        ^                     ^
+IREF -------> bias_mirror -------------+--------+---------------------+
+                               VBN and OB to offset_stage, OB and IBUF to the buffer
+```
 
 The core (output stage, offset stage and bias mirror) is drawn and
-extracted, and every figure of sections 4 to 8 comes from ngspice 45 runs of
-the whole lane with the extracted core and the schematics of the input stage
-and the offset buffer, unless it says otherwise. The headroom table comes
-from the schematic. No figure comes from a model yet.
+extracted. Every figure of sections 4 to 8 comes from ngspice 45 runs of the
+whole lane with the extracted core and the schematics of the input stage and
+the offset buffer, unless it says otherwise. The headroom table comes from
+the schematic. The figures of section 9 come from the Verilog-A model, fitted
+at each corner to the same lane, and say so.
 
 ## 2 Ports
 
@@ -84,6 +98,14 @@ corner. `make check` holds the same rows in CI.
 | Mirror beta-helper phase margin (own row) | at least 45 degrees | 72.8 degrees | fast_cold |
 | Core bandwidth alone into the EAM load | at least 18 GHz | 23.5 GHz | slow_hot |
 | Group delay deviation to 18 GHz (stretch) | at most 7.5 ps | 8.3 ps, missed | fast_cold |
+| Model bandwidth against the transistors (model) | at most 10 % | 1.22 % | fast_cold |
+| Model's lowest DC offset (model, own row) | at most -0.4 V | -0.544 V | slow_cold |
+| RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.952 | fast_cold |
+
+The three model rows come from the `model` bench at the four corners
+(`signoff sim signoff/blodrive.toml model --corner
+tt,slow_cold,slow_hot,fast_cold`, run once on the final design, and the same
+bench in `make corners` and `make check`). Section 9 gives the model.
 
 The core's own bandwidth is the `core_ac` bench of `signoff/core.toml`,
 driven through two diode-connected npn13G2 per side that stand for the
@@ -108,17 +130,40 @@ VOFS 1.8 V crest, where the offset is about -0.53 V.
 | slow_cold, slow_hot | 1.36 / 0.28 V | 1.34 / 0.21 V |
 | fast_cold | 1.39 / 0.27 V | 1.36 / 0.24 V |
 
-The curves below are from the first cut's `make corners` followed by `make
-plots` (`doc/plots.py` writes them), on the schematic, and have not been
-redrawn for the extracted core.
+The output common mode hardly moves over the offset range, because the
+offset stage steers a fixed current between the sides. The table gives it at
+the ends and the middle of the control range, from the transistor `dc` runs
+of the `model` bench (extracted core, nominal devices), with the supply
+current at VOFS 1.2 V.
+
+| Corner | Output CM at VOFS 0.6 / 1.2 / 1.8 V | Offset at VOFS 0.6 / 1.2 / 1.8 V | Supply current |
+|---|---|---|---|
+| tt | 1.909 / 1.906 / 1.902 V | +0.292 / -0.183 / -0.568 V | 85.2 mA |
+| slow_cold | 1.628 / 1.625 / 1.621 V | +0.327 / -0.131 / -0.540 V | 84.3 mA |
+| slow_hot | 1.576 / 1.573 / 1.569 V | +0.241 / -0.198 / -0.569 V | 86.2 mA |
+| fast_cold | 2.230 / 2.227 / 2.222 V | +0.317 / -0.188 / -0.555 V | 84.5 mA |
+
+The curves below come from the `make corners` run of the final design on the
+extracted core, drawn by `make plots` (`doc/plots.py`).
 
 ![Sdd21 at the four corners](plots/sdd21.png)
 
-![DC offset against VOFS, eight mismatch samples at each corner](plots/offset.png)
+![Sdd11 at the four corners](plots/sdd11.png)
+
+![Group delay at the four corners](plots/group_delay.png)
+
+![Sdd21 at 1 GHz against VOFS, eight mismatch samples at each corner](plots/gain_vofs.png)
+
+![Output against source amplitude at 5 GHz, tt, three offset settings](plots/compression.png)
 
 ![28 GBaud PAM-4 eye at tt, 0.18 Vppd at the input pins](plots/eye.png)
 
+The group delay deviation is set by the rise below about 1 GHz, not by the
+upper end of the band.
+
 ## 5 Offset control
+
+![DC offset against VOFS, eight mismatch samples at each corner](plots/offset.png)
 
 The buffer sets OA = OB + k (VOFS - V0) with k = 0.25, where OB is a
 Vbe-referenced level of about 1.28 V. The offset pair has 4 ohm of
@@ -230,7 +275,94 @@ devices then see up to the full supply, which is above the model's 1.6 V flag
 (BVceo) and below BVcbo (3.8 V minimum in the process specification), with
 their bases held low by the mirror. This case is listed in `signoff/pending`.
 
-## 9 Layout
+## 9 Model
+
+`model/blodrive.va` is a Verilog-A model of the lane with the macro's ports,
+compiled by `make model` with OpenVAF into `build/model/blodrive.osdi`. It
+uses only continuous-time operators. The coil keeps the lumped values of
+`spice/coil.spice`, the back-termination is 50 ohm, and every other
+parameter is fitted at each corner by `model/fit.py` to transistor runs of
+the lane with the extracted core. The bench around it (source, pads, EAM
+load) is the transistors' own, so both see the same load.
+
+The model's equations are given in the next table, with x = V(INP) - V(INN)
+and y the output of the pole pair.
+
+| Part | Equation | Fitted from |
+|---|---|---|
+| Input | r_in from INP and from INN to VCC, c_in from each to VSS | Sdd11, 10 MHz to 15 GHz |
+| Core | y'' + (w0/Q) y' + w0^2 y = w0^2 x, w0 = 2 pi f0, Q from 0.3 to 2 | Sdd21 magnitude and phase, 0.5 GHz to 40 GHz |
+| Compression | i_sig = i_sat tanh(gm y / i_sat), steered from OUTP to OUTN | 5 GHz steps at VOFS 1.2 V, up to the first step compressed by 1 dB |
+| Offset | i_off = i_os tanh((V(VOFS) - v_0) / v_s) + i_0, steered like i_sig | DC sweep of VOFS from 0.6 V to 1.8 V |
+| Output | i_cm / 2 sunk at each output, c_out to VSS, 50 ohm and the coil to VCC | output common mode, Sdd21 |
+| Control | (V(VOFS) - v_ofs) / r_ofs into VOFS | VOFS current of the sweep |
+| Bias | V(IREF) / r_ref into IREF, i_q from VCC to VSS | V(IREF) and the supply current at VOFS 1.2 V |
+
+Sdd21 is fitted with 1 dB of magnitude weighted like 33 degrees of phase. The
+core's response would fit two equal real poles just as well, so it is one
+pole pair. c_out is a fitted value that also absorbs the emitter MIM's zero,
+which is why it falls to 9 fF at fast_cold. The tanh is fitted only up to
+1 dB of compression, because the degenerated pair stays linear longer and
+then compresses harder than a tanh.
+
+The fitted parameters at each corner are given below, from the `model`
+bench at the four corners (`signoff sim signoff/blodrive.toml model --corner
+tt,slow_cold,slow_hot,fast_cold`).
+
+| Parameter | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| r_in (ohm) | 50.0 | 54.3 | 54.6 | 45.7 |
+| c_in (fF) | 50.7 | 54.7 | 58.0 | 46.0 |
+| gm (S) | 0.178 | 0.171 | 0.160 | 0.194 |
+| f0 (GHz) | 57.5 | 52.3 | 44.6 | 69.2 |
+| Q | 0.78 | 0.89 | 0.87 | 0.56 |
+| c_out (fF) | 101 | 156 | 202 | 9 |
+| i_sat (mA) | 41.2 | 41.6 | 39.3 | 37.6 |
+| i_os (mA) | -34.5 | -41.8 | -37.7 | -29.2 |
+| v_0 (V) | 0.998 | 1.037 | 0.969 | 1.006 |
+| v_s (V) | 1.048 | 1.329 | 1.253 | 0.817 |
+| i_0 (mA) | -0.72 | -0.04 | -1.00 | -0.72 |
+| i_cm (mA) | 55.2 | 59.8 | 61.9 | 49.1 |
+| r_ofs (kohm) | 79.6 | 87.1 | 88.5 | 71.3 |
+| v_ofs (V) | 1.379 | 1.455 | 1.405 | 1.339 |
+| r_ref (kohm) | 2.13 | 2.23 | 2.10 | 2.11 |
+| i_q (mA) | 25.0 | 19.7 | 19.4 | 30.3 |
+
+The fit's residuals in the same run are given next. The Sdd21 figures are
+the largest errors from 0.5 GHz to 40 GHz.
+
+| Residual | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Sdd11, largest difference | 0.021 | 0.025 | 0.032 | 0.014 |
+| Sdd21 magnitude | 0.16 dB | 0.20 dB | 0.20 dB | 0.10 dB |
+| Sdd21 phase | 0.8 deg | 1.6 deg | 3.5 deg | 1.5 deg |
+| Compression steps (steps fitted) | 0.6 % (6) | 1.3 % (7) | 0.6 % (6) | 0.9 % (6) |
+| Offset | 5.7 mV | 3.8 mV | 3.3 mV | 10.2 mV |
+| Output common mode | 3.6 mV | 3.4 mV | 3.5 mV | 3.6 mV |
+
+The model's figures are compared with the transistors' below, from the same
+run. The transistor columns are the lane with the extracted core and nominal
+devices. The model's figures are the row figures `bw_error_pct`, `rlm`,
+`p1db_vppd` and `offset_min_v`.
+
+| Corner | Bandwidth, transistors / model | Error | P1dB, transistors / model | Lowest offset, model | Highest offset, model | Eye ratio, model | RLM, model |
+|---|---|---|---|---|---|---|---|
+| tt | 26.99 / 26.99 GHz | 0.004 % | 1.335 / 1.331 Vppd | -0.574 V | +0.289 V | 0.973 | 0.957 |
+| slow_cold | 24.36 / 24.19 GHz | 0.70 % | 1.404 / 1.333 Vppd | -0.544 V | +0.325 V | 0.975 | 0.957 |
+| slow_hot | 21.29 / 21.21 GHz | 0.41 % | 1.251 / 1.250 Vppd | -0.573 V | +0.240 V | 0.954 | 0.952 |
+| fast_cold | 31.00 / 31.38 GHz | 1.22 % | 1.275 / 1.233 Vppd | -0.566 V | +0.312 V | 0.964 | 0.952 |
+
+The eye and RLM come from 8191 symbols of PRBS13Q (IEEE 802.3 clause
+120.5.11.2.1, the register started from all ones) at 28 GBaud on the model,
+after 16 settling symbols, with the source sized so that the fitted linear
+gain gives 0.8 Vppd at the output. The four levels are the means of every
+symbol of each level at the best common sampling phase, and RLM follows IEEE
+802.3 clause 120D.3.1.2 from them. The picture below is `make model eye`,
+with the transistors' 64-symbol eye at tt beside the model's.
+
+![PAM-4 eye at tt, transistors with the extracted core and the model](plots/eye_model.png)
+
+## 10 Layout
 
 The core (output stage, offset stage and bias mirror) is one cell, 280.0 um
 by 244.5 um, drawn by `layout/core.tcl` in Magic from the kit's KLayout
@@ -279,7 +411,7 @@ bandwidth at slow_hot still stands at 21.3 GHz. The emitter MIM's bottom
 plate, about 8 fF to the substrate, loads EN alone. EP and EN carry 323 fF
 and 302 fF, of which 124 fF lies between them, in parallel with the 1 pF MIM.
 
-## 10 Blocks
+## 11 Blocks
 
 The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 (`spice/core.spice`, `spice/blodrive.spice`), and the coil is a lumped model
@@ -293,14 +425,16 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 | bias_mirror | degenerated reference with beta helper, VCB follower, OB follower, IBUF sink | about 4.4 mA |
 | offset_buffer | two-stage Miller op-amp in sg13_hv MOS with an rppd attenuator | 0.3 mA |
 
-## 11 Verification status
+## 12 Verification status
 
-`make check` runs the pytest cases of the measurement package, `signoff run
-signoff/core.toml` (DRC, LVS, extraction, the core's bandwidth at every
-corner and the planted layout fault) and `signoff run
-signoff/blodrive.toml` (every row on the extracted core, and the planted
-circuit fault). Every binding row is met at every corner. The lane's run ends
-open, not signed off, because the model and its row are not built yet. Those
-items are listed in `signoff/pending`, with the group delay stretch row,
-which is missed by 0.8 ps at fast_cold, and the cases listed from the design
-review.
+`make check` compiles the model, runs the pytest cases of the measurement
+package and the model fit, then `signoff run signoff/core.toml` (DRC, LVS,
+extraction, the core's bandwidth at every corner and the planted layout
+fault) and `signoff run signoff/blodrive.toml` (every row on the extracted
+core, the model rows and the two planted circuit faults). Every binding row
+is met at every corner. The stretch row `rlm` is met with 0.002 to spare at
+fast_cold, and the stretch row `group_delay` is missed by 0.8 ps at
+fast_cold. `signoff/pending` lists that miss, the cases listed from the
+design review (the cascode trough at the VOFS 1.8 V crest, the off devices
+with IREF absent, one crossed corner), the two layout capacitance budgets
+missed, and the second lane, which is later work.

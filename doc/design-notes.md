@@ -195,3 +195,20 @@ is listed in `signoff/pending`. The first cut's crossed run had also failed
 one offset sample's operating point and one power-up run; both converge with
 the `rshunt` option of section 9 (`signoff sim signoff/crossed.toml powerup
 --corner fast_hot_lowvdd`).
+
+## 19 Model compression fit
+
+The first fit of the tanh used all ten 5 GHz steps, and the model's P1dB
+came out at 1.12 Vppd against the transistors' 1.34 Vppd at tt (`signoff sim
+signoff/blodrive.toml model --corner tt`). The degenerated pair stays linear
+longer and then compresses harder than a tanh, so the deep steps pulled the
+saturation current down. The fit now stops at the first step compressed by
+1 dB, which covers the eye at 0.8 Vppd and the 1 dB point, and the model's
+P1dB is 1.33 Vppd at tt.
+
+## 20 Model offset fit
+
+The offset fit first bounded the steered current to positive values, but
+the offset falls as VOFS rises, so the fit stopped with a flat curve 461 mV
+from the transistors. The current now takes either sign, and the residual is
+5.7 mV at tt.
