@@ -434,10 +434,10 @@ fault) and `signoff run signoff/blodrive.toml` (every row on the extracted
 core, the model rows and the two planted circuit faults). `bash .ci/run` on
 a fresh clone ran all of it in 14 minutes, and both runs ended in SIGNOFF
 PASS. Both circuit faults were caught at all four corners and the layout
-fault by LVS. Every binding row is
-met at every corner. The stretch row `rlm` is met with 0.002 to spare at
-fast_cold, and the stretch row `group_delay` is missed by 0.8 ps at
-fast_cold. `signoff/pending` lists that miss, the cases listed from the
-design review (the cascode trough at the VOFS 1.8 V crest, the off devices
-with IREF absent, one crossed corner), the two layout capacitance budgets
-missed, and the second lane, which is later work.
+fault by LVS. Every binding row is met at every corner. The stretch row
+`rlm` is met with 0.002 to spare at fast_cold, and the stretch row
+`group_delay` is missed by 0.8 ps at fast_cold. `signoff/pending` lists that
+miss, the cases listed from the design review (the cascode trough at the
+VOFS 1.8 V crest, the off devices with IREF absent, one crossed corner), the
+two layout capacitance budgets missed, and the second lane, which is later
+work.
