@@ -112,16 +112,7 @@ def bandwidth(folder):
 
 
 def compression(folder):
-    source, output = [], []
-    steps = sorted(folder.glob("step_*.dat"), key=lambda path: int(path.stem.split("_")[1]))
-    if len(steps) != 10:
-        raise DataError(f"{folder}: expected 10 step_K.dat files, found {len(steps)}")
-    for path in steps:
-        _, time, data = read_wrdata(path)
-        for name, store in (("vout", output), ("vsrc", source)):
-            store.append(measure.fundamental_amplitude(time, vector(data, name, path, False),
-                                                       fit.COMPRESSION_FREQ, *fit.COMPRESSION_WINDOW))
-    value, compressed = measure.compression_point(source, output)
+    value, compressed = measure.compression_point(*fit.step_amplitudes(folder))
     if not compressed:
         raise BenchError(f"{folder}: the output never compressed by 1 dB within the steps")
     return value

@@ -29,13 +29,14 @@ C_END      = 10e-15
 I_REF      = 1e-3       # reference current that the benches supply
 
 # fit bands and weights
-INPUT_BAND       = (10e6, 15e9)
-RESPONSE_BAND    = (0.5e9, 40e9)
-PHASE_WEIGHT     = 0.3       # per 10 degrees, against 1 dB of magnitude
-Q_BOUNDS         = (0.3, 2.0)
-F0_BOUNDS        = (5e9, 200e9)
-COMPRESSION_FREQ = 5e9
+INPUT_BAND         = (10e6, 15e9)
+RESPONSE_BAND      = (0.5e9, 40e9)
+PHASE_WEIGHT       = 0.3       # per 10 degrees, against 1 dB of magnitude
+Q_BOUNDS           = (0.3, 2.0)
+F0_BOUNDS          = (5e9, 200e9)
+COMPRESSION_FREQ   = 5e9
 COMPRESSION_WINDOW = (0.4e-9, 1.4e-9)
+COMPRESSION_STEPS  = 10
 
 
 class FitError(Exception):
@@ -120,6 +121,15 @@ def need(values, count, what):
     return values
 
 
+def need_pair(x, y, count, what):
+    """Two checked vectors of equal length, sorted by the first."""
+    x, y = need(x, count, what), need(y, count, what)
+    if len(x) != len(y):
+        raise FitError(f"{what}: the two vectors differ in length")
+    order = np.argsort(x)
+    return x[order], y[order]
+
+
 def fit_input(freq, vin, iin):
     """r_in and c_in from the differential input impedance."""
     freq = need(freq, 10, "input impedance")
@@ -184,12 +194,7 @@ def fit_compression(source, output, drop_db=1.0):
     transistors compress harder than a tanh and the model serves the eye and
     the 1 dB point.
     """
-    source = need(source, 4, "compression")
-    output = need(output, 4, "compression")
-    if len(source) != len(output):
-        raise FitError("compression: source and output steps differ in number")
-    order = np.argsort(source)
-    source, output = source[order], output[order]
+    source, output = need_pair(source, output, 4, "compression")
     if np.any(source <= 0) or np.any(output <= 0):
         raise FitError("compression: step amplitudes must be positive")
     gain = 20 * np.log10((output / source) / (output[0] / source[0]))
@@ -211,12 +216,7 @@ def fit_compression(source, output, drop_db=1.0):
 
 def fit_offset(vofs, offset):
     """Offset curve in volts, scaled to currents by the DC output resistance."""
-    vofs = need(vofs, 8, "offset sweep")
-    offset = need(offset, 8, "offset sweep")
-    if len(vofs) != len(offset):
-        raise FitError("offset sweep: VOFS and offset differ in length")
-    order = np.argsort(vofs)
-    vofs, offset = vofs[order], offset[order]
+    vofs, offset = need_pair(vofs, offset, 8, "offset sweep")
     span = vofs[-1] - vofs[0]
     if span <= 0:
         raise FitError("offset sweep: VOFS does not move")
@@ -238,8 +238,7 @@ def fit_offset(vofs, offset):
 
 
 def fit_line(x, y, what):
-    x = need(x, 2, what)
-    y = need(y, 2, what)
+    x, y = need_pair(x, y, 2, what)
     slope, intercept = np.polyfit(x, y, 1)
     return float(slope), float(intercept), float(np.max(np.abs(np.polyval([slope, intercept], x) - y)))
 
@@ -247,6 +246,21 @@ def fit_line(x, y, what):
 # -----------------------------------------------------------------------------
 # One corner
 # -----------------------------------------------------------------------------
+
+def step_amplitudes(folder):
+    """Source and output fundamentals of the steps deck's step_0.dat to step_9.dat."""
+    source, output = [], []
+    for step in range(COMPRESSION_STEPS):
+        path = Path(folder) / f"step_{step}.dat"
+        if not path.is_file():
+            raise FitError(f"{folder}: step_K.dat for K = 0 to {COMPRESSION_STEPS - 1} needed, "
+                           f"{path.name} is missing")
+        _, time, data = read_wrdata(path)
+        for name, store in (("vout", output), ("vsrc", source)):
+            store.append(measure.fundamental_amplitude(time, vector(data, name, path, False),
+                                                       COMPRESSION_FREQ, *COMPRESSION_WINDOW))
+    return np.array(source), np.array(output)
+
 
 def fit_corner(folder, vdd):
     """All parameters from the transistor runs in folder, with residuals."""
@@ -266,16 +280,7 @@ def fit_corner(folder, vdd):
     residuals.update(error)
 
     # compression at 5 GHz, scaled by the fitted output network
-    source, output = [], []
-    steps = sorted(folder.glob("step_*.dat"), key=lambda p: int(p.stem.rsplit("_", 1)[1]))
-    if len(steps) < 4:
-        raise FitError(f"{folder}: needs at least 4 step_K.dat files, found {len(steps)}")
-    for step in steps:
-        _, time, data = read_wrdata(step)
-        for name, store in (("vout", output), ("vsrc", source)):
-            store.append(measure.fundamental_amplitude(time, vector(data, name, step, False),
-                                                       COMPRESSION_FREQ, *COMPRESSION_WINDOW))
-    found, error = fit_compression(np.array(source), np.array(output))
+    found, error = fit_compression(*step_amplitudes(folder))
     s = 2j * np.pi * COMPRESSION_FREQ
     params["i_sat"] = found["v_sat"] / abs(output_transimpedance(s, params["c_out"]))
     residuals.update(error)
