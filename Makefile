@@ -5,25 +5,40 @@ CONFIG   := signoff/blodrive.toml
 CORE     := signoff/core.toml
 CELLS    := input_ef output_stage offset_stage bias_mirror offset_buffer
 LEAVES   := output_stage offset_stage bias_mirror
-BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop powerup model
+BENCHES  := sparam compression offset vce power pam4 ef_ac buffer_loop mirror_loop powerup cmstep model
 CORNERS  := tt slow_cold slow_hot fast_cold
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout model eye extract typ corners crossed offset headroom plots check test clean
+.PHONY: all venv netlist layout model eye extract typ corners crossed rlm offset headroom plots check test clean
 
 all: netlist layout model
+
+# ---------------------------------------------------------------------------
+# Python venv
+# ---------------------------------------------------------------------------
+# Post steps, the model bench and the tests import numpy and scipy, and
+# signoff runs them with the first python3 on PATH, so the venv comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
 # xschem comments out the top cell's .subckt and .ends lines, so they are
 # restored here for the decks that include the netlists directly.
-netlist: $(NETLISTS) build/pam4_source.spice build/pam4.txt
+netlist: venv $(NETLISTS) build/pam4_source.spice build/pam4.txt
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -66,7 +81,7 @@ build/layout/core_schematic.spice: $(CORE_NETLISTS) spice/core.spice
 
 # Extracted core, its picture, then the core's own bench and the lane's
 # benches on it at tt
-extract: layout model doc/plots/layout.png
+extract: venv layout model doc/plots/layout.png
 	signoff extract $(CORE) core
 	signoff sim $(CORE) core_ac --corner tt --out $(RUNS)/core_ac
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --out $(RUNS)/extracted
@@ -77,12 +92,12 @@ doc/plots/layout.png: build/layout/core.gds
 
 # PAM-4 drive: 0.18 Vppd at the pins is +/-0.09 V of EMF on each side
 PAM4     := --period 35.714e-12 --settle 8
-build/pam4_source.spice: blodrive/pam4.py
+build/pam4_source.spice: blodrive/pam4.py | venv
 	@mkdir -p build
 	$(PYTHON) -m blodrive.pam4 pwl VPAMP sp spdc --low -0.09 --high 0.09 --edge 10e-12 $(PAM4) > $@
 	$(PYTHON) -m blodrive.pam4 pwl VPAMN sn sndc --low 0.09 --high -0.09 --edge 10e-12 $(PAM4) >> $@
 
-build/pam4.txt: blodrive/pam4.py
+build/pam4.txt: blodrive/pam4.py | venv
 	@mkdir -p build
 	$(PYTHON) -m blodrive.pam4 info $(PAM4) > $@
 
@@ -104,21 +119,17 @@ typ: netlist layout model
 	@cat $(RUNS)/typ-headroom/spec/headroom/tt/post.log
 
 # Every bench at every corner, the offset rows with their eight mismatch
-# samples, the headroom tables at both offset ends and the middle, and the
-# offset bench over 30 samples, whose worst ends are printed last.
+# samples, the headroom tables at both control ends and the middle, and the
+# offset bench over 60 samples, whose mean, sigma and worst ends are printed
+# last with the margin of each end in sigma.
 corners: netlist layout model
 	$(SIM) $(BENCHES) --corner $(ALL) --out $(RUNS)/corners
 	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/corners-headroom
-	$(SIM) offset --corner $(ALL) --samples 30 --out $(RUNS)/corners-offset30
+	$(SIM) offset --corner $(ALL) --samples 60 --out $(RUNS)/corners-offset60
 	@for log in $(RUNS)/corners-headroom/spec/headroom/*/post.log; do echo "=== headroom, $$log"; cat $$log; done
 	@for log in $(RUNS)/corners/spec/vce/*/post.log; do echo "=== vce, $$log"; cat $$log; done
-	@echo "=== offset over 30 samples, worst sample at each end"
-	@for corner in $(CORNERS); do \
-	  cat $(RUNS)/corners-offset30/spec/offset/$${corner}_sample_*/post.log | \
-	  awk -v corner=$$corner '$$1 == "offset_max_v" { if (high == "" || $$3 < high) high = $$3 } \
-	    $$1 == "offset_min_v" { if (low == "" || $$3 > low) low = $$3; count++ } \
-	    END { printf "%-10s %3d samples  offset_max_v >= %.4f V  offset_min_v <= %.4f V\n", corner, count, high, low }'; \
-	done
+	@echo "=== offset over 60 samples, margin of each end in sigma"
+	$(PYTHON) -m blodrive.spread $(RUNS)/corners-offset60/spec/offset $(CORNERS)
 
 offset: netlist layout model
 	$(SIM) offset --corner tt --out $(RUNS)/offset
@@ -128,18 +139,69 @@ headroom: netlist layout model
 	$(SIM) headroom --schematic --corner $(ALL) --at vofs=0.6,1.2,1.8 --out $(RUNS)/headroom
 	@for log in $(RUNS)/headroom/spec/headroom/*/post.log; do echo "=== $$log"; cat $$log; done
 
-# Crossed corners of signoff/crossed.toml, never part of CI. A miss is
+# Crossed corners of sweeps/crossed.toml, never part of CI. A miss is
 # reported and does not stop the target; rows of a single corner (gain_typ,
 # power, pam4_typ) are printed at every crossing and mean nothing there.
 CROSSED  := fast_slowpass_cold,fast_slowpass_hot,slow_fastpass_cold,slow_fastpass_hot,fast_hot_lowvdd,slow_cold_highvdd
 
 crossed: netlist layout model
-	-signoff sim signoff/crossed.toml $(BENCHES) --corner $(CROSSED) --out $(RUNS)/crossed
-	-signoff sim signoff/crossed.toml headroom --schematic --corner $(CROSSED) --out $(RUNS)/crossed-headroom
+	-signoff sim sweeps/crossed.toml $(BENCHES) --corner $(CROSSED) --out $(RUNS)/crossed
+	-signoff sim sweeps/crossed.toml headroom --schematic --corner $(CROSSED) --out $(RUNS)/crossed-headroom
 	@cat $(RUNS)/crossed/spec/table.md
 
+# PRBS13Q record on the transistors at every corner and both control ends,
+# never part of CI. A run that printed no figures is listed as failed, and
+# the target fails after the table.
+RLM_VOFS := 0.6 1.2 1.8
+
+rlm: netlist layout model build/prbs_source.spice build/prbs.txt
+	rm -rf $(RUNS)/rlm
+	-signoff sim sweeps/rlm.toml prbs --corner $(ALL) --at vofs=$(subst $(space),$(comma),$(RLM_VOFS)) --out $(RUNS)/rlm
+	@status=0; printf '%-10s %6s %8s %10s\n' corner vofs rlm eye_ratio; \
+	for corner in $(CORNERS); do for vofs in $(RLM_VOFS); do \
+	  run=$(RUNS)/rlm/spec/prbs/$${corner}_vofs_$${vofs}; \
+	  rlm=$$(awk '$$1 == "rlm" && $$2 == "=" { print $$3 }' $$run/post.log 2>/dev/null); \
+	  eye=$$(awk '$$1 == "eye_ratio" && $$2 == "=" { print $$3 }' $$run/post.log 2>/dev/null); \
+	  if [ -n "$$rlm" ] && [ -n "$$eye" ]; then printf '%-10s %6s %8.4f %10.4f\n' $$corner $$vofs $$rlm $$eye; \
+	  else printf '%-10s %6s  failed, see %s\n' $$corner $$vofs $$run; status=1; fi; \
+	done; done; exit $$status
+
+# PRBS13Q pattern of the rlm sweep, 1 Vpp on node 'pattern', which
+# benches/prbs.sp scales to 0.8 Vppd at the output. It idles at its middle
+# level for one symbol, so that the operating point and the HBT temperatures
+# start at the record's mean. The .tran card runs four symbols past the last
+# counted one, the latency range of the post step (DELAY_SYMBOLS).
+# Fields: period, edge, settling symbols, counted symbols.
+PRBS     := 35.714e-12 10e-12 16 512
+
+define PRBS_PATTERN
+import sys
+from blodrive import pam4
+period, edge = float(sys.argv[2]), float(sys.argv[3])
+settle, count = int(sys.argv[4]), int(sys.argv[5])
+cycle = pam4.prbs13q()
+if sys.argv[1] == "info":
+    print(f"period = {period:.9e}")
+    print(f"start = {(1 + settle) * period:.9e}")
+    print("symbols = " + " ".join(str(symbol) for symbol in cycle[:count]))
+else:
+    points = pam4.pwl_points(cycle[-settle:] + cycle[:count], period, -0.5, 0.5, edge, period)
+    points[:1] = [(0.0, 0.0), (period, 0.0), (period + edge, points[0][1])]
+    print(pam4.format_pwl("VPAT", "pattern", "0", points))
+    print(f".tran 0.5p {(1 + settle + count + 4) * period:.6e} 0 1p")
+endef
+export PRBS_PATTERN
+
+build/prbs_source.spice: blodrive/pam4.py | venv
+	@mkdir -p build
+	$(PYTHON) -c "$$PRBS_PATTERN" pwl $(PRBS) > $@
+
+build/prbs.txt: blodrive/pam4.py | venv
+	@mkdir -p build
+	$(PYTHON) -c "$$PRBS_PATTERN" info $(PRBS) > $@
+
 # Datasheet curves from the last corner run
-plots:
+plots: venv
 	$(PYTHON) doc/plots.py $(RUNS)/corners/spec
 
 # Model fit and PRBS13Q eye at tt, drawn beside the transistor eye
@@ -151,7 +213,7 @@ eye: netlist layout model
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: netlist layout model test

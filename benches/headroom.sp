@@ -29,6 +29,8 @@ let output_cm_v    = (v(outp) + v(outn)) / 2
 let trough_v       = output_cm_v - abs(v(outp) - v(outn)) / 2 - 0.25
 let room_v         = trough_v - pair_emitter_v - 0.045
 let cp_v           = v(xdut.xcore.cp)
-print vbe_sum_v pair_emitter_v output_cm_v trough_v room_v cp_v
+let cn_v           = v(xdut.xcore.cn)
+let ot_v           = v(xdut.xcore.xofs.ot)
+print vbe_sum_v pair_emitter_v output_cm_v trough_v room_v cp_v cn_v ot_v
 .endc
 .end

@@ -4,6 +4,7 @@ blodrive mirror_loop bench
 * ---------------------------------------------------------------------------
 .param vdd=3.3 vofs=1.2
 .include driver.spice
+.csparam rshc={rsh_rppd}
 
 * supply and reference
 VCC     vcc   0     {vdd}
@@ -36,8 +37,12 @@ let ob_v  = v(xdut.ob)
 print vbn_v vcb_v ob_v
 
 * XRC carries IREF less the base currents of the OB follower and the helper,
-* the two single devices that keep their names in the extracted core.
-let column_a = 1m - @q.xdut.xcore.xbias_xqf.qnpn13g2[ib] - @q.xdut.xcore.xbias_xqh.qnpn13g2[ib]
+* the two single devices that keep their names in the extracted core, and
+* less XRPD's current. XRPD (0.5 um by 96 um) is taken at the corner's sheet
+* resistance plus the kit's 35 ohm um at each end, without its 1 % rise at
+* 85 C.
+let rpd = rshc * 96e-6 / 0.506e-6 + 70e-6 / 0.5e-6
+let column_a = 1m - @q.xdut.xcore.xbias_xqf.qnpn13g2[ib] - @q.xdut.xcore.xbias_xqh.qnpn13g2[ib] - v(xdut.xcore.xbias_ref) / rpd
 let rc = (v(xdut.xcore.xbias_ref) - v(xdut.xcore.xbias_rcol)) / column_a
 
 * ---------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from blodrive import measure
-from blodrive.netlist import transistors
+from blodrive.netlist import GROUND, NPN_MODEL, local_mapping, read_deck, split_instance, transistors
 from blodrive.readers import (DataError, raw_node, read_key_values, read_raw, read_raw_plots,
                               read_text, read_wrdata, vector)
 
@@ -29,13 +29,52 @@ MIRROR_LINE           = "vbn"
 MIRROR_DENSITY        = 0.5e-3
 
 # design current per Nx of sources that do not run at the mirror's density
-SOURCE_DENSITY        = {"xqot": 24e-3 / 60, "xqi": 0.1e-3}
+SOURCE_DENSITY        = {"xqi": 0.1e-3}
 
-# transients of the powerup bench, with the reference current late and absent
-POWERUP_CASES         = ("iref", "noiref")
+# transients of the powerup bench, each with its figure prefix and label
+POWERUP_CASES         = {"iref": ("", "reference current late"), "noiref": ("noiref_", "reference current absent")}
 
 # collector-emitter flag of the npn13G2 model (vce_max)
 VCE_FLAG              = 1.6
+
+# signal-path npn13G2, picked by the last component of one terminal's node
+SIGNAL_GROUPS         = {
+    "followers":   ("base",      ("inp", "inn")),
+    "pair":        ("base",      ("bp", "bn")),
+    "cascodes":    ("collector", ("outp", "outn")),
+    "offset pair": ("base",      ("oa", "ob")),
+}
+
+# kit devices by how their first terminals conduct at DC
+KIT_RESISTORS         = {"rppd", "rhigh", "rsil"}
+KIT_CHANNELS          = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_OPEN              = {"cap_cmim", "cap_rfcmim", "bondpad"}
+
+# The extraction ties each floating net to ground through 1e15 ohm, and
+# rshunt adds 1e12 ohm everywhere, so resistors this large hold nothing.
+LEAK_RESISTANCE       = 1e9
+
+# SPICE value suffixes
+SPICE_SCALE           = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# schematic groups of the headroom split: role, groups, how one group is
+# picked, and the drop that the 1.0 Vppd trough takes from the DC Vce. The
+# offset pair's bases and OT hold still through the swing, so its conducting
+# device and its tail keep their DC Vce; the few mV that CP dips as its
+# cascode's current peaks are left out, as they are for the pair.
+HEADROOM_ROLES        = (
+    ("cascode_p",   ("xdut.xcore.xout.xqcp",),                        "lowest",     0.25),
+    ("cascode_n",   ("xdut.xcore.xout.xqcn",),                        "lowest",     0.25),
+    ("pair",        ("xdut.xcore.xout.xqpp", "xdut.xcore.xout.xqpn"), "lowest",     0.045),
+    ("offset",      ("xdut.xcore.xofs.xqoa", "xdut.xcore.xofs.xqob"), "conducting", 0.0),
+    ("offset_tail", ("xdut.xcore.xofs.xqot",),                        "lowest",     0.0),
+)
+
+# common-mode step: last part of the record taken as settled, and the
+# wander allowed there, both as fractions
+CMSTEP_SETTLED        = 0.2
+CMSTEP_BAND           = 0.02
 
 
 def load(folder, name):
@@ -184,6 +223,176 @@ def post_pam4(folder):
 
 
 # -----------------------------------------------------------------------------
+# prbs
+# -----------------------------------------------------------------------------
+
+# shortest record that rlm and eye_ratio are read from
+PRBS_SYMBOLS          = 512
+
+
+def post_prbs(folder):
+    path, _, time, data = load(folder, "prbs.dat")
+    vout = vector(data, "vout", path, False)
+
+    # pattern and drive
+    info_path, drive_path = Path(folder) / "prbs.txt", Path(folder) / "prbs_drive.txt"
+    info, drive = read_key_values(info_path), read_key_values(drive_path)
+    for source, entries, keys in ((info_path, info, ["period", "start", "symbols"]),
+                                  (drive_path, drive, ["drive_v", "gain_db"])):
+        if sorted(entries) != keys:
+            raise DataError(f"{source}: expected the keys {', '.join(keys)}, found {', '.join(sorted(entries))}")
+    try:
+        period, start = float(info["period"]), float(info["start"])
+        symbols = [int(word) for word in info["symbols"].split()]
+        gain_db, drive_v = float(drive["gain_db"]), float(drive["drive_v"])
+    except ValueError:
+        raise DataError(f"{info_path} or {drive_path}: a value cannot be read") from None
+    if not all(math.isfinite(value) for value in (period, start, gain_db, drive_v)) or drive_v <= 0:
+        raise DataError(f"{info_path} or {drive_path}: a value is not finite, or the drive is not positive")
+    if len(symbols) < PRBS_SYMBOLS:
+        raise DataError(f"{info_path}: {len(symbols)} symbols, the record needs at least {PRBS_SYMBOLS}")
+
+    eye = measure.pam4_eye(time, vout, period, symbols, start, 0.0, DELAY_SYMBOLS * period)
+    levels = eye["levels"]
+    return [("rlm", measure.rlm(levels)), ("eye_ratio", eye["eye_ratio"]),
+            f"{len(symbols)} symbols, levels {' '.join(f'{level:.4f}' for level in levels)} V, "
+            f"outer span {levels[3] - levels[0]:.4f} V, sampling delay {eye['delay'] * 1e12:.2f} ps",
+            f"drive {drive_v:.4f} Vpp of EMF on each side, from Sdd21 of {gain_db:.3f} dB at 1 GHz"]
+
+
+# -----------------------------------------------------------------------------
+# open bases
+# -----------------------------------------------------------------------------
+
+def spice_value(text, where):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip("{}'"))
+    if found is None:
+        raise DataError(f"{where}: value '{text}' cannot be read")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+def resistance(words, where):
+    if len(words) < 4:
+        raise DataError(f"{where}: resistor without a value")
+    word = words[3]
+    if "=" in word:
+        key, word = word.split("=", 1)
+        if key not in ("r", "resistance"):
+            raise DataError(f"{where}: resistor value expected, found '{words[3]}'")
+    return spice_value(word, where)
+
+
+def dc_paths(path, folder=None):
+    """Node pairs joined at DC, MOS channels apart, and the nodes that sources fix."""
+    top, subcircuits = read_deck(path, folder)
+    globals_ = set(GROUND)
+    for words in top:
+        if words[0] == ".global":
+            globals_.update(words[1:])
+    joins, channels, fixed = [], [], {"0"}
+
+    def walk(cards, prefix, mapping, stack):
+        for words in cards:
+            name, letter = prefix + words[0], words[0][0]
+            if letter == ".":
+                continue
+            if letter == "x":
+                nodes, model, _ = split_instance(words)
+                actual = [mapping(node) for node in nodes]
+                if model == NPN_MODEL or model in KIT_OPEN:
+                    continue
+                if model in KIT_RESISTORS:
+                    joins.append((actual[0], actual[1]))
+                elif model in KIT_CHANNELS:
+                    channels.append((actual[0], actual[2]))
+                elif model in subcircuits:
+                    cell = subcircuits[model]
+                    if model in stack:
+                        raise DataError(f"subcircuit {model} instantiates itself")
+                    if len(actual) != len(cell.ports):
+                        raise DataError(f"{name} has {len(actual)} nodes, subcircuit {model} has {len(cell.ports)} ports")
+                    walk(cell.lines, name + ".", local_mapping(cell, actual, name, globals_), stack | {model})
+                else:
+                    raise DataError(f"{name}: '{model}' is neither a subcircuit of the deck nor a known kit device")
+                continue
+            if len(words) < 3:
+                raise DataError(f"{name}: element with fewer than two nodes")
+            ends = (mapping(words[1]), mapping(words[2]))
+            if letter == "r":
+                if resistance(words, name) < LEAK_RESISTANCE:
+                    joins.append(ends)
+            elif letter == "l":
+                joins.append(ends)
+            elif letter in "veh" or (letter == "b" and any(word.startswith("v=") for word in words)):
+                joins.append(ends)
+                fixed.update(ends)
+            elif letter == "m":
+                if len(words) < 5:
+                    raise DataError(f"{name}: MOS without drain, gate, source and bulk")
+                channels.append((ends[0], mapping(words[3])))
+            elif letter not in "cigfdqbk":
+                raise DataError(f"{name}: element type '{letter}' is not known to the open-base check")
+
+    walk(top, "", lambda node: "0" if node in GROUND else node, frozenset())
+    return joins, channels, fixed
+
+
+def joined(pairs):
+    """Net finder over node pairs: nodes joined by any chain share one root."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in pairs:
+        parent[find(first)] = find(second)
+    return find
+
+
+def open_bases(path, folder=None):
+    """npn13G2 whose base nothing holds, and those among them with no emitter path.
+
+    A base is held when a DC path joins it to a source-fixed node (ground,
+    VCC, any voltage source) or to the device's own emitter, or when it sits
+    on the collector.
+    """
+    devices = transistors(path, folder)
+    joins, channels, fixed = dc_paths(path, folder)
+
+    # A MOS channel holds no base, because its gate drive is what is in doubt
+    # while the supply and the reference come up. It does give an emitter its
+    # path, so a device behind a switch is still checked.
+    through_resistors = joined(joins)
+    through_channels = joined(joins + channels)
+    held_nets = {through_resistors(node) for node in fixed}
+    emitter_nets = {through_channels(node) for node in fixed}
+
+    # A device with no DC path from its emitter cannot carry collector current,
+    # so only its collector-base junction takes the voltage: it is listed apart.
+    open_base, floating = [], []
+    for device in devices:
+        base = through_resistors(device.base)
+        if device.base == device.collector or base in held_nets or base == through_resistors(device.emitter):
+            continue
+        if through_channels(device.emitter) in emitter_nets:
+            open_base.append(device)
+        else:
+            floating.append(device)
+    return open_base, floating
+
+
+def tally(names):
+    counts = {}
+    for name in names:
+        counts[name] = counts.get(name, 0) + 1
+    return sorted(counts.items())
+
+
+# -----------------------------------------------------------------------------
 # vce, powerup and headroom
 # -----------------------------------------------------------------------------
 
@@ -219,14 +428,34 @@ def vce_extremes(folder, files):
     return devices, extremes, highest, lowest
 
 
+def last_component(node):
+    return node.lower().split(".")[-1]
+
+
+def lowest_in_signal_path(devices, extremes):
+    """Lowest Vce entry over the signal groups, and the group that holds it."""
+    lowest, holder = None, None
+    for group, (terminal, names) in SIGNAL_GROUPS.items():
+        members = [device for device in devices if last_component(getattr(device, terminal)) in names]
+        if not members:
+            raise DataError(f"no npn13G2 in the signal group '{group}' ({terminal} on {' or '.join(names)})")
+        for device in members:
+            entry = extremes[(device.path, "min")]
+            if lowest is None or entry[0] < lowest[0]:
+                lowest, holder = entry, group
+    return lowest, holder
+
+
 def post_vce(folder):
     files = sorted(Path(folder).glob("vce_*.raw"))
     if not files:
         raise DataError(f"{folder}: no vce_*.raw files")
     devices, extremes, highest, lowest = vce_extremes(folder, files)
-    lines = [("vce_max_v", highest[0]), ("vce_min_v", lowest[0]),
+    signal, group = lowest_in_signal_path(devices, extremes)
+    lines = [("vce_max_v", highest[0]), ("vce_min_v", lowest[0]), ("vce_min_signal_v", signal[0]),
              f"highest Vce {highest[0]:.4f} V in {highest[1]}, {highest[2]}",
              f"lowest Vce {lowest[0]:.4f} V in {lowest[1]}, {lowest[2]}",
+             f"lowest signal-path Vce {signal[0]:.4f} V in {signal[1]} ({group}), {signal[2]}",
              f"{'device':<40}{'Vce min (V)':>12}{'Vce max (V)':>12}"]
     for device in sorted(devices, key=lambda device: device.path):
         lines.append(f"{device.path:<40}{extremes[(device.path, 'min')][0]:12.4f}"
@@ -235,10 +464,35 @@ def post_vce(folder):
 
 
 def post_powerup(folder):
-    files = [Path(folder) / f"powerup_{case}.raw" for case in POWERUP_CASES]
-    devices, extremes, highest, _ = vce_extremes(folder, files)
+    open_base, floating = open_bases(Path(folder) / "run.sp", folder)
+    bases = {device.path: device.base for device in open_base}
+
+    # each case alone, then the highest over both
+    extremes, highest, cases = {}, None, []
+    for case, (prefix, label) in POWERUP_CASES.items():
+        devices, found, top, _ = vce_extremes(folder, [Path(folder) / f"powerup_{case}.raw"])
+        for device in devices:
+            entry = found[(device.path, "max")]
+            if (device.path, "max") not in extremes or entry[0] > extremes[(device.path, "max")][0]:
+                extremes[(device.path, "max")] = entry
+        if highest is None or top[0] > highest[0]:
+            highest = top
+        cases.append((f"{prefix}open_base_count", len(open_base)))
+        if open_base:
+            worst = max((found[(path, "max")] for path in bases), key=lambda entry: entry[0])
+            cases += [(f"{prefix}open_base_vce_max_v", worst[0]),
+                      f"{label}: highest Vce with an open base {worst[0]:.4f} V in {worst[1]} "
+                      f"(base {bases[worst[1]]}), {worst[2]}"]
+        else:
+            cases.append(f"{label}: no npn13G2 has an open base")
+
     lines = [("vce_max_ramp_v", highest[0]),
-             f"highest Vce {highest[0]:.4f} V in {highest[1]}, {highest[2]}"]
+             f"highest Vce {highest[0]:.4f} V in {highest[1]}, {highest[2]}", *cases]
+    if open_base:
+        lines.append("open bases: " + ", ".join(f"{path} (base {base})" for path, base in bases.items()))
+    if floating:
+        lines.append(f"not counted, no DC path from the emitter: {len(floating)} npn13G2 with bases on "
+                     + ", ".join(f"{base} ({count})" for base, count in tally(device.base for device in floating)))
 
     # groups of devices past the model's flag, each with its worst member
     groups = {}
@@ -264,11 +518,44 @@ def collector_current(vectors, device):
     return None
 
 
-def post_headroom(folder):
-    devices = transistors(Path(folder) / "run.sp", folder)
+def headroom_operating_point(folder):
     path = Path(folder) / "headroom.raw"
-    vectors = read_raw(path)
+    return transistors(Path(folder) / "run.sp", folder), read_raw(path), path
 
+
+def headroom_split(devices, vectors, path):
+    """Vce at DC and at the trough of the devices under each output, one figure pair each."""
+    groups = {}
+    for device in devices:
+        groups.setdefault(re.sub(r"\d+$", "", device.path), []).append(device)
+
+    figures, rows = [], []
+    for role, names, pick, drop in HEADROOM_ROLES:
+        candidates = []
+        for name in names:
+            if name not in groups:
+                raise DataError(f"{path}: no npn13G2 in {name}, needed for the headroom split")
+            members = groups[name]
+            vce = min(node_voltage(vectors, device.collector, device.path, path)[-1].real
+                      - node_voltage(vectors, device.emitter, device.path, path)[-1].real for device in members)
+            currents = [collector_current(vectors, device) for device in members]
+            candidates.append((name, vce, None if None in currents else sum(currents)))
+        if pick == "conducting":
+            if any(current is None for _, _, current in candidates):
+                raise DataError(f"{path}: collector currents of {' and '.join(names)} are not in the file")
+            name, vce, current = max(candidates, key=lambda candidate: candidate[2])
+        else:
+            name, vce, current = min(candidates, key=lambda candidate: candidate[1])
+        figures += [(f"{role}_vce_v", vce), (f"{role}_trough_v", vce - drop)]
+        current_text = "n/a" if current is None else f"{current * 1e3:.3f}"
+        rows.append(f"{role:<14}{name:<28}{current_text:>10}{vce:10.3f}{vce - drop:10.3f}{drop:8.3f}")
+
+    return figures + [f"devices under the outputs at the last point of {path.name}, trough at 1.0 Vppd",
+                      f"{'role':<14}{'group':<28}{'Ic (mA)':>10}{'Vce DC':>10}{'trough':>10}{'drop':>8}",
+                      *rows]
+
+
+def headroom_table(devices, vectors, path):
     groups = {}
     for device in devices:
         voltages = [node_voltage(vectors, node, device.path, path)[-1].real
@@ -297,6 +584,54 @@ def post_headroom(folder):
     return lines
 
 
+def post_headroom(folder):
+    devices, vectors, path = headroom_operating_point(folder)
+    return headroom_split(devices, vectors, path) + headroom_table(devices, vectors, path)
+
+
+# -----------------------------------------------------------------------------
+# cmstep
+# -----------------------------------------------------------------------------
+
+def post_cmstep(folder):
+    path, _, time, data = load(folder, "cmstep.dat")
+    common = vector(data, "cm", path, False)
+    drive = vector(data, "drive", path, False)
+    if np.any(np.diff(time) <= 0):
+        raise DataError(f"{path}: time does not increase")
+
+    # injected step and the samples before it
+    drive_step = drive[-1] - drive[0]
+    if drive_step == 0:
+        raise DataError(f"{path}: the injected current does not step")
+    start = int(np.argmax(np.abs(drive - drive[0]) > 0.01 * abs(drive_step)))
+    if start < 2:
+        raise DataError(f"{path}: no samples before the injected step")
+    initial = float(np.mean(common[:start]))
+
+    # settled level over the last part of the record
+    settled = time >= time[-1] - CMSTEP_SETTLED * (time[-1] - time[start])
+    final = float(np.mean(common[settled]))
+    step = final - initial
+    if step * drive_step <= 0:
+        raise DataError(f"{path}: the common mode moved {step * 1e3:+.2f} mV against the injected current, "
+                        f"which flows out through the back-terminations and must move it the same way")
+    wander = float(np.max(np.abs(common[settled] - final))) / abs(step)
+    if wander > CMSTEP_BAND:
+        raise DataError(f"{path}: not settled, the common mode wanders by {wander * 100:.1f} % of its step "
+                        f"over the last {CMSTEP_SETTLED * 100:g} % of the record")
+
+    # overshoot past the settled level, and the last exit from the band
+    excursion = (common[start:] - final) * np.sign(step)
+    peak = int(np.argmax(excursion))
+    outside = np.nonzero(np.abs(common[start:] - final) > CMSTEP_BAND * abs(step))[0]
+    settle = time[start + outside[-1]] - time[start] if len(outside) else 0.0
+    return [("overshoot_pct", max(0.0, float(excursion[peak])) / abs(step) * 100), ("cm_step_v", step),
+            f"common mode {initial:.4f} V to {final:.4f} V, peak {time[start + peak] * 1e12:.1f} ps and "
+            f"within {CMSTEP_BAND * 100:g} % {settle * 1e12:.1f} ps after the step starts at "
+            f"{time[start] * 1e12:.1f} ps"]
+
+
 # -----------------------------------------------------------------------------
 # command line
 # -----------------------------------------------------------------------------
@@ -306,9 +641,11 @@ BENCHES = {
     "compression": post_compression,
     "offset": post_offset,
     "pam4": post_pam4,
+    "prbs": post_prbs,
     "vce": post_vce,
     "headroom": post_headroom,
     "powerup": post_powerup,
+    "cmstep": post_cmstep,
 }
 
 

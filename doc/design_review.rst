@@ -317,3 +317,120 @@ Model review table
      - Row ``model_bandwidth`` at every corner (at most 1.22 % in the same
        run). Pytest ``tests/test_fit.py`` recovers two pole pairs
        through the coil's zero within 1 %.
+
+====================================================
+Review of the drawn core and the model, circuit part
+====================================================
+
+The landed lane was run from a fresh clone and read again at the control
+ends. The circuit and bench findings are fixed in the lane as below. The
+layout findings R34 to R36, the model findings R39 to R42, R45 and R46 and
+the lane findings R47 to R50 are listed in ``signoff/pending`` until their
+parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R27
+     - The P cascode had 0.30 V of DC Vce at slow_hot and VOFS 1.8 V, and
+       P1dB fell from 1.25 Vppd to 1.04 Vppd between VOFS 1.2 V and 1.8 V.
+     - high
+     - A 490 ohm rppd bleed from VCC into CP and CN (4 mA) lifts the output
+       common mode by about 0.2 V. VCB comes from a replica of the
+       back-termination (718 ohm, 1.5 mA from the tails' mirror), so CP
+       follows the outputs across the rppd corner and the supply. The
+       offset tail runs at the reference's density, and the attenuator
+       narrows the control range (k = 2/9).
+     - Own rows ``vce_min_signal`` (bench ``vce``, every corner at its own
+       supply, 0 C and 85 C), ``compression_vofs_low`` and
+       ``compression_vofs_high``, and the crossed-corner table of the
+       datasheet (``make crossed``).
+   * - R28
+     - The offset current had been raised for a spread that was sampling
+       noise.
+     - medium
+     - The offset current stays at 24 mA, now as twelve Nx=4 units at
+       0.5 mA per Nx. A 60-sample run at every corner shows at least three
+       sigma of margin at both ends, with the span centred near -0.175 V.
+       Spreads of two views are compared only over 60 samples or more.
+     - The 60-sample offset run of ``make corners`` (``blodrive.spread``
+       prints mean, sigma, worst and margin), recorded in the datasheet.
+   * - R29
+     - With IREF absent, REF floated and QH (and QF through RX) had an open
+       base at 2.5 V of Vce.
+     - high
+     - A 50 kohm rppd from REF to VSS holds both bases. It takes 4 % of
+       IREF, which the reference's emitter resistors (54 ohm) give back.
+     - Bench ``powerup``: IREF ramps over 1 us after VCC, and a second run
+       without IREF. It prints the count of npn13G2 whose base has no
+       resistive path (0 in both runs at every corner) and the highest Vce
+       among them.
+   * - R30
+     - VCB had no bypass and no bench looked at the cascodes' common-mode
+       loop.
+     - medium
+     - VCB has a 1 pF MIM to VCC, a 0.22 GHz corner with the replica's
+       718 ohm. With the follower gone no active loop is left on VCB.
+     - Bench ``cmstep`` (2 mA steps into both outputs with a 50 ps edge)
+       and own row ``cm_overshoot`` (at most 10 %) at every corner.
+   * - R31
+     - The headroom table hid the split between the stacked devices and
+       the control ends.
+     - medium
+     - The ``headroom`` bench prints the cascodes, the pair, the conducting
+       offset device with OT and the offset tail, each at DC and at the
+       trough, at VOFS 0.6 V, 1.2 V and 1.8 V.
+     - ``make corners`` and ``make headroom``, datasheet section 6.
+   * - R32
+     - The schematic blocks had no wire loads on their internal nets.
+     - medium
+     - ``input_ef`` and ``offset_buffer`` carry estimated loads on the
+       follower, source and buffer nets (10 fF to 40 fF, set from the
+       core's extraction for nets of the same span), and the nets between
+       blocks went from 10 fF to 20 fF.
+     - Row ``input_match``.
+   * - R33
+     - A low-frequency doublet set the group-delay figure.
+     - medium
+     - Two causes. The pair's self-heating gives a real rise of about
+       0.2 dB below 0.1 GHz, which ngspice's ``.ac`` shows with the wrong
+       sign (design notes section 25). It is bounded, not removed. The
+       offset buffer's output impedance let CP couple back through the
+       offset pair, and an emitter follower inside the buffer's loop
+       removes that part.
+     - Stretch row ``group_delay``, and the transistor PRBS13Q record of
+       ``make rlm``.
+   * - R37
+     - The mirror's reference units sat 3.5 um above the tails they set,
+       and the offset tail ran at 0.4 mA per Nx against 0.5 mA.
+     - medium
+     - The reference units sit at the tails' height, and every source on
+       VBN, the offset tail included, runs at 0.5 mA per Nx with 25 mV of
+       degeneration.
+     - The ratio table of the ``headroom`` bench at every corner.
+   * - R38
+     - Documents and comments had gone stale.
+     - low
+     - The datasheet, the schematics' comments and the layout scripts'
+       comments follow the circuit as built.
+     - Reading.
+   * - R43
+     - The planned levers alone left slow_hot 82 mV short.
+     - high
+     - The bleed moves the sum, as in R27. Design notes section 21 gives
+       the seven attempts on the schematic.
+     - Own rows ``vce_min_signal``, ``compression_vofs_low`` and
+       ``compression_vofs_high``.
+   * - R44
+     - The budget left out the offset pair's emitter node OT under CP.
+     - high
+     - The headroom split gives the conducting offset device with OT, and
+       the own Vce row holds the offset pair with the rest of the signal
+       path.
+     - Bench ``headroom`` at both control ends, row ``vce_min_signal``.

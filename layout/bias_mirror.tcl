@@ -194,16 +194,20 @@ proc draw_bias_mirror {} {
     # Lanes down the axis: VSS on Metal3 (x -5..1.6) and Metal2 (narrowed
     # beside each unit's emitter), RCOL on Metal2 (x 2..3.4), VBN on Metal4
     # (x 3.8..5). The tail rows' VBN lines cross on Metal4, the same net.
+    #
+    # Each unit sits at its row's device height, 0.48 mA in Nx=1 against
+    # the tails' 0.5 mA per Nx. Each rppd has its top strip fixed: in row
+    # T1 it stays above the tails' lower sub-row of emitter rppd, whose
+    # boxes it would meet at x = 5.2 um.
     set rref [dev bias_mirror XRR1]
     set rrw  [rppd_width $rref]
     set rrl  [rppd_length $rref]
     set lane_top 0
     set vbn_top  0
     set zones {}
-    foreach {q r slot} {XQR1 XRR1 ref_slot_t1 XQR2 XRR2 ref_slot_t2} {
-        lassign $fp($slot) sx1 sy1 sx2 sy2
-        set y  [expr {$sy1 + 16.0}]           ;# same height as the tails
-        set yr [expr {$y - 7.9 - $rrl}]
+    foreach {q r row top} {XQR1 XRR1 row_y_t1 84.23 XQR2 XRR2 row_y_t2 58.23} {
+        set y  $fp($row)
+        set yr [expr {$top - 0.13 - $rrl}]
         place [dev bias_mirror $q] 0.0 $y $q
         place $rref [expr {-$rrw / 2.0}] $yr $r
 
@@ -217,7 +221,7 @@ proc draw_bias_mirror {} {
         rect metal1 $fx1 [expr {$yr - 2.43}] [expr {-$fx1}] [expr {$yr - 0.13}]
         bias_run 1 3 $fx1 [expr {$yr - 2.43}] 1.6 [expr {$yr - 0.13}]
 
-        # collector to the RCOL lane, 0.5 mA on 0.88 um of Metal2
+        # collector to the RCOL lane, 0.48 mA on 0.88 um of Metal2
         stack 1 2 -0.925 [expr {$y + 1.02}] 0.925 [expr {$y + 1.46}]
         rect metal2 -0.925 [expr {$y + 1.02}] 3.4 [expr {$y + 1.9}]
 
@@ -232,8 +236,8 @@ proc draw_bias_mirror {} {
     }
     lassign $zones t1_lo t1_hi t2_lo t2_hi
 
-    # VSS lane, 0.5 mA from the upper unit and 1 mA below the lower one
-    # (0.14 and 0.07 mV to the star point)
+    # VSS lane, 0.48 mA from the upper unit and 0.96 mA below the lower one
+    # (0.13 and 0.07 mV to the star point)
     rect metal3 -5.0 $strap2 1.6 $t1_lo
     rect metal2 -5.0 $strap2 1.6 $t2_lo
     rect metal2 -5.0 $t2_lo -1.35 $t1_lo
@@ -341,6 +345,24 @@ proc draw_bias_mirror {} {
     rect via5 [expr {$xz + 0.1}] 43.4 [expr {$xz + $w - 0.1}] 44.4
     netlabel 4 $xz 30.0 [expr {$xz + $w}] 31.0 CZ
 
+    # XRPD, REF to VSS, lies along x just above the band, where no device
+    # or Metal1 runs. REF rises to its right end on Metal2 from XQH's base
+    # tab, and its left end drops onto the VSS line. 35 uA.
+    set name [dev bias_mirror XRPD]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set rx1 [expr {$xh - 2.3}]
+    set rx2 [expr {$xh - 1.3}]
+    set py  47.6
+    set px  [expr {$rx1 + 0.17 - $l}]
+    place $name $px $py XRPD 90
+    set pl [expr {$px - 0.43}]
+    set pr [expr {$px + $l + 0.13}]
+    rect metal2 $rx1 $ref_y1 $rx2 [expr {$py + 0.2}]
+    bias_run 1 2 $pr [expr {$py - 0.7}] [expr {$pr + 0.9}] [expr {$py + 0.2}]
+    rect metal1 [expr {$pl - 0.6}] 43.6 [expr {$pl + 0.3}] [expr {$py + 0.2}]
+    bias_run 1 2 [expr {$pl - 0.6}] 43.6 [expr {$pl + 0.3}] 44.6
+
     # XRX, IREF at the bottom and REF at the top
     set name [dev bias_mirror XRX]
     set w [rppd_width $name]
@@ -427,9 +449,14 @@ proc draw_bias_mirror {} {
     rect metal2 [expr {$xv - 0.8}] 2.6 [expr {$xv + 0.8}] [expr {$cy(XQV1) - 1.02}]
 
     # -----------------------------------------------------------------------
-    # VCB follower and VX filter (left of the row)
+    # VCB replica (left of the row)
     # -----------------------------------------------------------------------
-    # XRSNKX lies along x under the trunk lines: VX at its right end,
+    # XRVCB, the back-termination at 1/14 of its width, carries the sinks'
+    # 1.5 mA and the cascodes' base current from VCC, so VCB is a replica
+    # of the output common mode. VCB joins its trunk straight from the
+    # resistor's foot, with no follower between.
+
+    # XRSNKX lies along x under the trunk lines: VCB at its right end,
     # VSNKX at its left end
     set name [dev bias_mirror XRSNKX]
     set w [rppd_width $name]
@@ -442,43 +469,39 @@ proc draw_bias_mirror {} {
     bias_run 1 2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.3}] [expr {$sy - 0.02}]
     bias_run 1 2 $left1 [expr {$sy - $w + 0.02}] [expr {$left1 + 0.3}] [expr {$sy - 0.02}]
 
-    # XQVF, Nx=2: collector VCC (1.1 mA), base VX, emitter VCB
-    set xq -54.5
-    set yv 14.5
-    place [dev bias_mirror XQVF] $xq $yv XQVF
-    lassign [npn_base $xq $yv 2 left 2] bx1 by1 bx2 by2
-
-    # XRVCB above it, VX at the bottom and VCC at the top
+    # XRVCB, VCB at the bottom and VCC at the top: 1.5 mA and the
+    # cascodes' base current, 1.66 mA at slow_hot, on 2.09 um of rppd (0.8
+    # mA/um). Both ends are widened on Metal1 so that Via1 gets two rows or
+    # more (10 and 15 cuts, 4 and 6 mA).
     set name [dev bias_mirror XRVCB]
     set w [rppd_width $name]
     set l [rppd_length $name]
     set xr -57.0
     set yr 20.5
     place $name $xr $yr XRVCB
-    rppd_bottom $xr $yr $w 2
-    rect metal1 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + $w - 0.02}] [expr {$yr + $l + 0.9}]
-    bias_pad 5 -56.4 [expr {$yr + $l + 0.13}] -54.6 [expr {$yr + $l + 0.9}]
+    set a   [expr {$xr + 0.02}]
+    set b   [expr {$xr + $w - 0.02}]
+    set top [expr {$yr + $l + 0.13}]
+    bias_run 1 2 $a [expr {$yr - 1.1}] $b [expr {$yr - 0.13}]
+    bias_pad 5 $a $top $b [expr {$top + 1.1}]
 
-    # VX: base tab, XRVCB foot, XCV top plate and XRSNKX, Metal2
-    rect metal2 -57.0 $by1 -56.0 [expr {$yr - 0.13}]
-    rect metal2 $bx1 $by1 -56.0 $by2
+    # VCB: XRVCB's foot down 2 um of Metal2 (4 mA) to the line along x,
+    # which takes XCV's top plate and XRSNKX's right end (0.5 mA on 0.8 um)
+    rect metal2 -57.0 9.0 -55.0 [expr {$yr - 0.13}]
     rect metal2 -57.0 9.0 $right1 9.8
-    rect metal2 -57.0 9.0 -56.0 $by2
     rect metal2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.8}] 9.8
-    netlabel 2 -57.0 10.0 -56.0 10.5 VX
 
     # VSNKX: left end of XRSNKX under the row to XQV1 on Metal2
     rect metal2 $left1 2.6 [expr {$left1 + 0.8}] [expr {$sy - 0.02}]
     rect metal2 $left1 2.6 [expr {$xv + 0.8}] 3.5
     netlabel 2 -40.0 2.6 -39.0 3.5 VSNKX
 
-    # VCC: collector strap to Metal5, 1.1 um wide (2.2 mA), and a 1.8 um
-    # Metal5 riser (3.6 mA) from the rail to XRVCB's top
-    npn_collector $xq $yv 2 5
-    rect metal5 -56.4 [expr {$yv + 0.8}] [expr {$xq + 2.775}] [expr {$yv + 1.9}]
-    rect metal5 -56.4 0.5 -54.6 [expr {$yr + $l + 0.9}]
+    # VCC: a 1.8 um Metal5 riser (3.6 mA) from the rail to XRVCB's top
+    rect metal5 -56.4 0.5 -54.6 [expr {$top + 1.1}]
 
-    # VCB: emitter to XRSNK's top (1.03 mA, 1.2 um Metal4) and the trunk
+    # VCB on Metal4 from the line: 1 mA up 1.2 um (2.4 mA) to XRSNK's top,
+    # the cascodes' 0.16 mA of base current along 1.5 um (3 mA) to the
+    # trunk
     set name [dev bias_mirror XRSNK]
     set w [rppd_width $name]
     set l [rppd_length $name]
@@ -487,13 +510,11 @@ proc draw_bias_mirror {} {
     place $name $xs $ys XRSNK
     rppd_bottom $xs $ys $w 3
     rppd_top $xs $ys $w $l 4
-    npn_emitter $xq $yv 2 4
-    rect metal4 [expr {$xq + 2.775}] [expr {$yv - 0.785}] -50.1 [expr {$yv + 0.77}]
-    rect metal4 -51.3 [expr {$yv - 0.785}] -50.1 [expr {$ys + $l + 0.43}]
+    bias_run 2 4 -56.0 8.0 -52.0 9.8
+    rect metal4 -51.3 8.0 -50.1 [expr {$ys + $l + 0.43}]
     rect metal4 -51.3 [expr {$ys + $l + 0.13}] [expr {$xs + $w}] [expr {$ys + $l + 1.2}]
-    rect metal4 [expr {$xq - 0.925}] 8.0 [expr {$xq + 2.775}] [expr {$yv + 0.77}]
     lassign $fp(trunk_vcb) tx1 ty1 tx2 ty2
-    rect metal4 $tx1 8.0 [expr {$xq + 2.775}] 9.5
+    rect metal4 $tx1 8.0 -50.1 9.5
     rect metal5 $tx1 7.7 $tx2 9.8
     stack 4 5 [expr {$tx1 + 0.3}] 8.2 [expr {$tx2 - 0.3}] 9.3
     netlabel 4 [expr {$tx2 + 1.0}] 8.0 [expr {$tx2 + 2.0}] 9.5 VCB
@@ -519,7 +540,7 @@ proc draw_bias_mirror {} {
     rect metal6 [expr {$cx + 20.0}] [expr {$plate_top - 3.0}] [expr {$cx + $bx2 - 0.65}] $cz_y2
     rect metal6 [expr {$cx + 20.0}] $cz_y1 $cz_x2 $cz_y2
 
-    # XCV: VCC on the bottom plate, VX on the top plate
+    # XCV: VCB on the top plate, VCC on the bottom plate
     set name [dev bias_mirror XCV]
     lassign $::devbox($name) bx1 by1 bx2 by2
     set vx0 [expr {-59.0 - $bx2}]
@@ -534,12 +555,13 @@ proc draw_bias_mirror {} {
     # -----------------------------------------------------------------------
     # VCC rail and VSS line
     # -----------------------------------------------------------------------
-    # VCC 4.3 mA on a 2.5 um Metal5 rail (5 mA) along the bottom edge
+    # VCC, the band's own 4.3 mA, on a 2.5 um Metal5 rail (5 mA) along the
+    # bottom edge; core.tcl doubles it for the bleeds
     rect metal5 -118.0 0.5 88.0 3.0
     netlabel 5 -20.0 0.5 -18.0 2.5 VCC
 
-    # VSS line along the top edge for the taps and XCR's bottom plate; it
-    # carries no DC current
+    # VSS line along the top edge for the taps, XCR's bottom plate and
+    # XRPD's foot; it carries only XRPD's 35 uA
     rect metal2 -118.0 43.6 -5.0 44.6
     rect metal1 -1.0 43.6 118.0 44.6
     stack 1 2 -0.9 43.7 1.5 44.5

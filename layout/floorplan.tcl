@@ -28,16 +28,20 @@ set fp(output)      {-120 206  120 245}  ;# output_stage, back-terminations
 # of the cascode band, which only the VCB line (Metal4) crosses.
 
 # Reference units of the mirror sit at the centroid of the tail rows: one
-# slot on the axis in each tail row is left to bias_mirror.
+# slot on the axis in each tail row is left to bias_mirror, and the unit in
+# it takes the row's device height.
 set fp(ref_slot_t1) { -5  76    5  98}
 set fp(ref_slot_t2) { -5  50    5  72}
+set fp(row_y_t1)     88.5                ;# npn origin of row T1
+set fp(row_y_t2)     66.0                ;# npn origin of row T2
 
 # ---------------------------------------------------------------------------
 # Buses between the pair and offset bands, TopMetal1 (metal6)
 # ---------------------------------------------------------------------------
-# CN collects the P-side pair devices, the B-side offset devices and the
-# N-side cascodes, CP the mirror set. 35 mA each at the -0.4 V end, so 3 um
-# of TopMetal1 (45 mA at 15 mA/um).
+# CN collects the P-side pair devices, the B-side offset devices, the
+# N-side cascodes and the N bleed, CP the mirror set. The cascodes and the
+# bleed feed each bus from its outer end, 35 mA DC at the -0.4 V end (31
+# mA and 4.1 mA), so 3 um of TopMetal1 (45 mA at 15 mA/um).
 set fp(bus_cn) {-110 129.0 110 132.0}
 set fp(bus_cp) {-110 134.0 110 137.0}
 
@@ -59,3 +63,14 @@ set fp(trunk_ob)  { 125   5  129 127}
 # TopMetal2 spine on the axis, with the VSS pin between the two tail rows.
 set fp(vss_spine) {-10 35 10 100}
 set fp(vss_pin)   {-10 72 10 76}
+
+# ---------------------------------------------------------------------------
+# VCC
+# ---------------------------------------------------------------------------
+# The bias band's Metal5 rail is doubled on TopMetal1 and TopMetal2 along
+# the bottom edge, and a TopMetal2 riser on each side takes VCC up to the
+# bleed of its side, below the BP and BN lines. output_stage ends each
+# bleed's VCC pad on its riser.
+set fp(vcc_rail)    {-139.0 0.5  139.0   3.0}
+set fp(vcc_riser_p) {-139.0 0.5 -136.5 140.0}
+set fp(vcc_riser_n) { 136.5 0.5  139.0 140.0}

@@ -51,6 +51,12 @@ proc pin {level x1 y1 x2 y2 name} {
 
 proc npn_span {nx} { expr {($nx - 1) * 1.85} }
 
+# emitter count of a device cell, from its name (npn13G2_nx4)
+proc npn_nx {name} {
+    regexp {^npn13G2_nx([0-9]+)$} $name -> nx
+    return $nx
+}
+
 # collector strap: Metal1 strip up to metal level `to`, cuts along its length
 proc npn_collector {x y nx to} {
     set right [expr {$x + [npn_span $nx] + 0.925}]

@@ -94,7 +94,8 @@ proc draw_offset_stage {} {
         set xr [expr {$xc - $rw / 2.0}]
         place $rname $xr $yr XRD$side$index
 
-        # emitter bar down to the rppd top, 1 mA on 3.7 um of Metal2
+        # emitter bar down to the rppd top, 1.2 mA at idle and 2.4 mA at
+        # full steering on 3.7 um of Metal2 (7.4 mA)
         rppd_top $xr $yr $rw $rl 2
         rect metal2 [expr {$xc - 1.85}] [expr {$yr + $rl + 0.13}] [expr {$xc + 1.85}] [expr {$yo - 0.5}]
         netlabel 2 [expr {$xc - 1.0}] 118.5 [expr {$xc + 1.0}] 119.0 OE$side$index
@@ -114,7 +115,7 @@ proc draw_offset_stage {} {
         rect metal2 $bx1 $ly1 $bx2 $by2
         stack 2 4 $bx1 $ly1 $bx2 $ly2
 
-        # collector riser, up to 2 mA on 1.5 um of Metal3 (3 mA), landing
+        # collector riser, up to 2.4 mA on 1.5 um of Metal3 (3 mA), landing
         # with 6 TopVia1 cuts (8.4 mA). CP risers pass under bus_cn on Metal3.
         npn_collector $x $yo 2 3
         if {$side eq "A"} {
@@ -150,10 +151,10 @@ proc draw_offset_stage {} {
     netlabel 4 $tx1 $ob_y1 $tx2 $ob_y2 OB
 
     # OT strap along the row, Metal2 and Metal3 5.37 um each (21 mA against
-    # 10 mA at each end), down to row T2 at both ends outside the bands. At
-    # idle the strap lifts the end devices' feet 3.4 mV and the middle ones'
-    # 6.6 mV; the profile is even about the axis, so the A and B sets' means
-    # differ by only 0.07 mV.
+    # 12 mA at each end), down to row T2 at both ends outside the bands. At
+    # idle the strap lifts the end devices' feet 4.1 mV and the middle ones'
+    # 7.9 mV; the profile is even about the axis, so the A and B sets' means
+    # differ by only 0.08 mV.
     set edge1 122.0
     set edge2 124.5
     rect metal2 -$edge2 $ot_bot $edge2 $ot_top
@@ -181,13 +182,16 @@ proc draw_offset_stage {} {
     # -----------------------------------------------------------------------
     # Offset tail row T2, band fp(offset_tail)
     # -----------------------------------------------------------------------
-    # Ten Nx=6 tails, five each side of the reference slot at 17 um, so the
-    # 16 um emitter rppd fits under each; dummies at both ends.
-    set nx     6
+    # Twelve Nx=4 tails at 2 mA (0.5 mA per Nx, the mirror's density), six
+    # each side of the reference slot at 17 um, so the 16 um emitter rppd
+    # fits under each; dummies at both ends, which reach 2.6 um past the
+    # band into the margin beside the trunks.
+    set nx     [npn_nx [dev offset_stage XQOT1]]
+    set units  [expr {[llength [array names ::devof offset_stage.XQOT*]] / 2}]
     set half   [expr {($nx - 1) * 1.85 / 2.0}]
     set tail   17.0
     set inner  14.5
-    set yq     66.0                          ;# npn origin, collector 67.02..67.46
+    set yq     $fp(row_y_t2)                 ;# npn origin, collector 67.02..67.46
     set ename  [dev offset_stage XROT1]
     set ew     [rppd_width $ename]
     set el     [rppd_length $ename]
@@ -198,8 +202,8 @@ proc draw_offset_stage {} {
     set ot2_y1 67.02 ; set ot2_y2 71.5       ;# OT, Metal2 and Metal3
 
     set centres {}
-    for {set k 4} {$k >= 0} {incr k -1} { lappend centres [expr {-$inner - $tail * $k}] }
-    for {set k 0} {$k <= 4} {incr k} { lappend centres [expr {$inner + $tail * $k}] }
+    for {set k [expr {$units - 1}]} {$k >= 0} {incr k -1} { lappend centres [expr {-$inner - $tail * $k}] }
+    for {set k 0} {$k < $units} {incr k} { lappend centres [expr {$inner + $tail * $k}] }
     set index 0
     set vbn_right -1e9
     foreach xc $centres {
@@ -207,7 +211,7 @@ proc draw_offset_stage {} {
         set x  [expr {$xc - $half}]
         place [dev offset_stage XQOT$index] $x $yq XQOT$index
         set xr [expr {$xc - $ew / 2.0}]
-        place $ename $xr $ye XROT$index
+        place [dev offset_stage XROT$index] $xr $ye XROT$index
 
         # emitter to rppd, 2 mA on 7.4 um of Metal2
         rppd_top $xr $ye $ew $el 2
@@ -248,7 +252,7 @@ proc draw_offset_stage {} {
         offset_pad 7 [expr {$px1 + 0.5}] $foot1 [expr {$px2 - 0.5}] $foot2
     }
 
-    # VBN line, 2.68 um Metal4 from trunk_vbn; 0.27 mV at the far tail for
+    # VBN line, 2.68 um Metal4 from trunk_vbn; 0.32 mV at the far tail for
     # a beta of 300
     lassign $fp(trunk_vbn) tx1 ty1 tx2 ty2
     rect metal4 $tx1 $vbn_y1 $vbn_right $vbn_y2
@@ -257,14 +261,14 @@ proc draw_offset_stage {} {
     netlabel 4 [expr {$tx2 + 1.0}] $vbn_y1 [expr {$tx2 + 2.0}] $vbn_y2 VBN
 
     # OT strap, Metal2 and Metal3 4.48 um each per half (17.9 mA against
-    # 10 mA), left and right of the slot
+    # 12 mA), left and right of the slot
     set in [expr {$inner - 3.7}]
     foreach {x1 x2} [list -$edge2 -$in $in $edge2] {
         rect metal2 $x1 $ot2_y1 $x2 $ot2_y2
         rect metal3 $x1 $ot2_y1 $x2 $ot2_y2
     }
 
-    # OT risers at both ends, 2.5 um TopMetal1 (37 mA against 10 mA, 0.35
+    # OT risers at both ends, 2.5 um TopMetal1 (37 mA against 12 mA, 0.35
     # ohm), with 15 or more TopVia1 cuts (21 mA) at each end. The TopMetal1
     # pad grows 0.4 um round each stack for the TopVia1 enclosure.
     foreach sign {-1 1} {
@@ -284,7 +288,7 @@ proc draw_offset_stage {} {
 
     # VSS strap over row T2, TopMetal1 and TopMetal2 21 um wide, joined by
     # TopVia2 over its whole area so the feet see both layers in parallel.
-    # 10 mA each side; the far foot sits 0.125 mV above the spine's edge.
+    # 12 mA each side; the far foot sits 0.18 mV above the spine's edge.
     rect metal6 -118 50.5 118 71.5
     rect metal7 -118 50.5 118 71.5
     rect via6 -117.4 51.1 117.4 70.9

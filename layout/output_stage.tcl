@@ -47,17 +47,19 @@ proc output_tap {cell x y name} {
 # Budgets
 # ---------------------------------------------------------------------------
 # Figures of this layout. Capacitances are from `signoff extract` of the
-# standalone leaf. Resistances and drops are computed from the drawn
-# geometry with the process specification's sheet resistances (Metal5
-# 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq) and the kit's typical
-# via resistances (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a
-# cut), with the pair emitters' current shared equally.
+# core. Resistances and drops are computed from the drawn geometry with
+# the process specification's sheet resistances (Metal5 0.088, TopMetal1
+# 0.018, TopMetal2 0.011 ohm/sq) and the kit's typical via resistances
+# (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut), with the
+# pair emitters' current shared equally.
 #
 #   output wiring, OUTP and OUTN   51.4 fF each, limit 25 fF (not met; see
 #                                  below), 4.0 fF of it to the rppd body
-#   BP                             29.5 fF, limit 30 fF
+#   BP                             29.7 fF, limit 30 fF
 #   BN                             32.8 fF, limit 30 fF (not met)
-#   EP and EN                      315 fF and 294 fF, 124 fF of it EP to EN
+#   CP and CN                      199 fF and 190 fF, 4.9 fF of each from
+#                                  the bleed, no limit
+#   EP and EN                      323 fF and 302 fF, 124 fF of it EP to EN
 #   pair emitters to R_EE          EP 0.148 ohm, EN 0.179 ohm, limit 0.2 ohm
 #                                  a side
 #     device stacks                EP 0.087, EN 0.103 ohm
@@ -95,6 +97,7 @@ proc draw_output_stage {} {
     output_pair_row
     output_buses
     output_cascodes
+    output_bleeds
     output_terminations
 }
 
@@ -110,7 +113,7 @@ proc output_tail_row {} {
     set pitch  10.4
     set nx     3
     set span   [npn_span $nx]
-    set yd     88.5                      ;# npn origin, collector strip 89.52..89.96
+    set yd     $fp(row_y_t1)             ;# npn origin, collector strip 89.52..89.96
     set rname  [dev output_stage XRTP1]
     set rw     [rppd_width $rname]
     set rl     [rppd_length $rname]
@@ -541,7 +544,8 @@ proc output_buses {} {
 # ---------------------------------------------------------------------------
 # Three Nx=10 per side, abutting. Emitters go down onto a TopMetal1 strap
 # that drops on TopMetal2 past the bus end, collectors up onto a TopMetal1
-# bar. 35 mA DC per side (44 mA at the crest), 11.7 mA per device.
+# bar. Sized for 35 mA DC per side (44 mA at the crest), 11.7 mA per
+# device; with the bleed the cascodes carry 31 mA DC at the -0.4 V end.
 
 proc output_cascodes {} {
     global fp
@@ -635,6 +639,64 @@ proc output_cascodes {} {
             if {$half > 0} { set x [expr {-$x - 20.0}] }
             output_tap ptap1_w1_l20 $x 186.0 XTC[expr {$half < 0 ? "L" : "R"}]$k
         }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Bleeds into CP and CN
+# ---------------------------------------------------------------------------
+# XRBLP beside the P cascodes' emitter drop at the left edge, XRBLN its
+# mirror image at the right, both below the BP and BN lines and far from
+# the outputs. 4.1 mA each (4.35 mA at fast_cold) on 5 um of rppd (0.87
+# mA/um). Each end is widened on Metal1 for three rows of Via1 (36 cuts,
+# 14 mA) and stacked to TopMetal2 with 10 TopVia1 cuts (14 mA) and 2
+# TopVia2 cuts (20 mA). The CP or CN end at the top reaches its drop over
+# 3 um of TopMetal2 4.5 um wide (72 mA); the VCC end at the bottom meets
+# the side's VCC riser, 2.5 um of TopMetal2 (40 mA), which drops 2.7 mV
+# over its 140 um.
+
+proc output_bleeds {} {
+    global fp
+    set yr 141.0
+    foreach half {-1 1} {
+        if {$half < 0} {
+            set name XRBLP ; set riser $fp(vcc_riser_p)
+        } else {
+            set name XRBLN ; set riser $fp(vcc_riser_n)
+        }
+        set rname [dev output_stage $name]
+        set rw [rppd_width $rname]
+        set rl [rppd_length $rname]
+        set xr [expr {$half < 0 ? -128.0 : 128.0 - $rw}]
+        place $rname $xr $yr $name
+        set a [expr {$xr + 0.02}]
+        set b [expr {$xr + $rw - 0.02}]
+
+        # CP or CN end, up to TopMetal2 and across to the drop
+        set top [expr {$yr + $rl + 0.13}]
+        rect metal1 $a $top $b [expr {$top + 1.5}]
+        stack 1 2 [expr {$a + 0.1}] [expr {$top + 0.07}] [expr {$b - 0.1}] [expr {$top + 1.4}]
+        output_stack 2 5 $a $top $b [expr {$top + 3.0}]
+        rect metal6 $a $top $b [expr {$top + 5.0}]
+        rect via5 [expr {$a + 0.4}] [expr {$top + 0.4}] [expr {$b - 0.4}] [expr {$top + 2.6}]
+        set drop [expr {$half * 120.0}]
+        set x1 [expr {$half < 0 ? $a : $drop}]
+        set x2 [expr {$half < 0 ? $drop : $b}]
+        rect metal7 $x1 [expr {$top + 0.5}] $x2 [expr {$top + 5.0}]
+        rect via6 [expr {$a + 0.5}] [expr {$top + 1.0}] [expr {$b - 0.5}] [expr {$top + 4.5}]
+
+        # VCC end, up to TopMetal2 and across to the riser
+        set foot [expr {$yr - 0.13}]
+        rect metal1 $a [expr {$foot - 1.5}] $b $foot
+        stack 1 2 [expr {$a + 0.1}] [expr {$foot - 1.4}] [expr {$b - 0.1}] [expr {$foot - 0.07}]
+        output_stack 2 5 $a [expr {$foot - 3.0}] $b $foot
+        rect metal6 $a [expr {$foot - 5.0}] $b $foot
+        rect via5 [expr {$a + 0.4}] [expr {$foot - 2.6}] [expr {$b - 0.4}] [expr {$foot - 0.4}]
+        lassign $riser rx1 ry1 rx2 ry2
+        set x1 [expr {$half < 0 ? $rx1 : $a}]
+        set x2 [expr {$half < 0 ? $b : $rx2}]
+        rect metal7 $x1 [expr {$foot - 5.0}] $x2 [expr {$foot - 0.5}]
+        rect via6 [expr {$a + 0.5}] [expr {$foot - 4.5}] [expr {$b - 0.5}] [expr {$foot - 1.0}]
     }
 }
 

@@ -5,7 +5,7 @@
 * loads: its wiring comes from the extracted layout.
 
 .subckt core VCC VSS IREF LP LN OUTP OUTN BP BN OA OB VBN IBUF
-XOUT    VSS LP LN OUTP OUTN BP BN VCB VBN CP CN     output_stage
+XOUT    VCC VSS LP LN OUTP OUTN BP BN VCB VBN CP CN output_stage
 XOFS    VSS CP CN OA OB VBN                         offset_stage
 XBIAS   VCC VSS IREF VBN VCB OB IBUF                bias_mirror
 .ends core

@@ -11,10 +11,11 @@ XBUF    VCC VSS VOFS OB IBUF OA                     offset_buffer
 XLP     VCC LP VSS                                  coil
 XLN     VCC LN VSS                                  coil
 
-* wire loads
-CWINP   INP   VSS   10f
-CWINN   INN   VSS   10f
-CWBP    BP    VSS   10f
-CWBN    BN    VSS   10f
-CWOA    OA    VSS   10f
+* Wire loads between blocks, twice the first estimates as the core's
+* extraction showed for nets of the same length
+CWINP   INP   VSS   20f
+CWINN   INN   VSS   20f
+CWBP    BP    VSS   20f
+CWBN    BN    VSS   20f
+CWOA    OA    VSS   20f
 .ends blodrive

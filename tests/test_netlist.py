@@ -30,6 +30,17 @@ def edit_deck(folder, old, new):
     (folder / "run.sp").write_text(text.replace(old, new))
 
 
+# The case's nets stand in for the lane's, so every device is in a group.
+@pytest.fixture
+def signal_groups(monkeypatch):
+    monkeypatch.setattr(post, "SIGNAL_GROUPS", {
+        "followers":   ("base",      ("ina",)),
+        "pair":        ("base",      ("inb",)),
+        "cascodes":    ("collector", ("oa", "ob")),
+        "offset pair": ("base",      ("vbn",)),
+    })
+
+
 # -----------------------------------------------------------------------------
 # flattening
 # -----------------------------------------------------------------------------
@@ -84,31 +95,34 @@ def test_wrong_node_count(tmp_path):
 # vce
 # -----------------------------------------------------------------------------
 
-def test_vce_over_files_devices_and_time(folder):
+def test_vce_over_files_devices_and_time(folder, signal_groups):
     lines = post.run("vce", folder)
     values = figures(lines)
     assert values["vce_max_v"] == pytest.approx(2.05, abs=1e-9)
     assert values["vce_min_v"] == pytest.approx(0.4, abs=1e-9)
-    assert "xq9, vce_a.raw" in lines[2]
-    assert "xdut.x1.xqa2, vce_b.raw at 1e-09 s" in lines[3]
-    assert all(" = " not in line for line in lines[2:])
+    assert values["vce_min_signal_v"] == pytest.approx(0.4, abs=1e-9)
+    assert "xq9, vce_a.raw" in lines[3]
+    assert "xdut.x1.xqa2, vce_b.raw at 1e-09 s" in lines[4]
+    assert all(" = " not in line for line in lines[3:])
 
 
-def test_vce_with_files_swapped(folder):
+def test_vce_with_files_swapped(folder, signal_groups):
     (folder / "vce_a.raw").rename(folder / "vce_c.raw")
     (folder / "vce_b.raw").rename(folder / "vce_a.raw")
     lines = post.run("vce", folder)
-    assert figures(lines) == {"vce_max_v": pytest.approx(2.05), "vce_min_v": pytest.approx(0.4)}
-    assert "xq9, vce_c.raw" in lines[2] and "vce_a.raw at 1e-09 s" in lines[3]
+    assert figures(lines) == {"vce_max_v": pytest.approx(2.05), "vce_min_v": pytest.approx(0.4),
+                              "vce_min_signal_v": pytest.approx(0.4)}
+    assert "xq9, vce_c.raw" in lines[3] and "vce_a.raw at 1e-09 s" in lines[4]
 
 
-def test_vce_with_devices_reordered(folder):
+def test_vce_with_devices_reordered(folder, signal_groups):
     text = (folder / "run.sp").read_text()
     device = "XQ9     VDD  ina  EM   0    NPN13G2 Nx=2\n"
     text = text.replace(device, "").replace("V1      vdd", device + "V1      vdd")
     (folder / "run.sp").write_text(text)
     assert [device.path for device in transistors(folder / "run.sp")][0] == "xq9"
-    assert figures(post.run("vce", folder)) == {"vce_max_v": pytest.approx(2.05), "vce_min_v": pytest.approx(0.4)}
+    assert figures(post.run("vce", folder)) == {"vce_max_v": pytest.approx(2.05), "vce_min_v": pytest.approx(0.4),
+                                                "vce_min_signal_v": pytest.approx(0.4)}
 
 
 def test_vce_missing_node_vector(folder):
@@ -144,11 +158,12 @@ def powerup_files(folder, iref, noiref):
 def test_powerup_highest_over_both_cases(folder, iref, noiref):
     powerup_files(folder, iref, noiref)
     lines = post.run("powerup", folder)
-    assert figures(lines) == {"vce_max_ramp_v": pytest.approx(2.05, abs=1e-9)}
+    assert figures(lines) == {"vce_max_ramp_v": pytest.approx(2.05, abs=1e-9),
+                              "open_base_count": 0, "noiref_open_base_count": 0}
     source = "powerup_iref.raw" if iref == "vce_a.raw" else "powerup_noiref.raw"
     assert f"xq9, {source}" in lines[1]
-    assert lines[2].startswith("group over 1.6 V")
-    assert [line.split()[:3] for line in lines[3:]] == [["xq", "1", "2.0500"]]
+    assert lines[6].startswith("group over 1.6 V")
+    assert [line.split()[:3] for line in lines[7:]] == [["xq", "1", "2.0500"]]
 
 
 def test_powerup_truncated_raw(folder):
@@ -174,8 +189,12 @@ def table(lines):
     return {line.split()[0]: line.split()[1:] for line in lines[2:-1]}
 
 
+def group_table(folder):
+    return post.headroom_table(*post.headroom_operating_point(folder))
+
+
 def test_headroom_groups(folder):
-    lines = post.run("headroom", folder)
+    lines = group_table(folder)
     assert all(" = " not in line for line in lines)
     rows = table(lines)
     assert sorted(rows) == ["xdut.x1.xqa", "xdut.x1.xqtail", "xq"]
@@ -189,7 +208,7 @@ def test_headroom_groups(folder):
 
 
 def test_headroom_mirror_ratio(folder):
-    rows = table(post.run("headroom", folder))
+    rows = table(group_table(folder))
     data = read_raw(CASES / "headroom.raw")
     tail = sum(data[f"i(@q.xdut.x1.xqtail{index}.qnpn13g2[ic])"][0] for index in (1, 2))
     assert float(rows["xdut.x1.xqtail"][6]) == pytest.approx(tail / 10 / 0.5e-3, abs=1e-3)
@@ -199,7 +218,7 @@ def test_headroom_mirror_ratio(folder):
 
 def test_headroom_own_density(folder, monkeypatch):
     monkeypatch.setitem(post.SOURCE_DENSITY, "xqtail", 0.25e-3)
-    rows = table(post.run("headroom", folder))
+    rows = table(group_table(folder))
     data = read_raw(CASES / "headroom.raw")
     tail = sum(data[f"i(@q.xdut.x1.xqtail{index}.qnpn13g2[ic])"][0] for index in (1, 2))
     assert float(rows["xdut.x1.xqtail"][6]) == pytest.approx(tail / 10 / 0.25e-3, abs=1e-3)
@@ -207,7 +226,7 @@ def test_headroom_own_density(folder, monkeypatch):
 
 def test_headroom_without_currents(folder):
     (folder / "headroom_v.raw").replace(folder / "headroom.raw")
-    rows = table(post.run("headroom", folder))
+    rows = table(group_table(folder))
     assert {row[5] for row in rows.values()} == {"n/a"}
     assert rows["xdut.x1.xqa"][2:4] == ["1.100", "1.400"]
 

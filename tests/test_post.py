@@ -215,6 +215,338 @@ def test_pam4_missing_key(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# raw files and decks
+# -----------------------------------------------------------------------------
+
+def write_raw(path, vectors, plotname="Transient Analysis"):
+    """Write vectors as an ngspice ASCII raw file, the first one as the scale."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [vectors[name][point] for name in names]
+        lines += [f" {point}\t{values[0]:.9e}", *(f"\t{value:.9e}" for value in values[1:])]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, text):
+    (folder / "run.sp").write_text("test deck\n" + text + "\n.end\n")
+
+
+# -----------------------------------------------------------------------------
+# vce in the signal path
+# -----------------------------------------------------------------------------
+
+SIGNAL_DECK = """
+.subckt lane vcc inp outp oa
+xqep1   vcc   inp   efp   0     npn13G2 nx=2
+xqpp1   cn    bp    ep    0     npn13G2 nx=2
+xqcp1   outp  vcb   cp    0     npn13G2 nx=10
+xqoa1   cp    oa    ot    0     npn13G2 nx=2
+xqot1   ot    vbn   0     0     npn13G2 nx=6
+.ends
+xdut    vcc   inp   outp  oa    lane
+"""
+
+
+def write_signal_case(folder, cascode, offset):
+    """Cascode and offset pair dip to the given Vce at 1 ns and 2 ns."""
+    write_deck(folder, SIGNAL_DECK)
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    cp = np.array([1.2, 1.2, 1.2, 1.2])
+    write_raw(folder / "vce_low.raw", {
+        "time":         time,
+        "v(vcc)":       np.full(4, 3.3),
+        "v(xdut.efp)":  np.full(4, 2.3),
+        "v(xdut.cn)":   np.full(4, 1.2),
+        "v(xdut.ep)":   np.full(4, 0.7),
+        "v(outp)":      cp + np.array([0.8, cascode, 0.8, 0.8]),
+        "v(xdut.cp)":   cp,
+        "v(xdut.ot)":   cp - np.array([0.6, 0.6, offset, 0.6]),
+    })
+
+
+@pytest.mark.parametrize("cascode, offset, group, time", [(0.31, 0.35, "cascodes", "1e-09"),
+                                                          (0.35, 0.31, "offset pair", "2e-09")])
+def test_vce_signal_path_lowest(tmp_path, cascode, offset, group, time):
+    write_signal_case(tmp_path, cascode, offset)
+    lines = post.run("vce", tmp_path)
+    values = figures(lines)
+    assert values["vce_min_signal_v"] == pytest.approx(0.31, abs=1e-9)
+    assert values["vce_min_v"] == pytest.approx(0.31, abs=1e-9)
+    note = [line for line in lines if line.startswith("lowest signal-path")][0]
+    device = "xdut.xqcp1" if group == "cascodes" else "xdut.xqoa1"
+    assert f"{device} ({group}), vce_low.raw at {time} s" in note
+
+
+def test_vce_signal_path_excludes_the_tail(tmp_path):
+    write_signal_case(tmp_path, 0.5, 0.5)
+    write_raw(tmp_path / "vce_low.raw", {**post.read_raw(tmp_path / "vce_low.raw"), "v(xdut.ot)": np.full(4, 0.2)})
+    values = figures(post.run("vce", tmp_path))
+    assert values["vce_min_v"] == pytest.approx(0.2, abs=1e-9)
+    assert values["vce_min_signal_v"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_vce_signal_group_missing(tmp_path):
+    write_signal_case(tmp_path, 0.31, 0.35)
+    write_deck(tmp_path, SIGNAL_DECK.replace("xqoa1   cp    oa", "xqoa1   cp    oc"))
+    with pytest.raises(DataError, match="signal group 'offset pair'"):
+        post.run("vce", tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# powerup
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def powerup_folder(tmp_path):
+    # The typed-in raw files are kept as .txt, and the bench's names are
+    # given back here.
+    for path in (CASES / "powerup").iterdir():
+        name = path.stem + ".raw" if path.name.startswith("powerup_") else path.name
+        shutil.copy(path, tmp_path / name)
+    return tmp_path
+
+
+def edit_case(folder, old, new):
+    text = (folder / "run.sp").read_text()
+    assert old in text
+    (folder / "run.sp").write_text(text.replace(old, new))
+
+
+def test_powerup_one_open_base(powerup_folder):
+    lines = post.run("powerup", powerup_folder)
+    assert figures(lines) == {"vce_max_ramp_v": pytest.approx(3.3),
+                              "open_base_count": 1, "open_base_vce_max_v": pytest.approx(2.58),
+                              "noiref_open_base_count": 1, "noiref_open_base_vce_max_v": pytest.approx(2.71)}
+    assert "xdut.xqh (base xdut.ref), powerup_iref.raw at 5e-08 s" in lines[4]
+    assert "xdut.xqh (base xdut.ref), powerup_noiref.raw at 2e-07 s" in lines[7]
+    assert lines[9] == "not counted, no DC path from the emitter: 1 npn13G2 with bases on xdut.fb (1)"
+
+
+def test_powerup_hold_resistor_removed(powerup_folder):
+    edit_case(powerup_folder, "RHOLD   HOLD  VSS   10k\n", "")
+    values = figures(post.run("powerup", powerup_folder))
+    assert values["open_base_count"] == 2 and values["noiref_open_base_count"] == 2
+    assert values["open_base_vce_max_v"] == pytest.approx(3.3)
+    assert values["noiref_open_base_vce_max_v"] == pytest.approx(3.1)
+
+
+def test_powerup_reference_held(powerup_folder):
+    edit_case(powerup_folder, "XCR ", "XRREF   REF   VSS   VSS   rppd w=1u l=20u b=0\nXCR ")
+    lines = post.run("powerup", powerup_folder)
+    assert figures(lines) == {"vce_max_ramp_v": pytest.approx(3.3),
+                              "open_base_count": 0, "noiref_open_base_count": 0}
+    assert "reference current late: no npn13G2 has an open base" in lines
+    assert "reference current absent: no npn13G2 has an open base" in lines
+
+
+def test_powerup_missing_case(powerup_folder):
+    (powerup_folder / "powerup_noiref.raw").unlink()
+    with pytest.raises(DataError, match="powerup_noiref.raw: file not found"):
+        post.run("powerup", powerup_folder)
+
+
+def test_powerup_garbled_raw(powerup_folder):
+    text = (powerup_folder / "powerup_iref.raw").read_text()
+    (powerup_folder / "powerup_iref.raw").write_text(text.replace("2.600000e+00", "2.6OOOOOe+00", 1))
+    with pytest.raises(DataError, match="is not a number"):
+        post.run("powerup", powerup_folder)
+
+
+def test_powerup_unreadable_deck(powerup_folder):
+    edit_case(powerup_folder, "RS      VCC   SCOL  2k", "RS      VCC   SCOL  {rload}")
+    with pytest.raises(DataError, match="xdut.rs: value '{rload}' cannot be read"):
+        post.run("powerup", powerup_folder)
+    edit_case(powerup_folder, "RS      VCC   SCOL  {rload}", "XRS     VCC   SCOL  VSS   rpoly w=1u l=1u")
+    with pytest.raises(DataError, match="'rpoly' is neither"):
+        post.run("powerup", powerup_folder)
+
+
+def open_paths(folder, text):
+    write_deck(folder, text)
+    open_base, floating = post.open_bases(folder / "run.sp")
+    return sorted(device.path for device in open_base), sorted(device.path for device in floating)
+
+
+@pytest.mark.parametrize("hold, held", [
+    ("rb      b     0     10k", True),
+    ("rb      b     e     10k", True),
+    ("rb      b     0     1e15", False),
+    ("lb      b     0     1n", True),
+    ("vb      b     x     0.5\nrx      x     0     1k", True),
+    ("ib      vcc   b     1m", False),
+    ("cb      b     0     1p", False),
+    ("xmb     vcc   vcc   b     0     sg13_hv_nmos w=1u l=1u", False),
+    ("xmb     d     b     0     0     sg13_hv_nmos w=1u l=1u", False),
+    ("eb      b     0     vcc   0     0.5", True),
+])
+def test_open_base_rules(tmp_path, hold, held):
+    # the emitter's only path is a channel, which holds no base
+    deck = (f"vcc     vcc   0     3.3\nxq1     vcc   b     e     0     npn13G2\n"
+            f"xme     e     vcc   0     0     sg13_hv_nmos w=1u l=1u\n{hold}")
+    assert open_paths(tmp_path, deck) == ([] if held else ["xq1"], [])
+
+
+def test_open_base_emitter_paths(tmp_path):
+    deck = ("vcc     vcc   0     3.3\n"
+            "xq1     vcc   b1    e1    0     npn13G2\nce1     e1    0     1p\n"
+            "xq2     vcc   b2    e2    0     npn13G2\nxm2     e2    vcc   0     0     sg13_lv_nmos w=1u l=1u\n"
+            "xq3     c3    c3    e3    0     npn13G2\n")
+    assert open_paths(tmp_path, deck) == (["xq2"], ["xq1"])
+
+
+# -----------------------------------------------------------------------------
+# headroom split
+# -----------------------------------------------------------------------------
+
+HEADROOM_DECK = """
+.subckt output_stage outp outn bp bn vcb cp cn ep en
+xqcp1   outp  vcb   cp    0     npn13G2 nx=10
+xqcp2   outp  vcb   cp2   0     npn13G2 nx=10
+xqcn1   outn  vcb   cn    0     npn13G2 nx=10
+xqpp1   cn    bp    ep    0     npn13G2 nx=2
+xqpn1   cp    bn    en    0     npn13G2 nx=2
+.ends
+.subckt offset_stage cp cn oa ob vbn
+xqoa1   cp    oa    ot    0     npn13G2 nx=2
+xqob1   cn    ob    ot    0     npn13G2 nx=2
+xqot1   ot    vbn   0     0     npn13G2 nx=6
+.ends
+.subckt core outp outn bp bn oa ob vbn
+xout    outp  outn  bp    bn    vcb   cp    cn    ep    en    output_stage
+xofs    cp    cn    oa    ob    vbn   offset_stage
+.ends
+.subckt lane outp outn oa ob
+xcore   outp  outn  bp    bn    oa    ob    vbn   core
+.ends
+xdut    outp  outn  oa    ob    lane
+"""
+
+HEADROOM_POINT = {
+    "v(outp)":                1.8,
+    "v(outn)":                2.0,
+    "v(oa)":                  1.3,
+    "v(ob)":                  1.35,
+    "v(xdut.bp)":             1.5,
+    "v(xdut.bn)":             1.5,
+    "v(xdut.vbn)":            0.85,
+    "v(xdut.xcore.vcb)":      2.0,
+    "v(xdut.xcore.cp)":       1.2,
+    "v(xdut.xcore.xout.cp2)": 1.25,
+    "v(xdut.xcore.cn)":       1.1,
+    "v(xdut.xcore.ep)":       0.7,
+    "v(xdut.xcore.en)":       0.72,
+    "v(xdut.xcore.xofs.ot)":  0.5,
+    "i(@q.xdut.xcore.xofs.xqoa1.qnpn13g2[ic])": 10e-3,
+    "i(@q.xdut.xcore.xofs.xqob1.qnpn13g2[ic])": 14e-3,
+}
+
+
+@pytest.fixture
+def headroom_folder(tmp_path):
+    write_deck(tmp_path, HEADROOM_DECK)
+    write_raw(tmp_path / "headroom.raw", {name: [value] for name, value in HEADROOM_POINT.items()},
+              "Operating Point")
+    return tmp_path
+
+
+def test_headroom_split(headroom_folder):
+    lines = post.run("headroom", headroom_folder)
+    assert figures(lines) == pytest.approx({
+        "cascode_p_vce_v": 0.55,   "cascode_p_trough_v": 0.30,
+        "cascode_n_vce_v": 0.90,   "cascode_n_trough_v": 0.65,
+        "pair_vce_v": 0.40,        "pair_trough_v": 0.355,
+        "offset_vce_v": 0.60,      "offset_trough_v": 0.60,
+        "offset_tail_vce_v": 0.50, "offset_tail_trough_v": 0.50,
+    })
+    rows = {line.split()[0]: line.split()[1:] for line in lines if line.split()[0] in ("pair", "offset")}
+    assert rows["pair"][0] == "xdut.xcore.xout.xqpp"
+    assert rows["offset"][:2] == ["xdut.xcore.xofs.xqob", "14.000"]
+    assert lines[-1].startswith("ratio:")
+
+
+def test_headroom_offset_by_current(headroom_folder):
+    point = {**HEADROOM_POINT, "i(@q.xdut.xcore.xofs.xqoa1.qnpn13g2[ic])": 18e-3}
+    write_raw(headroom_folder / "headroom.raw", {name: [value] for name, value in point.items()}, "Operating Point")
+    values = figures(post.run("headroom", headroom_folder))
+    assert values["offset_vce_v"] == pytest.approx(0.7)
+
+
+def test_headroom_needs_currents_and_groups(headroom_folder):
+    point = dict(HEADROOM_POINT)
+    del point["i(@q.xdut.xcore.xofs.xqob1.qnpn13g2[ic])"]
+    write_raw(headroom_folder / "headroom.raw", {name: [value] for name, value in point.items()}, "Operating Point")
+    with pytest.raises(DataError, match="collector currents"):
+        post.run("headroom", headroom_folder)
+
+    write_raw(headroom_folder / "headroom.raw", {name: [value] for name, value in HEADROOM_POINT.items()},
+              "Operating Point")
+    write_deck(headroom_folder, HEADROOM_DECK.replace("xqot1 ", "xqtail1 "))
+    with pytest.raises(DataError, match="no npn13G2 in xdut.xcore.xofs.xqot"):
+        post.run("headroom", headroom_folder)
+
+
+# -----------------------------------------------------------------------------
+# cmstep
+# -----------------------------------------------------------------------------
+
+def write_cmstep(folder, response, step=0.1):
+    time = np.arange(5001) * 1e-12
+    after = np.clip(time - 1e-9, 0, None)
+    drive = np.where(time >= 1e-9, 2e-3, 0.0)
+    cm = 1.9 + step * np.where(time >= 1e-9, response(after), 0.0)
+    write_wrdata(folder / "cmstep.dat", ("time", time), {"cm": cm, "drive": drive})
+
+
+def second_order(damping, frequency=10e9):
+    omega = 2 * np.pi * frequency
+    damped = omega * np.sqrt(1 - damping ** 2)
+    return lambda t: 1 - np.exp(-damping * omega * t) / np.sqrt(1 - damping ** 2) * np.sin(damped * t + np.arccos(damping))
+
+
+def test_cmstep_first_order(tmp_path):
+    write_cmstep(tmp_path, lambda t: 1 - np.exp(-t / 20e-12))
+    values = figures(post.run("cmstep", tmp_path))
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["cm_step_v"] == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5, 0.7])
+def test_cmstep_second_order(tmp_path, damping):
+    write_cmstep(tmp_path, second_order(damping))
+    values = figures(post.run("cmstep", tmp_path))
+    expected = 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+    assert values["overshoot_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cmstep_swapped_sign(tmp_path):
+    write_cmstep(tmp_path, second_order(0.5), step=-0.1)
+    with pytest.raises(DataError, match="against the injected current"):
+        post.run("cmstep", tmp_path)
+
+
+def test_cmstep_not_settled(tmp_path):
+    write_cmstep(tmp_path, lambda t: 1 - 0.2 * np.cos(2 * np.pi * 5e9 * t))
+    with pytest.raises(DataError, match="not settled"):
+        post.run("cmstep", tmp_path)
+
+
+def test_cmstep_missing_and_garbled(tmp_path):
+    with pytest.raises(DataError, match="cmstep.dat: file not found"):
+        post.run("cmstep", tmp_path)
+    write_cmstep(tmp_path, second_order(0.5))
+    text = (tmp_path / "cmstep.dat").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "cmstep.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(DataError, match="line 41"):
+        post.run("cmstep", tmp_path)
+
+
+# -----------------------------------------------------------------------------
 # command line
 # -----------------------------------------------------------------------------
 

@@ -34,21 +34,21 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l9 sig_type=std_logic lab=RCOL}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l11 sig_type=std_logic lab=ER1}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {reference unit, 0.5 mA per Nx as every source} 60 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 210 0 0 {name=RR1 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {reference unit, 0.48 mA} 60 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 210 0 0 {name=RR1 w=10u l=1.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l13 sig_type=std_logic lab=ER1}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {25 mV degeneration} 60 200 0 0 0.2 0.2 {}
+T {54 ohm, sets the sources' 0.5 mA per Nx with RPD drawing 4 % of IREF} 60 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=RCOL}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l16 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=ER2}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {second reference unit} 60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 410 0 0 {name=RR2 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 410 0 0 {name=RR2 w=10u l=1.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 380 0 0 {name=l19 sig_type=std_logic lab=ER2}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {25 mV degeneration} 60 400 0 0 0.2 0.2 {}
+T {54 ohm as RR1} 60 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MH model=sg13_hv_nmos spiceprefix=X w=24u l=0.5u ng=2 m=1}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l21 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l22 sig_type=std_logic lab=VCC}
@@ -65,6 +65,10 @@ C {sg13g2_pr/rppd.sym} 20 770 0 0 {name=RB w=2u l=6.44u model=rppd body=VSS spic
 C {devices/lab_pin.sym} 20 740 0 0 {name=l29 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {1 mA bleed keeps the helper fast} 60 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 900 0 0 {name=RPD w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 k holds REF, and QH's and QF's bases, with IREF absent} 60 890 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l237 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l238 sig_type=std_logic lab=VSS}
 T {OB follower} 700 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -460 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X w=80u l=0.5u ng=4 m=1}
 C {devices/lab_pin.sym} 720 -490 0 1 {name=l31 sig_type=std_logic lab=VCC}
@@ -121,45 +125,39 @@ C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=RI w=1u l=2.825u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 720 730 0 0 {name=l65 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {80 mV, unit at a fifth of the density} 760 750 0 0 0.2 0.2 {}
-T {VCB line} 1400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=4u l=12.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {VCB from a replica of the output common mode} 1400 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=2.09u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -490 0 0 {name=l201 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1400 -430 0 0 {name=l202 sig_type=std_logic lab=VX}
-T {0.41 V at 0.5 mA, trim VCB here} 1440 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -430 0 0 {name=l202 sig_type=std_logic lab=VCB}
+T {back-termination at 1/14 width, 720 ohm, tracks the rppd corner} 1440 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CV model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l203 sig_type=std_logic lab=VX}
+C {devices/lab_pin.sym} 1400 -330 0 0 {name=l203 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1400 -270 0 0 {name=l204 sig_type=std_logic lab=VCC}
-T {1 pF holds VX to VCC} 1440 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RSNKX w=4u l=53.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -170 0 0 {name=l205 sig_type=std_logic lab=VX}
+T {1 pF bypass, 0.22 GHz against the 720 ohm} 1440 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RSNKX w=4u l=39.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -170 0 0 {name=l205 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1400 -110 0 0 {name=l206 sig_type=std_logic lab=VSNKX}
-T {3.5 k keeps QV1 under 1.4 V} 1440 -150 0 0 0.2 0.2 {}
+T {2.6 k keeps QV1 between 0.35 V and 1.4 V} 1440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1420 -10 0 1 {name=l207 sig_type=std_logic lab=VSNKX}
 C {devices/lab_pin.sym} 1380 20 0 0 {name=l208 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l209 sig_type=std_logic lab=EV1}
 C {devices/lab_pin.sym} 1420 20 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {0.5 mA sink for VX} 1460 10 0 0 0.2 0.2 {}
+T {replica sink at the tails' density} 1460 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1420 130 0 0 {name=RV1 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l211 sig_type=std_logic lab=EV1}
 C {devices/lab_pin.sym} 1420 160 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {25 mV degeneration} 1460 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1700 -460 0 0 {name=QVF model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1720 -490 0 1 {name=l213 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1680 -460 0 0 {name=l214 sig_type=std_logic lab=VX}
-C {devices/lab_pin.sym} 1720 -430 0 1 {name=l215 sig_type=std_logic lab=VCB}
-C {devices/lab_pin.sym} 1720 -460 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {follower, VCB carries the cascode base current} 1760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -140 0 0 {name=RSNK w=4u l=15.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 -140 0 0 {name=RSNK w=4u l=19.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1720 -170 0 0 {name=l217 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1720 -110 0 0 {name=l218 sig_type=std_logic lab=VSNK}
-T {1 k keeps the follower sinks under 1.4 V} 1760 -150 0 0 0.2 0.2 {}
+T {1.3 k for two units} 1760 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 20 0 0 {name=QV2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1720 -10 0 1 {name=l219 sig_type=std_logic lab=VSNK}
 C {devices/lab_pin.sym} 1680 20 0 0 {name=l220 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1720 50 0 1 {name=l221 sig_type=std_logic lab=EV2}
 C {devices/lab_pin.sym} 1720 20 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {1 mA follower bias, two units} 1760 10 0 0 0.2 0.2 {}
+T {1.5 mA through the replica in all} 1760 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RV2 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l223 sig_type=std_logic lab=EV2}
 C {devices/lab_pin.sym} 1720 160 0 0 {name=l224 sig_type=std_logic lab=VSS}

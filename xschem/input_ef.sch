@@ -396,3 +396,18 @@ C {devices/lab_pin.sym} 540 1600 0 1 {name=l286 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 1600 0 0 {name=RSN10 w=8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 1570 0 0 {name=l287 sig_type=std_logic lab=SEN10}
 C {devices/lab_pin.sym} 780 1630 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {Estimated wire loads, until the stage is drawn} 4000 1500 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4000 1600 0 0 {name=CWEFP m=1 value=40f footprint=1206 device="wire load"}
+T {ten emitters and ten diodes, two rows} 4030 1640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4000 1570 0 0 {name=l900a sig_type=std_logic lab=EFP}
+C {devices/lab_pin.sym} 4000 1630 0 0 {name=l900b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4260 1600 0 0 {name=CWEFN m=1 value=40f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4260 1570 0 0 {name=l901a sig_type=std_logic lab=EFN}
+C {devices/lab_pin.sym} 4260 1630 0 0 {name=l901b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4520 1600 0 0 {name=CWSCP m=1 value=30f footprint=1206 device="wire load"}
+T {ten source collectors and RCP, as OA in the core} 4550 1640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4520 1570 0 0 {name=l902a sig_type=std_logic lab=SCP}
+C {devices/lab_pin.sym} 4520 1630 0 0 {name=l902b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4780 1600 0 0 {name=CWSCN m=1 value=30f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4780 1570 0 0 {name=l903a sig_type=std_logic lab=SCN}
+C {devices/lab_pin.sym} 4780 1630 0 0 {name=l903b sig_type=std_logic lab=VSS}

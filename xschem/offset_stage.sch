@@ -175,85 +175,101 @@ C {devices/lab_pin.sym} 2100 600 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2340 600 0 0 {name=RDB10 w=5e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2340 570 0 0 {name=l119 sig_type=std_logic lab=OEB10}
 C {devices/lab_pin.sym} 2340 630 0 0 {name=l120 sig_type=std_logic lab=OT}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QOT1 model=npn13G2 spiceprefix=X Nx=6}
-T {tail unit, Nx 6 at 2.4 mA, below the mirror density for headroom} 30 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l121 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l122 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l123 sig_type=std_logic lab=OTE1}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QOT1 model=npn13G2 spiceprefix=X Nx=4}
+T {tail unit, Nx 4 at 2 mA, the reference's 0.5 mA per Nx} 30 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l3011 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l3012 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l3013 sig_type=std_logic lab=OTE1}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l3014 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=ROT1 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {12.5 ohm, 30 mV, sets 24 mA with the larger unit} 290 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 260 770 0 0 {name=l125 sig_type=std_logic lab=OTE1}
-C {devices/lab_pin.sym} 260 830 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 800 0 0 {name=QOT2 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l127 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l128 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l129 sig_type=std_logic lab=OTE2}
-C {devices/lab_pin.sym} 540 800 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {12.5 ohm, 25 mV as the reference} 290 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 770 0 0 {name=l3015 sig_type=std_logic lab=OTE1}
+C {devices/lab_pin.sym} 260 830 0 0 {name=l3016 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 520 800 0 0 {name=QOT2 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l3021 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l3022 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l3023 sig_type=std_logic lab=OTE2}
+C {devices/lab_pin.sym} 540 800 0 1 {name=l3024 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 800 0 0 {name=ROT2 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 780 770 0 0 {name=l131 sig_type=std_logic lab=OTE2}
-C {devices/lab_pin.sym} 780 830 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QOT3 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 1060 770 0 1 {name=l133 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l134 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1060 830 0 1 {name=l135 sig_type=std_logic lab=OTE3}
-C {devices/lab_pin.sym} 1060 800 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l3025 sig_type=std_logic lab=OTE2}
+C {devices/lab_pin.sym} 780 830 0 0 {name=l3026 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QOT3 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 1060 770 0 1 {name=l3031 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l3032 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1060 830 0 1 {name=l3033 sig_type=std_logic lab=OTE3}
+C {devices/lab_pin.sym} 1060 800 0 1 {name=l3034 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=ROT3 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l137 sig_type=std_logic lab=OTE3}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 800 0 0 {name=QOT4 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 1580 770 0 1 {name=l139 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 1540 800 0 0 {name=l140 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1580 830 0 1 {name=l141 sig_type=std_logic lab=OTE4}
-C {devices/lab_pin.sym} 1580 800 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l3035 sig_type=std_logic lab=OTE3}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l3036 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1560 800 0 0 {name=QOT4 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 1580 770 0 1 {name=l3041 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 1540 800 0 0 {name=l3042 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1580 830 0 1 {name=l3043 sig_type=std_logic lab=OTE4}
+C {devices/lab_pin.sym} 1580 800 0 1 {name=l3044 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1820 800 0 0 {name=ROT4 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1820 770 0 0 {name=l143 sig_type=std_logic lab=OTE4}
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 800 0 0 {name=QOT5 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l145 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 2060 800 0 0 {name=l146 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l147 sig_type=std_logic lab=OTE5}
-C {devices/lab_pin.sym} 2100 800 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=l3045 sig_type=std_logic lab=OTE4}
+C {devices/lab_pin.sym} 1820 830 0 0 {name=l3046 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2080 800 0 0 {name=QOT5 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 2100 770 0 1 {name=l3051 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 2060 800 0 0 {name=l3052 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2100 830 0 1 {name=l3053 sig_type=std_logic lab=OTE5}
+C {devices/lab_pin.sym} 2100 800 0 1 {name=l3054 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2340 800 0 0 {name=ROT5 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2340 770 0 0 {name=l149 sig_type=std_logic lab=OTE5}
-C {devices/lab_pin.sym} 2340 830 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QOT6 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l151 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l152 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l153 sig_type=std_logic lab=OTE6}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 260 1000 0 0 {name=ROT6 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 260 970 0 0 {name=l155 sig_type=std_logic lab=OTE6}
-C {devices/lab_pin.sym} 260 1030 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 1000 0 0 {name=QOT7 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l157 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l158 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 540 1030 0 1 {name=l159 sig_type=std_logic lab=OTE7}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=ROT7 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 780 970 0 0 {name=l161 sig_type=std_logic lab=OTE7}
-C {devices/lab_pin.sym} 780 1030 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 1000 0 0 {name=QOT8 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 1060 970 0 1 {name=l163 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l164 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1060 1030 0 1 {name=l165 sig_type=std_logic lab=OTE8}
-C {devices/lab_pin.sym} 1060 1000 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=ROT8 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 970 0 0 {name=l167 sig_type=std_logic lab=OTE8}
-C {devices/lab_pin.sym} 1300 1030 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 1000 0 0 {name=QOT9 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 1580 970 0 1 {name=l169 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 1540 1000 0 0 {name=l170 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1580 1030 0 1 {name=l171 sig_type=std_logic lab=OTE9}
-C {devices/lab_pin.sym} 1580 1000 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1820 1000 0 0 {name=ROT9 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1820 970 0 0 {name=l173 sig_type=std_logic lab=OTE9}
-C {devices/lab_pin.sym} 1820 1030 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 1000 0 0 {name=QOT10 model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 2100 970 0 1 {name=l175 sig_type=std_logic lab=OT}
-C {devices/lab_pin.sym} 2060 1000 0 0 {name=l176 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2100 1030 0 1 {name=l177 sig_type=std_logic lab=OTE10}
-C {devices/lab_pin.sym} 2100 1000 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2340 1000 0 0 {name=ROT10 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2340 970 0 0 {name=l179 sig_type=std_logic lab=OTE10}
-C {devices/lab_pin.sym} 2340 1030 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2340 770 0 0 {name=l3055 sig_type=std_logic lab=OTE5}
+C {devices/lab_pin.sym} 2340 830 0 0 {name=l3056 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2600 800 0 0 {name=QOT6 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 2620 770 0 1 {name=l3061 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 2580 800 0 0 {name=l3062 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2620 830 0 1 {name=l3063 sig_type=std_logic lab=OTE6}
+C {devices/lab_pin.sym} 2620 800 0 1 {name=l3064 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2860 800 0 0 {name=ROT6 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2860 770 0 0 {name=l3065 sig_type=std_logic lab=OTE6}
+C {devices/lab_pin.sym} 2860 830 0 0 {name=l3066 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QOT7 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l3071 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l3072 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l3073 sig_type=std_logic lab=OTE7}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l3074 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 260 1000 0 0 {name=ROT7 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 260 970 0 0 {name=l3075 sig_type=std_logic lab=OTE7}
+C {devices/lab_pin.sym} 260 1030 0 0 {name=l3076 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 520 1000 0 0 {name=QOT8 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l3081 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l3082 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l3083 sig_type=std_logic lab=OTE8}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l3084 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=ROT8 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 780 970 0 0 {name=l3085 sig_type=std_logic lab=OTE8}
+C {devices/lab_pin.sym} 780 1030 0 0 {name=l3086 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1040 1000 0 0 {name=QOT9 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l3091 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l3092 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l3093 sig_type=std_logic lab=OTE9}
+C {devices/lab_pin.sym} 1060 1000 0 1 {name=l3094 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=ROT9 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l3095 sig_type=std_logic lab=OTE9}
+C {devices/lab_pin.sym} 1300 1030 0 0 {name=l3096 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1560 1000 0 0 {name=QOT10 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 1580 970 0 1 {name=l3101 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 1540 1000 0 0 {name=l3102 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1580 1030 0 1 {name=l3103 sig_type=std_logic lab=OTE10}
+C {devices/lab_pin.sym} 1580 1000 0 1 {name=l3104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1820 1000 0 0 {name=ROT10 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l3105 sig_type=std_logic lab=OTE10}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l3106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2080 1000 0 0 {name=QOT11 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 2100 970 0 1 {name=l3111 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 2060 1000 0 0 {name=l3112 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2100 1030 0 1 {name=l3113 sig_type=std_logic lab=OTE11}
+C {devices/lab_pin.sym} 2100 1000 0 1 {name=l3114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2340 1000 0 0 {name=ROT11 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2340 970 0 0 {name=l3115 sig_type=std_logic lab=OTE11}
+C {devices/lab_pin.sym} 2340 1030 0 0 {name=l3116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2600 1000 0 0 {name=QOT12 model=npn13G2 spiceprefix=X Nx=4}
+C {devices/lab_pin.sym} 2620 970 0 1 {name=l3121 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 2580 1000 0 0 {name=l3122 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2620 1030 0 1 {name=l3123 sig_type=std_logic lab=OTE12}
+C {devices/lab_pin.sym} 2620 1000 0 1 {name=l3124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2860 1000 0 0 {name=ROT12 w=16e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2860 970 0 0 {name=l3125 sig_type=std_logic lab=OTE12}
+C {devices/lab_pin.sym} 2860 1030 0 0 {name=l3126 sig_type=std_logic lab=VSS}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {output_stage.sch : degenerated cascode pair with back-terminations} 0 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 -160 0 0 {name=p12 lab=VCC}
 C {devices/iopin.sym} -300 -120 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=LP}
 C {devices/iopin.sym} -300 -40 0 0 {name=p3 lab=LN}
@@ -283,7 +284,7 @@ C {sg13g2_pr/rppd.sym} 2340 1000 0 0 {name=RTN10 w=12e-6 l=0.5e-6 model=rppd bod
 C {devices/lab_pin.sym} 2340 970 0 0 {name=l199 sig_type=std_logic lab=TEN10}
 C {devices/lab_pin.sym} 2340 1030 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QCP1 model=npn13G2 spiceprefix=X Nx=10}
-T {cascode, 25 mA in Nx 30} 30 1240 0 0 0.2 0.2 {}
+T {cascode, 31 mA DC at the -0.4 V end, 41 mA at the crest, in Nx 30} 30 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l201 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l202 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l203 sig_type=std_logic lab=CP}
@@ -303,7 +304,7 @@ T {50 ohm back-termination, 30 um for 35 mA at 1.2 mA/um} 810 1240 0 0 0.2 0.2 {
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l213 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l214 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/npn13G2.sym} 1040 1200 0 0 {name=QCN1 model=npn13G2 spiceprefix=X Nx=10}
-T {cascode, 25 mA in Nx 30} 1070 1240 0 0 0.2 0.2 {}
+T {cascode, 31 mA DC at the -0.4 V end, 41 mA at the crest, in Nx 30} 1070 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 1170 0 1 {name=l215 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l216 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1060 1230 0 1 {name=l217 sig_type=std_logic lab=CN}
@@ -330,3 +331,12 @@ C {sg13g2_pr/cap_cmim.sym} 2340 1200 0 0 {name=CEE model=cap_cmim spiceprefix=X 
 T {1 pF emitter peaking, zero near 40 GHz} 2370 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2340 1170 0 0 {name=l231 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2340 1230 0 0 {name=l232 sig_type=std_logic lab=EN}
+T {Bleed into CP and CN} 0 1400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 1500 0 0 {name=RBLP w=5u l=9.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {490 ohm, 4 mA lifts the output common mode by 0.2 V} 60 1490 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l233 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l234 sig_type=std_logic lab=CP}
+C {sg13g2_pr/rppd.sym} 1060 1500 0 0 {name=RBLN w=5u l=9.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {light side keeps 1.5 mA at the trough, fast_cold} 1100 1490 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 1470 0 0 {name=l235 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1060 1530 0 0 {name=l236 sig_type=std_logic lab=CN}

@@ -193,7 +193,7 @@ lowering VCB costs the pair and the offset device their room at slow_cold,
 and less offset current gives back the -0.4 V margin of section 10. The case
 is listed in `signoff/pending`. The first cut's crossed run had also failed
 one offset sample's operating point and one power-up run; both converge with
-the `rshunt` option of section 9 (`signoff sim signoff/crossed.toml powerup
+the `rshunt` option of section 9 (`signoff sim sweeps/crossed.toml powerup
 --corner fast_hot_lowvdd`).
 
 ## 19 Model compression fit
@@ -212,3 +212,62 @@ The offset fit first bounded the steered current to positive values, but
 the offset falls as VOFS rises, so the fit stopped with a flat curve 461 mV
 from the transistors. The current now takes either sign, and the residual is
 5.7 mV at tt.
+
+## 21 Room at the -0.4 V end
+
+The landed lane left the P cascode 0.30 V of DC Vce at slow_hot and VOFS
+1.8 V, and its trough at 1.0 Vppd fell to 0.05 V. The fix lifts the output
+common mode with a bleed from VCC into CP and CN, and drives VCB from a
+replica of the back-termination so that CP follows the outputs. Each attempt
+below was judged on the `headroom` bench on the schematic at the four
+corners and VOFS 0.6 V, 1.2 V and 1.8 V, then on the `vce` bench at each
+corner's own supply at 0 C and 85 C.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | 4 mA bleed (549 ohm), replica 785 ohm with 1.5 mA, offset tail of twelve Nx=4 | common mode up 0.32 V at slow_hot, but CP at 0.89 V: pair 0.30 V, offset device 0.25 V |
+| 2 | replica 870 ohm | CP fell further (pair 0.19 V), because a larger drop lowers VCB |
+| 3 | replica 700 ohm | cascode trough 0.30 V at fast_cold, 85 C and 3.465 V |
+| 4 | hold resistor on REF, reference resistors 1.82 um, replica 732 ohm | mirror restored, offset device 0.30 V at slow_hot |
+| 5 | attenuator k from 2/8 to 2/9 | span centred, offset device 0.31 V at slow_hot |
+| 6 | bleed 490 ohm | common mode up a further 23 mV at slow_hot |
+| 7 | replica 718 ohm (2.09 um) | lowest signal-path Vce 0.322 V (offset device, slow_hot), 0.335 V (cascode, ff, 85 C) |
+
+The cascode's Vce follows its own Vbe, so the split that suits slow_hot
+leaves the cascode 0.1 V less when hot at the fast corner. The bleed is
+limited by the light side: at fast_cold and VOFS 1.8 V the N cascode keeps
+11.5 mA of DC and about 1.5 mA at the 1.0 Vppd crest.
+
+## 22 Offset tail 9 % low
+
+Twelve Nx=4 tail units with 16 um by 0.58 um emitter resistors gave
+21.9 mA at tt against 24 mA. The length had been set from the sheet
+resistance alone, but the kit's rppd adds about 70 ohm um of contact
+resistance over its width (4.4 ohm at 16 um), so each resistor was 13.8 ohm
+against the 12.5 ohm that gives the reference's 25 mV at 2 mA. At 0.5 um it
+is 12.5 ohm, and the tail runs at 0.95 to 1.01 of 24 mA over the corners.
+
+## 23 Hold resistor takes 4 % of the mirror
+
+The 50 kohm resistor from REF to VSS that holds QH's base with IREF absent
+takes about 39 uA of the reference, and every source fell 3.9 % (headroom
+ratio 0.961). The reference units' emitter resistors went from 1.655 um to
+1.82 um (54 ohm), which puts the tails back at 0.999 of design at tt.
+
+## 24 Common-mode step edge
+
+The first `cmstep` bench stepped 2 mA into both outputs with a 20 ps edge
+and read 15.5 % overshoot at tt, 12.4 % with VCB held by an ideal 100 pF.
+The edge rings the coil against the pad and cascode capacitance near 28 GHz,
+which no bias loop causes. The bench now uses a 50 ps edge. The landed
+follower circuit gives 9.3 % there at tt, and the replica 2.9 % (5.0 % at
+fast_cold).
+
+## 25 ngspice .ac and HBT self-heating
+
+On one npn13G2 (Nx=2, 0.52 V, 1.5 mA) the DC slope gives 34.4 mS and a
+transient after 20 ns 34.5 mS, above the isothermal 31.7 mS, while `.ac` at
+1 kHz gives 29.4 mS. The small-signal analysis takes the thermal feedback
+with the wrong sign, and the plain level 9 VBIC does the same. The lane's
+`.ac` therefore shows a dip below 0.2 GHz where a step response shows a
+0.22 dB rise (tt). The `sparam` bench's `gd_dev_ps` includes this error.
