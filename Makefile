@@ -167,38 +167,17 @@ rlm: netlist layout model build/prbs_source.spice build/prbs.txt
 	done; done; exit $$status
 
 # PRBS13Q pattern of the rlm sweep, 1 Vpp on node 'pattern', which
-# benches/prbs.sp scales to 0.8 Vppd at the output. It idles at its middle
-# level for one symbol, so that the operating point and the HBT temperatures
-# start at the record's mean. The .tran card runs four symbols past the last
-# counted one, the latency range of the post step (DELAY_SYMBOLS).
-# Fields: period, edge, settling symbols, counted symbols.
-PRBS     := 35.714e-12 10e-12 16 512
-
-define PRBS_PATTERN
-import sys
-from blodrive import pam4
-period, edge = float(sys.argv[2]), float(sys.argv[3])
-settle, count = int(sys.argv[4]), int(sys.argv[5])
-cycle = pam4.prbs13q()
-if sys.argv[1] == "info":
-    print(f"period = {period:.9e}")
-    print(f"start = {(1 + settle) * period:.9e}")
-    print("symbols = " + " ".join(str(symbol) for symbol in cycle[:count]))
-else:
-    points = pam4.pwl_points(cycle[-settle:] + cycle[:count], period, -0.5, 0.5, edge, period)
-    points[:1] = [(0.0, 0.0), (period, 0.0), (period + edge, points[0][1])]
-    print(pam4.format_pwl("VPAT", "pattern", "0", points))
-    print(f".tran 0.5p {(1 + settle + count + 4) * period:.6e} 0 1p")
-endef
-export PRBS_PATTERN
+# benches/prbs.sp scales to 0.8 Vppd at the output. The .tran card runs four
+# symbols past the last counted one, the latency range of the post step.
+PRBS     := --period 35.714e-12 --settle 16 --prbs 512 --delay 35.714e-12
 
 build/prbs_source.spice: blodrive/pam4.py | venv
 	@mkdir -p build
-	$(PYTHON) -c "$$PRBS_PATTERN" pwl $(PRBS) > $@
+	$(PYTHON) -m blodrive.pam4 pwl VPAT pattern 0 --low -0.5 --high 0.5 --edge 10e-12 --idle --tran 4 $(PRBS) > $@
 
 build/prbs.txt: blodrive/pam4.py | venv
 	@mkdir -p build
-	$(PYTHON) -c "$$PRBS_PATTERN" info $(PRBS) > $@
+	$(PYTHON) -m blodrive.pam4 info $(PRBS) > $@
 
 # Datasheet curves from the last corner run
 plots: venv

@@ -51,13 +51,16 @@ def prbs13q(seed=PRBS13_SEED):
     return [GRAY[(bits[index], bits[index + 1])] for index in range(0, len(bits), 2)]
 
 
-def pattern(settle, repeat):
-    """Settling symbols (the tail of the cycle) then the counted cycles."""
-    cycle = de_bruijn()
+def pattern(settle, repeat, prbs=0):
+    """Settling symbols (the tail of the cycle) then the counted symbols: the
+    de Bruijn cycle repeated, or the first prbs symbols of PRBS13Q."""
+    cycle = prbs13q() if prbs else de_bruijn()
     if settle > len(cycle):
         raise ValueError(f"at most {len(cycle)} settling symbols")
+    if prbs > len(cycle):
+        raise ValueError(f"at most {len(cycle)} PRBS13Q symbols")
     head = cycle[len(cycle) - settle:] if settle else []
-    return head, cycle * repeat
+    return head, cycle[:prbs] if prbs else cycle * repeat
 
 
 def pwl_points(symbols, period, low, high, edge, delay):
@@ -99,15 +102,18 @@ def main(argv=None):
             sub.add_argument("--low", type=float, required=True, help="level of symbol 0 in V")
             sub.add_argument("--high", type=float, required=True, help="level of symbol 3 in V")
             sub.add_argument("--edge", type=float, required=True, help="linear edge in s")
+            sub.add_argument("--idle", action="store_true", help="hold the middle level until the first symbol")
+            sub.add_argument("--tran", type=int, default=-1, help="add a .tran card this many symbols past the record")
         sub.add_argument("--period", type=float, required=True, help="symbol period in s")
+        sub.add_argument("--prbs", type=int, default=0, help="count this many PRBS13Q symbols, not de Bruijn cycles")
         sub.add_argument("--settle", type=int, default=0, help="settling symbols before the count")
         sub.add_argument("--repeat", type=int, default=1, help="counted cycles of 64 symbols")
         sub.add_argument("--delay", type=float, default=0.0, help="time of the first symbol in s")
     args = parser.parse_args(argv)
-    if args.period <= 0 or args.repeat < 1 or args.settle < 0:
-        parser.error("period and repeat must be positive, settle not negative")
+    if args.period <= 0 or args.repeat < 1 or args.settle < 0 or args.prbs < 0:
+        parser.error("period and repeat must be positive, settle and prbs not negative")
 
-    head, counted = pattern(args.settle, args.repeat)
+    head, counted = pattern(args.settle, args.repeat, args.prbs)
     if args.command == "info":
         start = args.delay + len(head) * args.period
         print(f"period = {args.period:.9e}")
@@ -118,7 +124,18 @@ def main(argv=None):
     if not 0 < args.edge < args.period:
         parser.error("edge must lie between 0 and one period")
     points = pwl_points(head + counted, args.period, args.low, args.high, args.edge, args.delay)
+
+    # The idle level starts the operating point and the HBT temperatures at
+    # the record's mean.
+    if args.idle:
+        if not args.delay > args.edge:
+            parser.error("--idle needs a delay longer than the edge")
+        middle = (args.low + args.high) / 2
+        points[:1] = [(0.0, middle), (args.delay, middle), (args.delay + args.edge, points[0][1])]
     print(format_pwl(args.name, args.node_p, args.node_n, points))
+    if args.tran >= 0:
+        stop = args.delay + (len(head) + len(counted) + args.tran) * args.period
+        print(f".tran 0.5p {stop:.6e} 0 1p")
     return 0
 
 

@@ -341,9 +341,9 @@ parts are built.
      - The P cascode had 0.30 V of DC Vce at slow_hot and VOFS 1.8 V, and
        P1dB fell from 1.25 Vppd to 1.04 Vppd between VOFS 1.2 V and 1.8 V.
      - high
-     - A 490 ohm rppd bleed from VCC into CP and CN (4 mA) lifts the output
-       common mode by about 0.2 V. VCB comes from a replica of the
-       back-termination (718 ohm, 1.5 mA from the tails' mirror), so CP
+     - A 400 ohm rppd bleed from VCC into CP and CN (5.1 mA) lifts the
+       output common mode by about 0.25 V. VCB comes from a replica of the
+       back-termination (698 ohm, 1.5 mA from the tails' mirror), so CP
        follows the outputs across the rppd corner and the supply. The
        offset tail runs at the reference's density, and the attenuator
        narrows the control range (k = 2/9).
@@ -375,8 +375,8 @@ parts are built.
      - VCB had no bypass and no bench looked at the cascodes' common-mode
        loop.
      - medium
-     - VCB has a 1 pF MIM to VCC, a 0.22 GHz corner with the replica's
-       718 ohm. With the follower gone no active loop is left on VCB.
+     - VCB has a 1 pF MIM to VCC, a 0.23 GHz corner with the replica's
+       698 ohm. With the follower gone no active loop is left on VCB.
      - Bench ``cmstep`` (2 mA steps into both outputs with a 50 ps edge)
        and own row ``cm_overshoot`` (at most 10 %) at every corner.
    * - R31
@@ -424,7 +424,7 @@ parts are built.
      - The planned levers alone left slow_hot 82 mV short.
      - high
      - The bleed moves the sum, as in R27. Design notes section 21 gives
-       the seven attempts on the schematic.
+       the eight attempts on the schematic.
      - Own rows ``vce_min_signal``, ``compression_vofs_low`` and
        ``compression_vofs_high``.
    * - R44

@@ -41,10 +41,10 @@ rect metal5 {*}$fp(trunk_ob)
 # ---------------------------------------------------------------------------
 # VCC rail and risers to the bleeds
 # ---------------------------------------------------------------------------
-# The bleeds take 8.6 mA at fast_cold on top of the bias band's 4.3 mA,
+# The bleeds take 10.7 mA at fast_cold on top of the bias band's 4.3 mA,
 # past the 5 mA of the band's Metal5 rail, so TopMetal1 and TopMetal2 of
 # 2.5 um (37 and 40 mA) double it, joined to it by 490 TopVia1 cuts along
-# its whole length. Each riser carries its bleed's 4.35 mA.
+# its whole length. Each riser carries its bleed's 5.35 mA.
 lassign $fp(vcc_rail) x1 y1 x2 y2
 rect metal6 $x1 $y1 $x2 $y2
 rect metal7 $x1 $y1 $x2 $y2

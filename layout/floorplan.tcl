@@ -40,8 +40,8 @@ set fp(row_y_t2)     66.0                ;# npn origin of row T2
 # ---------------------------------------------------------------------------
 # CN collects the P-side pair devices, the B-side offset devices, the
 # N-side cascodes and the N bleed, CP the mirror set. The cascodes and the
-# bleed feed each bus from its outer end, 35 mA DC at the -0.4 V end (31
-# mA and 4.1 mA), so 3 um of TopMetal1 (45 mA at 15 mA/um).
+# bleed feed each bus from its outer end, 35 mA DC at the -0.4 V end (30
+# mA and 5.1 mA), so 3 um of TopMetal1 (45 mA at 15 mA/um).
 set fp(bus_cn) {-110 129.0 110 132.0}
 set fp(bus_cp) {-110 134.0 110 137.0}
 

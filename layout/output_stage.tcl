@@ -647,12 +647,12 @@ proc output_cascodes {} {
 # ---------------------------------------------------------------------------
 # XRBLP beside the P cascodes' emitter drop at the left edge, XRBLN its
 # mirror image at the right, both below the BP and BN lines and far from
-# the outputs. 4.1 mA each (4.35 mA at fast_cold) on 5 um of rppd (0.87
-# mA/um). Each end is widened on Metal1 for three rows of Via1 (36 cuts,
+# the outputs. 5.1 mA each (5.35 mA at fast_cold) on 5 um of rppd (1.07
+# mA/um, under the 1.2 mA/um of the back-terminations). Each end is widened on Metal1 for three rows of Via1 (36 cuts,
 # 14 mA) and stacked to TopMetal2 with 10 TopVia1 cuts (14 mA) and 2
 # TopVia2 cuts (20 mA). The CP or CN end at the top reaches its drop over
 # 3 um of TopMetal2 4.5 um wide (72 mA); the VCC end at the bottom meets
-# the side's VCC riser, 2.5 um of TopMetal2 (40 mA), which drops 2.7 mV
+# the side's VCC riser, 2.5 um of TopMetal2 (40 mA), which drops 3.3 mV
 # over its 140 um.
 
 proc output_bleeds {} {

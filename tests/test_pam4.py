@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from blodrive import pam4
 from blodrive.pam4 import PRBS13_SEED, de_bruijn, main, prbs13, prbs13q
 
 
@@ -79,3 +80,20 @@ def test_prbs13_rejects_a_zero_seed():
     with pytest.raises(ValueError):
         prbs13(20, seed=0)
     assert PRBS13_SEED == 0x1FFF
+
+
+def test_prbs_record_and_its_settling_head():
+    cycle = pam4.prbs13q()
+    head, counted = pam4.pattern(3, 1, prbs=512)
+    assert counted == cycle[:512]
+    assert head == cycle[-3:]
+    with pytest.raises(ValueError):
+        pam4.pattern(0, 1, prbs=8192)
+
+
+def test_idle_pwl_starts_at_the_middle_level(capsys):
+    assert pam4.main(["pwl", "VPAT", "pattern", "0", "--low", "-0.5", "--high", "0.5", "--edge", "10e-12",
+                      "--idle", "--tran", "4", "--period", "35e-12", "--prbs", "8", "--delay", "35e-12"]) == 0
+    text = capsys.readouterr().out
+    assert "+ 0.000000e+00 0.000000e+00  3.500000e-11 0.000000e+00" in text
+    assert text.rstrip().endswith(".tran 0.5p 4.550000e-10 0 1p")

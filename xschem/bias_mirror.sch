@@ -126,14 +126,14 @@ C {devices/lab_pin.sym} 720 730 0 0 {name=l65 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {80 mV, unit at a fifth of the density} 760 750 0 0 0.2 0.2 {}
 T {VCB from a replica of the output common mode} 1400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=2.09u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=2.15u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -490 0 0 {name=l201 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1400 -430 0 0 {name=l202 sig_type=std_logic lab=VCB}
-T {back-termination at 1/14 width, 720 ohm, tracks the rppd corner} 1440 -470 0 0 0.2 0.2 {}
+T {back-termination at 1/14 width, 700 ohm, tracks the rppd corner} 1440 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CV model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
 C {devices/lab_pin.sym} 1400 -330 0 0 {name=l203 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1400 -270 0 0 {name=l204 sig_type=std_logic lab=VCC}
-T {1 pF bypass, 0.22 GHz against the 720 ohm} 1440 -310 0 0 0.2 0.2 {}
+T {1 pF bypass, 0.23 GHz against the 700 ohm} 1440 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RSNKX w=4u l=39.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -170 0 0 {name=l205 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1400 -110 0 0 {name=l206 sig_type=std_logic lab=VSNKX}

@@ -332,11 +332,11 @@ T {1 pF emitter peaking, zero near 40 GHz} 2370 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2340 1170 0 0 {name=l231 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2340 1230 0 0 {name=l232 sig_type=std_logic lab=EN}
 T {Bleed into CP and CN} 0 1400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 1500 0 0 {name=RBLP w=5u l=9.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {490 ohm, 4 mA lifts the output common mode by 0.2 V} 60 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 1500 0 0 {name=RBLP w=5u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {400 ohm, 5 mA lifts the output common mode by 0.25 V} 60 1490 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l233 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l234 sig_type=std_logic lab=CP}
-C {sg13g2_pr/rppd.sym} 1060 1500 0 0 {name=RBLN w=5u l=9.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {light side keeps 1.5 mA at the trough, fast_cold} 1100 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1060 1500 0 0 {name=RBLN w=5u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {light side keeps about 0.5 mA at the 1.0 Vppd crest, fast_cold} 1100 1490 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 1470 0 0 {name=l235 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1060 1530 0 0 {name=l236 sig_type=std_logic lab=CN}

@@ -232,11 +232,15 @@ corner's own supply at 0 C and 85 C.
 | 5 | attenuator k from 2/8 to 2/9 | span centred, offset device 0.31 V at slow_hot |
 | 6 | bleed 490 ohm | common mode up a further 23 mV at slow_hot |
 | 7 | replica 718 ohm (2.09 um) | lowest signal-path Vce 0.322 V (offset device, slow_hot), 0.335 V (cascode, ff, 85 C) |
+| 8 | with the buffer's output follower (R33), bleed 400 ohm (5.1 mA), replica 698 ohm (2.15 um) | 0.340 V (cascode, ff, 85 C), 0.348 V (cascode, tt, 85 C), 0.353 V (offset device, slow_hot) |
 
 The cascode's Vce follows its own Vbe, so the split that suits slow_hot
-leaves the cascode 0.1 V less when hot at the fast corner. The bleed is
-limited by the light side: at fast_cold and VOFS 1.8 V the N cascode keeps
-11.5 mA of DC and about 1.5 mA at the 1.0 Vppd crest.
+leaves the cascode 0.1 V less when hot at the fast corner. The output
+follower of the buffer holds OA still, so the offset device no longer rides
+up with CP and lost 8 mV, which attempt 8 gives back with 1 mA more bleed.
+The bleed is limited by the light side: at fast_cold and VOFS 1.8 V the N
+cascode keeps about 10.4 mA of DC and about 0.5 mA at the 1.0 Vppd crest,
+and P1dB at that end is 1.21 Vppd.
 
 ## 22 Offset tail 9 % low
 
@@ -271,3 +275,28 @@ transient after 20 ns 34.5 mS, above the isothermal 31.7 mS, while `.ac` at
 with the wrong sign, and the plain level 9 VBIC does the same. The lane's
 `.ac` therefore shows a dip below 0.2 GHz where a step response shows a
 0.22 dB rise (tt). The `sparam` bench's `gd_dev_ps` includes this error.
+
+## 26 Crossed corner with fast HBTs, slow passives and 85 C
+
+With the bleed and the replica in place, the crossing of ff MOS, fast HBT,
+wcs passives, 3.465 V and 85 C left the P cascode 0.239 V at the 1.0 Vppd
+trough (`signoff sim sweeps/crossed.toml vce --schematic`), while the pair
+kept 0.343 V and the offset device 0.716 V. The fast HBTs give the lowest
+Vbe, so the cascode's share of the room is smallest, and the offset pair is
+fully steered there (-0.60 V), so the heavy side sits deepest. Three
+attempts were run on the schematic at that crossing and at slow_cold.
+
+| Attempt | Change | P cascode at the crossing | Locked corners |
+|---|---|---|---|
+| 1 | bleed 5.1 mA (398 ohm) | 0.267 V | slow_hot unchanged (offset device 0.322 V), fast_cold P1dB at VOFS 1.8 V 1.21 Vppd |
+| 2 | attenuator k 2/10, bleed 4.1 mA | 0.240 V | slow_cold's lowest offset sample -0.453 V, the +0.05 V end 0.094 V at the crossing |
+| 3 | both | 0.272 V | as attempts 1 and 2 |
+
+The narrower range does nothing where the pair is already fully steered, and
+each mA of bleed gives the cascode about 28 mV while taking the light side's
+trough current towards zero at fast_cold. Moving the replica's split towards
+the cascode takes the same room from the offset device at slow_hot, which
+has 22 mV above the row. The design takes attempt 1's bleed with the split
+moved back towards the offset device (section 21, attempt 8) and keeps
+k = 2/9, and the crossing is listed in `signoff/pending` with its figure from
+`make crossed`.
