@@ -174,17 +174,22 @@ def transistors(path, folder=None):
                 found.append(Transistor(name, actual[0], actual[1], actual[2],
                                         number(parameters.get("nx", "1"))))
             elif model in subcircuits:
-                cell = subcircuits[model]
-                if model in stack:
-                    raise DataError(f"subcircuit {model} instantiates itself")
-                if len(actual) != len(cell.ports):
-                    raise DataError(f"{name} has {len(actual)} nodes, subcircuit {model} has {len(cell.ports)} ports")
-                walk(cell.lines, name + ".", local_mapping(cell, actual, name, globals_), stack | {model})
+                walk(*descend(subcircuits, model, actual, name, stack, globals_))
 
     walk(top, "", lambda node: "0" if node in GROUND else node, frozenset())
     if not found:
         raise DataError(f"{path}: no npn13G2 instance found")
     return found
+
+
+def descend(subcircuits, model, actual, name, stack, globals_):
+    """Cards, name prefix, node mapping and stack inside one subcircuit instance."""
+    cell = subcircuits[model]
+    if model in stack:
+        raise DataError(f"subcircuit {model} instantiates itself")
+    if len(actual) != len(cell.ports):
+        raise DataError(f"{name} has {len(actual)} nodes, subcircuit {model} has {len(cell.ports)} ports")
+    return cell.lines, name + ".", local_mapping(cell, actual, name, globals_), stack | {model}
 
 
 def local_mapping(cell, actual, name, globals_):

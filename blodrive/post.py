@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from blodrive import measure
-from blodrive.netlist import GROUND, NPN_MODEL, local_mapping, read_deck, split_instance, transistors
+from blodrive.netlist import GROUND, NPN_MODEL, descend, read_deck, split_instance, transistors
 from blodrive.readers import (DataError, raw_node, read_key_values, read_raw, read_raw_plots,
                               read_text, read_wrdata, vector)
 
@@ -306,12 +306,7 @@ def dc_paths(path, folder=None):
                 elif model in KIT_CHANNELS:
                     channels.append((actual[0], actual[2]))
                 elif model in subcircuits:
-                    cell = subcircuits[model]
-                    if model in stack:
-                        raise DataError(f"subcircuit {model} instantiates itself")
-                    if len(actual) != len(cell.ports):
-                        raise DataError(f"{name} has {len(actual)} nodes, subcircuit {model} has {len(cell.ports)} ports")
-                    walk(cell.lines, name + ".", local_mapping(cell, actual, name, globals_), stack | {model})
+                    walk(*descend(subcircuits, model, actual, name, stack, globals_))
                 else:
                     raise DataError(f"{name}: '{model}' is neither a subcircuit of the deck nor a known kit device")
                 continue

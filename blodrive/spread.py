@@ -53,6 +53,26 @@ def margins(logs):
     }
 
 
+def sigma_ratio(first, second, level=0.9):
+    """Ratio of two sigmas and its confidence interval from the F distribution.
+
+    first and second are lists of samples; the interval holds the true ratio
+    with the given probability when both are normal and independent.
+    """
+    from scipy.stats import f as fisher
+
+    _, first_sigma = statistics(first)
+    _, second_sigma = statistics(second)
+    if second_sigma == 0:
+        raise DataError("the second view's samples do not differ")
+    ratio = first_sigma / second_sigma
+    first_free, second_free = len(first) - 1, len(second) - 1
+    tail = (1 - level) / 2
+    low = ratio / math.sqrt(fisher.ppf(1 - tail, first_free, second_free))
+    high = ratio / math.sqrt(fisher.ppf(tail, first_free, second_free))
+    return ratio, low, high
+
+
 def corner_logs(folder, corner):
     logs = sorted(Path(folder).glob(f"{corner}_sample_*/post.log"))
     if not logs:
@@ -60,12 +80,27 @@ def corner_logs(folder, corner):
     return logs
 
 
+def compare(folder, other, corners):
+    lines = [f"{'corner':<10}{'samples':>9}  {'end':<6}{'sigma ratio':>12}{'90 % interval':>18}"]
+    for corner in corners:
+        ends = [[sample_ends(path) for path in corner_logs(view, corner)] for view in (folder, other)]
+        for index, end in enumerate(("high", "low")):
+            ratio, low, high = sigma_ratio([pair[index] for pair in ends[0]], [pair[index] for pair in ends[1]])
+            lines.append(f"{corner:<10}{len(ends[0]):>4}/{len(ends[1]):<4}  {end:<6}{ratio:12.3f}"
+                         f"{low:10.3f} to {high:.3f}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blodrive.spread")
     parser.add_argument("folder", help="the offset bench's folder of a signoff run, spec/offset")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--against", help="a second view's offset folder: print the sigma ratio")
     args = parser.parse_args(argv)
     try:
+        if args.against:
+            print("\n".join(compare(args.folder, args.against, args.corners)))
+            return 0
         lines = [f"{'corner':<10}{'samples':>8}  {'end':<6}{'mean (V)':>10}{'sigma (V)':>11}"
                  f"{'worst (V)':>11}{'margin (sigma)':>16}"]
         for corner in args.corners:

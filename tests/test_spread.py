@@ -90,3 +90,30 @@ def test_command_line_fails_on_missing_corner(tmp_path, capsys):
     assert spread.main([str(tmp_path), "tt"]) == 0
     assert "margin" in capsys.readouterr().out
     assert spread.main([str(tmp_path), "tt", "fast_cold"]) == 1
+
+
+def test_sigma_ratio_interval_holds_the_ratio_and_narrows_with_samples():
+    wide = [0.0, 0.2, 0.4, 0.2, 0.0, 0.4]
+    narrow = [0.0, 0.1, 0.2, 0.1, 0.0, 0.2]
+    ratio, low, high = spread.sigma_ratio(wide, narrow)
+    assert ratio == pytest.approx(2.0)
+    assert low < 2.0 < high
+    ratio_more, low_more, high_more = spread.sigma_ratio(wide * 10, narrow * 10)
+    assert ratio_more == pytest.approx(2.0, rel=0.01)
+    assert high_more - low_more < high - low
+    swapped, swapped_low, swapped_high = spread.sigma_ratio(narrow, wide)
+    assert swapped == pytest.approx(0.5)
+    assert swapped_low == pytest.approx(1 / high)
+    assert swapped_high == pytest.approx(1 / low)
+
+
+def test_compare_needs_both_views(tmp_path, capsys):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    write_samples(first, "tt", [(0.20, -0.50), (0.10, -0.60), (0.15, -0.55)])
+    write_samples(second, "tt", [(0.16, -0.54), (0.14, -0.56), (0.15, -0.55)])
+    assert spread.main([str(first), "tt", "--against", str(second)]) == 0
+    assert "5.000" in capsys.readouterr().out
+    assert spread.main([str(first), "tt", "--against", str(tmp_path / "none")]) == 1

@@ -42,38 +42,44 @@ Each figure is the worst over the four corners (tt, slow_cold, slow_hot,
 fast_cold) and, for the offset rows, over eight mismatch samples. They come
 from the run `make corners`, which runs the benches of `signoff run` through
 `signoff sim`, with the core extracted and the input stage and offset buffer
-on the schematic. The model's rows come from the `model` bench, which fits
-the Verilog-A model to the same lane at each corner (`signoff sim
-signoff/blodrive.toml model` at the four corners, the bench that `make
-corners` also runs). `make check` holds the same rows in CI.
+on the schematic. The model's rows come from the `model` bench of the same
+run, which fits the Verilog-A model to the same lane at each corner. `make
+check` holds the same rows in CI.
 
 | Row | Limit | Figure | Run and source |
 |---|---|---|---|
-| gain_typ, Sdd21 at tt | at least 12 dB | 13.09 dB | `make corners`, extracted core |
-| gain, Sdd21 | at least 10 dB | 12.55 dB (slow_hot) | `make corners`, extracted core |
-| bandwidth | at least 18 GHz | 21.3 GHz (slow_hot) | `make corners`, extracted core |
-| core_bandwidth, core alone | at least 18 GHz | 23.5 GHz (slow_hot) | `signoff sim signoff/core.toml core_ac`, extracted core |
-| input_match, Sdd11 to 15 GHz | at most -10 dB | -12.4 dB (slow_hot) | `make corners`, extracted core, schematic input stage |
-| compression, 1 dB at 5 GHz | at least 1.0 Vppd | 1.25 Vppd (slow_hot) | `make corners`, extracted core |
-| offset_high | at least +0.05 V | +0.192 V (slow_hot sample) | `make corners`, extracted core |
-| offset_low | at most -0.4 V | -0.477 V (slow_cold sample) | `make corners`, extracted core |
-| offset_gain_change | at most 0.3 dB | 0.24 dB (slow_hot sample) | `make corners`, extracted core |
-| vce_max at 3.465 V, 0 C and 85 C | at most 1.6 V | 1.39 V (fast_cold, 0 C) | `make corners`, extracted core |
-| power at tt | at most 440 mW | 281 mW | `make corners`, extracted core |
-| pam4_typ, eye ratio at tt | at least 0.7 | 0.93 | `make corners`, extracted core |
+| gain_typ, Sdd21 at tt | at least 12 dB | 13.13 dB | `make corners`, extracted core |
+| gain, Sdd21 | at least 10 dB | 12.67 dB (slow_hot) | `make corners`, extracted core |
+| bandwidth | at least 18 GHz | 20.1 GHz (slow_hot) | `make corners`, extracted core |
+| core_bandwidth, core alone | at least 18 GHz | 24.3 GHz (slow_hot) | `signoff sim signoff/core.toml core_ac`, extracted core |
+| input_match, Sdd11 to 15 GHz | at most -10 dB | -11.4 dB (slow_hot) | `make corners`, extracted core, schematic input stage |
+| compression, 1 dB at 5 GHz | at least 1.0 Vppd | 1.28 Vppd (fast_cold) | `make corners`, extracted core |
+| compression_vofs_low (own row), VOFS 0.6 V | at least 1.0 Vppd | 1.27 Vppd (fast_cold) | `make corners`, extracted core |
+| compression_vofs_high (own row), VOFS 1.8 V | at least 1.0 Vppd | 1.21 Vppd (fast_cold) | `make corners`, extracted core |
+| offset_high | at least +0.05 V | +0.152 V (slow_hot sample) | `make corners`, extracted core |
+| offset_low | at most -0.4 V | -0.470 V (slow_cold sample) | `make corners`, extracted core |
+| offset_gain_change | at most 0.3 dB | 0.018 dB (slow_hot sample) | `make corners`, extracted core |
+| vce_max at 3.465 V, 0 C and 85 C | at most 1.6 V | 1.33 V (fast_cold, 85 C) | `make corners`, extracted core |
+| vce_min_signal (own row), own supply, 0 C and 85 C | at least 0.3 V | 0.339 V (fast_cold, 85 C) | `make corners`, extracted core |
+| power at tt | at most 440 mW | 279 mW | `make corners`, extracted core |
+| pam4_typ, eye ratio at tt | at least 0.7 | 0.97 | `make corners`, extracted core |
 | pam4, eye ratio | at least 0.5 | 0.90 (slow_hot) | `make corners`, extracted core |
 | ef_peaking | at most 2 dB | 0 dB | `make corners`, schematic input stage, extracted core as its load |
-| buffer_phase_margin | at least 45 deg | 53.3 deg (fast_cold) | `make corners`, in the lane, schematic buffer |
-| mirror_phase_margin (own row) | at least 45 deg | 72.8 deg (fast_cold) | `make corners`, in the lane, extracted core |
-| model_bandwidth | at most 10 % | 1.22 % (fast_cold) | `model` bench, model against the extracted core |
-| model_offset_low (own row) | at most -0.4 V | -0.544 V (slow_cold) | `model` bench, model fitted to the extracted core |
-| rlm (stretch) | at least 0.95 | 0.952 (fast_cold) | `model` bench, model, PRBS13Q at 28 GBaud |
-| group_delay (stretch) | at most 7.5 ps | 8.3 ps (fast_cold), missed | `make corners`, extracted core |
+| buffer_phase_margin | at least 45 deg | 52.7 deg (fast_cold) | `make corners`, in the lane, schematic buffer |
+| mirror_phase_margin (own row) | at least 45 deg | 75.9 deg (fast_cold) | `make corners`, in the lane, extracted core |
+| cm_overshoot (own row) | at most 10 % | 3.7 % (fast_cold) | `make corners`, extracted core |
+| model_bandwidth | at most 10 % | 1.69 % (slow_cold) | `model` bench of `make corners`, model against the extracted core |
+| model_offset_low (own row) | at most -0.4 V | -0.510 V (slow_cold) | `model` bench of `make corners`, model fitted to the extracted core |
+| rlm (stretch) | at least 0.95 | 0.951 (fast_cold) | `model` bench of `make corners`, model, PRBS13Q at 28 GBaud |
+| group_delay (stretch) | at most 7.5 ps | 10.95 ps (fast_cold), missed | `make corners`, extracted core, read from `.ac` |
 
-Both offset ends keep 72 mV or more of margin over 30 mismatch samples at
-every corner (`make corners`, datasheet section 5). The core is 280 um by
-244.5 um. DRC, LVS and the planted layout fault are judged by `signoff run
-signoff/core.toml`, and the two planted circuit faults by `signoff run
+Over 60 mismatch samples at every corner both offset ends keep at least
+4.1 sigma of margin (`make corners`, extracted core, datasheet section 5).
+On the transistors, a 512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd
+gives an RLM of RLM_MIN or more at the four corners and VOFS 0.6 V, 1.2 V and
+1.8 V (`make rlm`, extracted core, datasheet section 9). The core is 280 um
+by 244.5 um. DRC, LVS and the planted layout fault are judged by `signoff
+run signoff/core.toml`, and the two planted circuit faults by `signoff run
 signoff/blodrive.toml`, both in `make check`. Open items, each with its
 reason, are listed in `signoff/pending`, which `make check` prints. The
 datasheet (`doc/datasheet.md`) has the per-corner tables, the headroom,

@@ -17,11 +17,14 @@ does not move with the offset.
 The input enters through on-chip 50 ohm terminations to VCC. Emitter
 followers with a diode level shift drive a degenerated cascode pair, whose
 collectors feed 50 ohm rppd back-terminations to VCC through lumped 250 pH
-shunt-peaking coils. A mirror with emitter degeneration biases every stage
-from the 1 mA reference current, and sets the cascode bases a fixed drop
-below VCC. A two-stage buffer maps the offset control onto the offset stage.
-The macro has no logic, so it has no logic bench, flow script or logic
-fault.
+shunt-peaking coils. A 400 ohm bleed from VCC into each cascode emitter
+carries 5 mA past the back-termination, which lifts the output common mode
+by about 0.25 V. A mirror with emitter degeneration biases every stage from
+the 1 mA reference current, and drives the cascode bases from a replica of
+the back-termination, so the cascode emitters follow the outputs over the
+supply, temperature and the resistor corner. A two-stage buffer with an
+output follower maps the offset control onto the offset stage. The macro
+has no logic, so it has no logic bench, flow script or logic fault.
 
 The blocks and the nets between them are shown below.
 
@@ -52,7 +55,7 @@ The macro has the following ports.
 | VSS | ground | substrate and return, one point on the core's spine between the tail rows |
 | INP, INN | input | CML data, 50 ohm to VCC on chip, 0.1 Vppd to 0.4 Vppd |
 | OUTP, OUTN | output | EAM drive, DC coupled, 50 ohm back-terminated to VCC through the coils |
-| VOFS | input | offset control, 0.6 V to 1.8 V, about 80 kohm input resistance |
+| VOFS | input | offset control, 0.6 V to 1.8 V, about 90 kohm input resistance |
 | IREF | input | 1 mA reference current sunk by the macro |
 
 A rising VOFS makes V(OUTP) - V(OUTN) more negative. The driver does not
@@ -76,59 +79,71 @@ puts a 30 fF pad on each RF pin.
 The table gives the worst value over the four corners, and over eight
 mismatch samples for the offset rows, from `make corners` (the benches of
 `signoff run signoff/blodrive.toml` through `signoff sim`) on the extracted
-core. The collector-emitter row runs at 3.465 V, 0 C and 85 C at every
-corner. `make check` holds the same rows in CI.
+core. The highest collector-emitter voltage runs at 3.465 V, 0 C and 85 C at
+every corner, and the lowest signal-path Vce at each corner's own supply, at
+0 C and 85 C. `make check` holds the same rows in CI.
 
 | Parameter | Limit | Worst value | At |
 |---|---|---|---|
-| Sdd21 at 1 GHz, typical | at least 12 dB | 13.09 dB | tt |
-| Sdd21 at 1 GHz | at least 10 dB | 12.55 dB | slow_hot |
-| 3 dB bandwidth | at least 18 GHz | 21.3 GHz | slow_hot |
-| Sdd11 up to 15 GHz | at most -10 dB | -12.4 dB | slow_hot |
-| Output 1 dB compression, 5 GHz, VOFS 1.2 V | at least 1.0 Vppd | 1.25 Vppd | slow_hot |
-| Highest DC offset | at least +0.05 V | +0.192 V | slow_hot, sample 3 |
-| Lowest DC offset | at most -0.4 V | -0.477 V | slow_cold, sample 1 |
-| Sdd21 change over the offset range | at most 0.3 dB | 0.24 dB | slow_hot, sample 8 |
-| npn13G2 collector-emitter voltage | at most 1.6 V | 1.39 V | fast_cold, 0 C |
-| Supply power | at most 440 mW | 281 mW | tt |
-| PAM-4 eye ratio, 28 GBaud, typical | at least 0.7 | 0.93 | tt |
+| Sdd21 at 1 GHz, typical | at least 12 dB | 13.13 dB | tt |
+| Sdd21 at 1 GHz | at least 10 dB | 12.67 dB | slow_hot |
+| 3 dB bandwidth | at least 18 GHz | 20.1 GHz | slow_hot |
+| Sdd11 up to 15 GHz | at most -10 dB | -11.4 dB | slow_hot |
+| Output 1 dB compression, 5 GHz, VOFS 1.2 V | at least 1.0 Vppd | 1.28 Vppd | fast_cold |
+| Output 1 dB compression, VOFS 0.6 V (own row) | at least 1.0 Vppd | 1.27 Vppd | fast_cold |
+| Output 1 dB compression, VOFS 1.8 V (own row) | at least 1.0 Vppd | 1.21 Vppd | fast_cold |
+| Highest DC offset | at least +0.05 V | +0.152 V | slow_hot, sample 5 |
+| Lowest DC offset | at most -0.4 V | -0.470 V | slow_cold, sample 1 |
+| Sdd21 change over the offset range | at most 0.3 dB | 0.018 dB | slow_hot, sample 7 |
+| npn13G2 collector-emitter voltage | at most 1.6 V | 1.33 V | fast_cold, 85 C |
+| Lowest signal-path Vce at the 1.0 Vppd trough (own row) | at least 0.3 V | 0.339 V | fast_cold, 85 C |
+| Supply power | at most 440 mW | 279 mW | tt |
+| PAM-4 eye ratio, 28 GBaud, typical | at least 0.7 | 0.97 | tt |
 | PAM-4 eye ratio, 28 GBaud | at least 0.5 | 0.90 | slow_hot |
 | Emitter-follower peaking | at most 2 dB | 0 dB | every corner |
-| Offset buffer phase margin | at least 45 degrees | 53.3 degrees | fast_cold |
-| Mirror beta-helper phase margin (own row) | at least 45 degrees | 72.8 degrees | fast_cold |
-| Core bandwidth alone into the EAM load | at least 18 GHz | 23.5 GHz | slow_hot |
-| Group delay deviation to 18 GHz (stretch) | at most 7.5 ps | 8.3 ps, missed | fast_cold |
-| Model bandwidth against the transistors (model) | at most 10 % | 1.22 % | fast_cold |
-| Model's lowest DC offset (model, own row) | at most -0.4 V | -0.544 V | slow_cold |
-| RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.952 | fast_cold |
+| Offset buffer phase margin | at least 45 degrees | 52.7 degrees | fast_cold |
+| Mirror beta-helper phase margin (own row) | at least 45 degrees | 75.9 degrees | fast_cold |
+| Output common-mode overshoot, 2 mA step (own row) | at most 10 % | 3.7 % | fast_cold |
+| Core bandwidth alone into the EAM load | at least 18 GHz | 24.3 GHz | slow_hot |
+| Group delay deviation to 18 GHz (stretch) | at most 7.5 ps | 10.95 ps, missed | fast_cold |
+| Model bandwidth against the transistors (model) | at most 10 % | 1.69 % | slow_cold |
+| Model's lowest DC offset (model, own row) | at most -0.4 V | -0.510 V | slow_cold |
+| RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.951 | fast_cold |
 
-The three model rows come from the `model` bench at the four corners
-(`signoff sim signoff/blodrive.toml model --corner
-tt,slow_cold,slow_hot,fast_cold`, run once on the final design, and the same
-bench in `make corners` and `make check`). Section 9 gives the model.
+The three model rows come from the `model` bench of the same run, and
+section 9 gives the model. The core's own bandwidth is the `core_ac` bench
+of `signoff/core.toml` (`signoff sim signoff/core.toml core_ac --corner
+tt,slow_cold,slow_hot,fast_cold`), driven through two diode-connected
+npn13G2 per side that stand for the followers' 5 ohm source impedance.
 
-The core's own bandwidth is the `core_ac` bench of `signoff/core.toml`,
-driven through two diode-connected npn13G2 per side that stand for the
-followers' 5 ohm source impedance. The next table gives each corner, from
-the same run.
+The lane's bandwidth at slow_hot fell from 21.3 GHz to 20.1 GHz against the
+last landing. The estimated wire loads inside the input stage and the buffer
+and the doubled loads between blocks (review R32) add to the input chain,
+and the buffer's output follower removes the droop between 0.2 GHz and
+1 GHz that had lowered the 1 GHz reference of the 3 dB point.
 
-| Corner | Sdd21 | Bandwidth | Sdd11 | Group delay | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Power | Eye | Buffer / mirror margin |
-|---|---|---|---|---|---|---|---|---|
-| tt | 13.09 dB | 27.0 GHz | -14.1 dB | 7.11 ps | 1.34 / 1.34 / 1.28 Vppd | 281 mW | 0.93 | 57.2 / 77.3 deg |
-| slow_cold | 13.10 dB | 24.4 GHz | -13.0 dB | 7.48 ps | 1.40 / 1.41 / 1.26 Vppd | 264 mW | 0.92 | 61.5 / 78.5 deg |
-| slow_hot | 12.55 dB | 21.3 GHz | -12.4 dB | 6.73 ps | 1.25 / 1.37 / 1.04 Vppd | 270 mW | 0.90 | 64.5 / 84.4 deg |
-| fast_cold | 13.39 dB | 31.0 GHz | -15.1 dB | 8.30 ps | 1.28 / 1.27 / 1.30 Vppd | 293 mW | 0.93 | 53.3 / 72.8 deg |
+The next table gives each corner, from the same run.
 
-The highest and lowest collector-emitter voltages at 3.465 V, over 1.0 Vppd
-at 5 GHz and both VOFS ends, are given below (`vce` bench of the same run).
-The highest is a VCB sink of the mirror, the lowest the P cascode at the
-VOFS 1.8 V crest, where the offset is about -0.53 V.
+| Corner | Sdd21 | Bandwidth | Sdd11 | Group delay | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Power | Eye | Buffer / mirror margin | CM overshoot |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.13 dB | 25.3 GHz | -13.0 dB | 7.42 ps | 1.35 / 1.35 / 1.31 Vppd | 279 mW | 0.97 | 56.1 / 80.1 deg | 1.8 % |
+| slow_cold | 13.21 dB | 22.8 GHz | -11.9 dB | 6.80 ps | 1.43 / 1.43 / 1.41 Vppd | 263 mW | 0.94 | 58.3 / 81.2 deg | 0.3 % |
+| slow_hot | 12.67 dB | 20.1 GHz | -11.4 dB | 3.89 ps | 1.39 / 1.39 / 1.36 Vppd | 268 mW | 0.90 | 59.2 / 86.8 deg | 0.0 % |
+| fast_cold | 13.38 dB | 29.2 GHz | -14.0 dB | 10.95 ps | 1.28 / 1.27 / 1.21 Vppd | 291 mW | 0.96 | 52.7 / 75.9 deg | 3.7 % |
 
-| Corner | 0 C, highest / lowest | 85 C, highest / lowest |
+The collector-emitter voltages of the `vce` bench of the same run are given
+below, over 1.0 Vppd at 5 GHz and both VOFS ends. The highest is taken at
+3.465 V, and it is a cascode at the output crest or the buffer's output
+follower. The lowest signal-path Vce (followers, pair, cascodes and offset
+pair) is taken at each corner's own supply. Hot, it is the P cascode at the
+VOFS 1.8 V trough at tt and fast_cold, and the conducting offset device at
+the slow corners.
+
+| Corner | Highest at 3.465 V, 0 C / 85 C | Lowest signal-path, 0 C / 85 C |
 |---|---|---|
-| tt | 1.30 / 0.29 V | 1.27 / 0.22 V |
-| slow_cold, slow_hot | 1.36 / 0.28 V | 1.34 / 0.21 V |
-| fast_cold | 1.39 / 0.27 V | 1.36 / 0.24 V |
+| tt | 1.30 / 1.23 V | 0.416 / 0.348 V |
+| slow_cold, slow_hot | 1.32 / 1.28 V | 0.392 / 0.354 V |
+| fast_cold | 1.33 / 1.33 V | 0.429 / 0.339 V |
 
 The output common mode hardly moves over the offset range, because the
 offset stage steers a fixed current between the sides. The table gives it at
@@ -138,10 +153,14 @@ current at VOFS 1.2 V.
 
 | Corner | Output CM at VOFS 0.6 / 1.2 / 1.8 V | Offset at VOFS 0.6 / 1.2 / 1.8 V | Supply current |
 |---|---|---|---|
-| tt | 1.909 / 1.906 / 1.902 V | +0.292 / -0.183 / -0.568 V | 85.2 mA |
-| slow_cold | 1.628 / 1.625 / 1.621 V | +0.327 / -0.131 / -0.540 V | 84.3 mA |
-| slow_hot | 1.576 / 1.573 / 1.569 V | +0.241 / -0.198 / -0.569 V | 86.2 mA |
-| fast_cold | 2.230 / 2.227 / 2.222 V | +0.317 / -0.188 / -0.555 V | 84.5 mA |
+| tt | 2.204 / 2.201 / 2.197 V | +0.224 / -0.194 / -0.525 V | 84.6 mA |
+| slow_cold | 1.937 / 1.934 / 1.930 V | +0.255 / -0.150 / -0.507 V | 83.9 mA |
+| slow_hot | 1.896 / 1.892 / 1.889 V | +0.173 / -0.208 / -0.525 V | 85.5 mA |
+| fast_cold | 2.508 / 2.505 / 2.501 V | +0.251 / -0.197 / -0.515 V | 83.9 mA |
+
+The bleed does not add to the supply current, because the tails fix the
+total. It only moves 10 mA from the back-terminations to the bleed resistors,
+which lifts the output common mode by about 0.3 V against the last landing.
 
 The curves below come from the `make corners` run of the final design on the
 extracted core, drawn by `make plots` (`doc/plots.py`).
@@ -158,72 +177,121 @@ extracted core, drawn by `make plots` (`doc/plots.py`).
 
 ![28 GBaud PAM-4 eye at tt, 0.18 Vppd at the input pins](plots/eye.png)
 
-The group delay deviation is set by the rise below about 1 GHz, not by the
-upper end of the band.
+The group delay deviation is set below about 0.3 GHz, not by the upper end
+of the band. Two effects meet there. The offset buffer's output impedance
+let CP couple back into OA through the offset pair's collector-base
+capacitance, which drooped Sdd21 by 0.11 dB from 0.2 GHz to 1 GHz at tt.
+The buffer's output follower removes it (+0.005 dB on the schematic at tt).
+The pair's self-heating lifts the true response by about 0.2 dB below
+0.1 GHz (a thermal time constant near 5 ns), and ngspice 45's `.ac` shows it
+with the wrong sign (design notes section 25). The `sparam` figures, the
+curves above and the stretch row are read from `.ac` and carry that error.
+A step response of the last landing's extracted lane, which has the right
+sign, gave 3.9 ps at tt and 6.3 ps at fast_cold against the `.ac` figures
+of 7.1 ps and 8.3 ps. That comparison was not rerun on this lane, whose pair
+runs at a higher Vce and so heats more with the signal.
 
 ## 5 Offset control
 
 ![DC offset against VOFS, eight mismatch samples at each corner](plots/offset.png)
 
-The buffer sets OA = OB + k (VOFS - V0) with k = 0.25, where OB is a
-Vbe-referenced level of about 1.28 V. The offset pair has 4 ohm of
-degeneration per side and a 24 mA tail of ten Nx=6 units, so the full
-steering range is about +/-0.6 V. At VOFS = 1.2 V the offset is about
--0.18 V at tt. Sdd21 changes by 0.051 dB or less across the offset range at
-three corners, because the offset current enters at the cascode emitters and
-never passes through the pair. At slow_hot it falls by up to 0.24 dB as the
-offset approaches -0.4 V, where the P cascode carries about 37 mA at low Vce.
+The buffer sets OA = OB + k (VOFS - V0) with k = 2/9, where OB is a
+Vbe-referenced level of about 1.28 V, and an output follower inside its
+loop holds OA at under 115 ohm up to 2 GHz. The offset pair has 4 ohm of
+degeneration per side (ten 40 ohm units in parallel) and a 24 mA tail of
+twelve Nx=4 units at the reference's 0.5 mA per Nx, so its current does not
+grow when hot. At VOFS = 1.2 V the offset is about -0.19 V at tt. Sdd21
+changes by 0.018 dB or less across the offset range, because the offset
+current enters at the cascode emitters and never passes through the pair.
 
-The offset bench was also run over 30 mismatch samples at every corner
-(`make corners`, the `offset` bench with `--samples 30`, extracted core). The
-table gives the worst sample at each end, and the margin to the limits.
+The offset current and the span were set from the offset bench over 60
+mismatch samples at every corner on the extracted core (`make corners`, the
+`offset` bench with `--samples 60`, printed by `python3 -m blodrive.spread
+build/signoff/corners-offset60/spec/offset tt slow_cold slow_hot
+fast_cold`). The table gives the mean, the sigma and the worst sample of
+each end, and the margin to the limit in sigma.
 
-| Corner | Highest offset, worst sample | Lowest offset, worst sample | Largest Sdd21 change |
-|---|---|---|---|
-| tt | +0.244 V (194 mV margin) | -0.505 V (105 mV margin) | 0.031 dB |
-| slow_cold | +0.279 V (229 mV margin) | -0.472 V (72 mV margin) | 0.051 dB |
-| slow_hot | +0.190 V (140 mV margin) | -0.500 V (100 mV margin) | 0.241 dB |
-| fast_cold | +0.273 V (223 mV margin) | -0.497 V (97 mV margin) | 0.039 dB |
+| Corner | End | Mean | Sigma | Worst of 60 | Margin |
+|---|---|---|---|---|---|
+| tt | +0.05 V | +0.222 V | 22.1 mV | +0.179 V | 7.8 sigma |
+| tt | -0.4 V | -0.523 V | 26.4 mV | -0.469 V | 4.7 sigma |
+| slow_cold | +0.05 V | +0.253 V | 22.2 mV | +0.209 V | 9.1 sigma |
+| slow_cold | -0.4 V | -0.505 V | 25.3 mV | -0.453 V | 4.1 sigma |
+| slow_hot | +0.05 V | +0.172 V | 24.7 mV | +0.125 V | 4.9 sigma |
+| slow_hot | -0.4 V | -0.522 V | 27.8 mV | -0.466 V | 4.4 sigma |
+| fast_cold | +0.05 V | +0.250 V | 20.0 mV | +0.210 V | 10.0 sigma |
+| fast_cold | -0.4 V | -0.513 V | 25.4 mV | -0.459 V | 4.5 sigma |
+
+Both ends keep more than three sigma at every corner, the -0.4 V end at
+least 4.1 sigma (slow_cold). The middle of the two means lies at -0.126 V
+(slow_cold) to -0.175 V (slow_hot). The current stays at 24 mA. Scaled in
+proportion to 22 mA, an estimate and not a run, the slow_cold mean of the
+-0.4 V end would sit near -0.46 V, about 2.5 sigma from the limit, because
+the pair steers least there.
 
 ## 6 Headroom
 
 The stack between the pair's emitter and the output trough is the tightest
-budget. The table is printed by the `headroom` bench of `make corners`, on
-the schematic at the nominal offset (VOFS = 1.2 V). The trough assumes
-1.0 Vppd, and the room subtracts the 45 mV emitter swing.
+budget. The `headroom` bench of `make corners` prints, on the schematic, the
+Vce of each device under the outputs at DC and an estimate at the 1.0 Vppd
+trough (the cascode 0.25 V lower, the pair 45 mV lower, the offset devices
+unchanged because their bases and OT hold still). At VOFS 1.8 V (about
+-0.52 V of offset) the P side is heavy, so the table gives the P cascode and
+the conducting offset device QOA.
 
-| Corner | Sum of three Vbe | Pair emitter | CP | Output CM | Worst trough | Room above pair emitter |
-|---|---|---|---|---|---|---|
-| tt | 2.555 V | 0.645 V | 1.149 V | 1.906 V | 1.565 V | 0.875 V |
-| slow_cold | 2.655 V | 0.376 V | 0.887 V | 1.625 V | 1.310 V | 0.889 V |
-| slow_hot | 2.452 V | 0.578 V | 1.002 V | 1.573 V | 1.223 V | 0.600 V |
-| fast_cold | 2.589 V | 0.781 V | 1.332 V | 2.227 V | 1.883 V | 1.057 V |
+| Corner | Output CM | CP | OT | P cascode, DC / trough | Pair, DC / trough | QOA | Offset tail |
+|---|---|---|---|---|---|---|---|
+| tt | 2.197 V | 1.318 V | 0.496 V | 0.617 / 0.367 V | 0.671 / 0.626 V | 0.732 V | 0.471 V |
+| slow_cold | 1.930 V | 1.020 V | 0.514 V | 0.656 / 0.406 V | 0.643 / 0.598 V | 0.413 V | 0.488 V |
+| slow_hot | 1.889 V | 1.008 V | 0.537 V | 0.618 / 0.368 V | 0.429 / 0.384 V | 0.377 V | 0.511 V |
+| fast_cold | 2.501 V | 1.588 V | 0.467 V | 0.656 / 0.406 V | 0.804 / 0.759 V | 1.036 V | 0.445 V |
 
-Every current source is compared with its idle current in the next table,
+At VOFS 0.6 V (about +0.22 V) the N side is heavy, and the offset tail has
+its lowest Vce.
+
+| Corner | Output CM | CN | OT | N cascode, DC / trough | Pair, DC / trough | QOB | Offset tail |
+|---|---|---|---|---|---|---|---|
+| tt | 2.204 V | 1.333 V | 0.346 V | 0.760 / 0.510 V | 0.686 / 0.641 V | 0.922 V | 0.322 V |
+| slow_cold | 1.937 V | 1.034 V | 0.372 V | 0.776 / 0.526 V | 0.656 / 0.611 V | 0.590 V | 0.346 V |
+| slow_hot | 1.896 V | 1.031 V | 0.388 V | 0.779 / 0.529 V | 0.451 / 0.406 V | 0.578 V | 0.361 V |
+| fast_cold | 2.508 V | 1.599 V | 0.313 V | 0.784 / 0.534 V | 0.815 / 0.770 V | 1.223 V | 0.291 V |
+
+At VOFS 1.2 V the P cascode has 0.770 V (tt), 0.820 V (slow_cold), 0.760 V
+(slow_hot) and 0.806 V (fast_cold) of DC Vce, and the pair as above. The
+trough estimates agree with the transient `vce` bench of section 4 to
+within about 0.03 V. The bleed lifts the output common mode, and the replica of the
+back-termination on VCB holds the output common mode less CP between 0.86 V
+and 0.91 V at the four corners, so the rest of the room goes to the pair and
+the offset device under CP.
+
+Every current source is compared with its design current in the next table,
 from the same bench at VOFS 0.6 V, 1.2 V and 1.8 V. Only the offset tail
 moves with VOFS, and its lowest Vce is at VOFS 0.6 V. The ratio is the
-collector current over the design current (0.5 mA per Nx, and 0.4 mA per Nx
-for the offset tail).
+collector current over 0.5 mA per Nx (0.1 mA for the IBUF sink).
 
 | Source | Lowest Vce | Ratio to design | Current at lowest Vce over idle |
 |---|---|---|---|
-| Output tails | 0.35 V (slow_cold) | 0.992 to 1.017 | 1.000 |
-| Follower sources | 0.47 V (slow_cold) | 0.999 to 1.018 | 1.000 |
-| Offset tail | 0.27 V (fast_cold) | 1.011 to 1.090 | 0.994 to 0.996 |
-| Reference units | 0.36 V (slow_hot) | 0.990 to 0.998 | 1.000 |
+| Output tails | 0.35 V (slow_cold) | 0.987 to 1.013 | 1.000 |
+| Follower sources | 0.47 V (slow_cold) | 0.995 to 1.014 | 1.000 |
+| Offset tail | 0.29 V (fast_cold) | 0.948 to 1.005 | 0.995 |
+| VCB replica sinks | 0.41 V (slow_hot) | 0.989 to 1.034 | 1.000 |
+| Reference units | 0.40 V (slow_hot) | 0.959 to 0.961 | 1.000 |
 
-The offset tail runs up to 9 % over its 24 mA at slow_hot, because its
-density is below the reference's and the difference of their Vbe grows with
-temperature. That widens the offset range and lowers the output common mode
-at the hot corner.
+The reference units carry 0.96 mA because the 50 kohm hold resistor on REF
+takes 4 % of IREF. Their emitter resistors are 54 ohm against the sources'
+50 ohm per Nx, so every source on VBN still runs at its design current. The
+offset tail runs 5 % low at fast_cold, where its Vce is lowest, and that
+costs only reach at the -0.4 V end, where fast_cold is fully steered.
 
 ## 7 Crossed corners
 
-The benches were run once, outside CI, at six crossings of the
-specification's ranges (`make crossed`, configuration `signoff/crossed.toml`,
-extracted core). The collector-emitter row runs at 3.465 V, 0 C and 85 C at
-each crossing's process, so crossings with the same process share it. The
-offset figures are the worst of eight samples.
+The benches were run once on the final design, outside CI, at six crossings
+of the specification's ranges (`make crossed`, configuration
+`sweeps/crossed.toml`, extracted core). The highest collector-emitter
+voltage runs at 3.465 V, 0 C and 85 C at each crossing's process, and the
+lowest signal-path Vce at the crossing's own supply at 0 C and 85 C, so
+crossings with the same process and supply share them. The offset figures
+are the worst of eight samples.
 
 | Crossing | Process, HBT, passives | VCC, temperature |
 |---|---|---|
@@ -235,45 +303,53 @@ offset figures are the worst of eight samples.
 | slow_cold_highvdd | ss, wcs, wcs | 3.465 V, 0 C |
 
 The figures at each crossing are given below. Every row of the lane holds
-except the Sdd21 change at fast_slowpass_hot.
+except the lowest signal-path Vce with fast HBTs and slow passives at 85 C.
+The rows of a single corner (gain_typ, power, pam4_typ) mean nothing at a
+crossing and are left out.
 
-| Crossing | Sdd21 | Bandwidth | Sdd11 | P1dB at VOFS 1.2 / 1.8 V | Offset, highest / lowest | Sdd21 change | Vce highest / lowest | Eye | Buffer / mirror margin |
-|---|---|---|---|---|---|---|---|---|---|
-| fast_slowpass_cold | 14.64 dB | 29.4 GHz | -14.1 dB | 1.45 / 1.23 Vppd | +0.326 / -0.537 V | 0.028 dB | 1.34 / 0.14 V | 0.94 | 58.1 / 71.9 deg |
-| fast_slowpass_hot | 13.98 dB | 26.0 GHz | -13.7 dB | 1.15 / 1.14 Vppd | +0.212 / -0.560 V | 0.41 dB, missed | 1.34 / 0.14 V | 0.83 | 59.0 / 78.8 deg |
-| slow_fastpass_cold | 11.83 dB | 26.6 GHz | -14.1 dB | 1.24 / 1.26 Vppd | +0.246 / -0.477 V | 0.032 dB | 1.42 / 0.27 V | 0.93 | 55.6 / 77.9 deg |
-| slow_fastpass_hot | 11.25 dB | 24.2 GHz | -13.6 dB | 1.21 / 1.19 Vppd | +0.159 / -0.492 V | 0.028 dB | 1.42 / 0.27 V | 0.93 | 57.1 / 82.5 deg |
-| fast_hot_lowvdd | 12.58 dB | 28.3 GHz | -14.8 dB | 1.22 / 1.18 Vppd | +0.170 / -0.523 V | 0.038 dB | 1.39 / 0.24 V | 0.93 | 54.2 / 77.7 deg |
-| slow_cold_highvdd | 13.19 dB | 24.8 GHz | -13.0 dB | 1.44 / 1.30 Vppd | +0.290 / -0.494 V | 0.026 dB | 1.36 / 0.21 V | 0.94 | 60.3 / 78.9 deg |
+| Crossing | Sdd21 | Bandwidth | Sdd11 | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Offset, highest / lowest | Sdd21 change | Vce highest / lowest signal-path | Eye | Buffer / mirror margin | CM overshoot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fast_slowpass_cold | 14.69 dB | 27.8 GHz | -13.0 dB | 1.48 / 1.47 / 1.44 Vppd | +0.268 / -0.518 V | 0.003 dB | 1.30 / 0.241 V, missed | 0.97 | 57.2 / 75.2 deg | 1.3 % |
+| fast_slowpass_hot | 14.04 dB | 25.0 GHz | -12.6 dB | 1.46 / 1.46 / 1.39 Vppd | +0.162 / -0.530 V | 0.004 dB | 1.30 / 0.241 V, missed | 0.97 | 58.1 / 81.2 deg | 0.9 % |
+| slow_fastpass_cold | 11.86 dB | 25.0 GHz | -13.0 dB | 1.25 / 1.24 / 1.18 Vppd | +0.209 / -0.444 V | 0.006 dB | 1.34 / 0.473 V | 0.97 | 53.9 / 80.3 deg | 2.7 % |
+| slow_fastpass_hot | 11.28 dB | 22.8 GHz | -12.6 dB | 1.22 / 1.22 / 1.18 Vppd | +0.129 / -0.450 V | 0.007 dB | 1.34 / 0.473 V | 0.98 | 54.9 / 84.6 deg | 2.3 % |
+| fast_hot_lowvdd | 12.58 dB | 26.7 GHz | -13.7 dB | 1.23 / 1.23 / 1.19 Vppd | +0.134 / -0.480 V | 0.008 dB | 1.33 / 0.335 V | 0.96 | 53.7 / 80.4 deg | 3.3 % |
+| slow_cold_highvdd | 13.27 dB | 23.2 GHz | -12.0 dB | 1.47 / 1.47 / 1.45 Vppd | +0.241 / -0.475 V | 0.003 dB | 1.32 / 0.360 V | 0.95 | 58.4 / 81.6 deg | 0.3 % |
 
-At fast_slowpass_hot the slow back-terminations and the hot offset tail
-lower the output common mode while the fast HBTs keep CP high, so the P
-cascode runs out of room as the offset nears -0.4 V. One sample of eight
-(sample 8) loses 0.41 dB of Sdd21 there, and the P cascode reaches 0.14 V at
-the VOFS 1.8 V crest at 85 C. The same sample gives the 0.24 dB of slow_hot.
-The case is listed in `signoff/pending`, because moving VCB or the offset
-current trades it against the pair's room and the -0.4 V margin at the
-locked corners (design notes section 11). The power-up bench settled at every
-crossing.
+With fast HBTs, slow passives, 3.465 V and 85 C the P cascode keeps 0.241 V
+at the 1.0 Vppd trough at VOFS 1.8 V, where the offset pair is fully steered
+(-0.53 V). The fast HBTs have the lowest Vbe, so the replica leaves the
+cascode the smallest share of the room, and the slow passives add 10 % to
+every drop. P1dB at that end is still 1.39 Vppd, and the Sdd21 change over
+the offset range is 0.004 dB, against the 0.41 dB that the last landing lost
+there. Three attempts are recorded in design notes section 26, and the case
+is listed in `signoff/pending`. The model's RLM (stretch) falls to 0.947 at
+slow_fastpass_cold. The power-up bench settled at every crossing with no
+open base.
 
 ## 8 Power-up
 
-The `powerup` bench of `make corners` ramps VCC over 20 ns and the reference
-current from 60 ns to 80 ns, then runs again with IREF absent. The levels are
-averaged over 380 ns to 400 ns.
+The `powerup` bench of `make corners` ramps VCC over 20 ns, then the
+reference current from 100 ns to 1.1 us, and runs again with IREF absent.
+The levels are averaged over the last 100 ns of each run. It also reads the
+netlist that it ran (the extracted core included) and counts every npn13G2
+whose base has no resistive path to a supply, a source node or its own
+emitter, MOS channels not counted.
 
-| Corner | VBN | VCB | Output CM | Offset | IREF absent: VCB, CM | Highest Vce in the ramps |
-|---|---|---|---|---|---|---|
-| tt | 0.871 V | 2.030 V | 1.906 V | -0.183 V | 2.81 V, 3.300 V | 3.30 V |
-| slow_cold | 0.907 V | 1.801 V | 1.625 V | -0.131 V | 2.59 V, 3.135 V | 3.14 V |
-| slow_hot | 0.837 V | 1.857 V | 1.573 V | -0.198 V | 2.75 V, 3.135 V | 3.14 V |
-| fast_cold | 0.881 V | 2.217 V | 2.227 V | -0.188 V | 2.93 V, 3.465 V | 3.47 V |
+| Corner | VBN | VCB | Output CM | Offset | IREF absent: VCB, CM | Open bases, late / absent | Highest Vce in the ramps |
+|---|---|---|---|---|---|---|---|
+| tt | 0.870 V | 2.202 V | 2.201 V | -0.194 V | 3.300 V, 3.300 V | 0 / 0 | 3.30 V |
+| slow_cold | 0.906 V | 1.940 V | 1.934 V | -0.150 V | 3.135 V, 3.135 V | 0 / 0 | 3.14 V |
+| slow_hot | 0.837 V | 1.867 V | 1.892 V | -0.208 V | 3.135 V, 3.135 V | 0 / 0 | 3.14 V |
+| fast_cold | 0.880 V | 2.477 V | 2.505 V | -0.197 V | 3.465 V, 3.465 V | 0 / 0 | 3.47 V |
 
 With IREF late every level settles to its operating point. With IREF absent
-VBN stays at 0 V, every source is off and the outputs sit at VCC. The off
-devices then see up to the full supply, which is above the model's 1.6 V flag
-(BVceo) and below BVcbo (3.8 V minimum in the process specification), with
-their bases held low by the mirror. This case is listed in `signoff/pending`.
+VBN stays at 0 V, every source is off, VCB and the outputs sit at VCC, and
+the 50 kohm resistor from REF to VSS holds the bases of the helper QH and
+the OB follower QF, which floated before. The off devices still see up to
+the full supply while the supply ramps, above the model's 1.6 V flag
+(BVceo) and below BVcbo (3.8 V minimum in the process specification), each
+with its base held through a resistor.
 
 ## 9 Model
 
@@ -301,44 +377,43 @@ and y the output of the pole pair.
 Sdd21 is fitted with 1 dB of magnitude weighted like 33 degrees of phase. The
 core's response would fit two equal real poles just as well, so it is one
 pole pair. c_out is a fitted value that also absorbs the emitter MIM's zero,
-which is why it falls to 9 fF at fast_cold. The tanh is fitted only up to
+which is why it falls to 41 fF at fast_cold. The tanh is fitted only up to
 1 dB of compression, because the degenerated pair stays linear longer and
 then compresses harder than a tanh.
 
 The fitted parameters at each corner are given below, from the `model`
-bench at the four corners (`signoff sim signoff/blodrive.toml model --corner
-tt,slow_cold,slow_hot,fast_cold`).
+bench of `make corners` at the four corners.
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| r_in (ohm) | 50.0 | 54.3 | 54.6 | 45.7 |
-| c_in (fF) | 50.7 | 54.7 | 58.0 | 46.0 |
-| gm (S) | 0.178 | 0.171 | 0.160 | 0.194 |
-| f0 (GHz) | 57.5 | 52.3 | 44.6 | 69.2 |
-| Q | 0.78 | 0.89 | 0.87 | 0.56 |
-| c_out (fF) | 101 | 156 | 202 | 9 |
-| i_sat (mA) | 41.2 | 41.6 | 39.3 | 37.6 |
-| i_os (mA) | -34.5 | -41.8 | -37.7 | -29.2 |
-| v_0 (V) | 0.998 | 1.037 | 0.969 | 1.006 |
-| v_s (V) | 1.048 | 1.329 | 1.253 | 0.817 |
-| i_0 (mA) | -0.72 | -0.04 | -1.00 | -0.72 |
-| i_cm (mA) | 55.2 | 59.8 | 61.9 | 49.1 |
-| r_ofs (kohm) | 79.6 | 87.1 | 88.5 | 71.3 |
-| v_ofs (V) | 1.379 | 1.455 | 1.405 | 1.339 |
-| r_ref (kohm) | 2.13 | 2.23 | 2.10 | 2.11 |
-| i_q (mA) | 25.0 | 19.7 | 19.4 | 30.3 |
+| r_in (ohm) | 50.1 | 54.4 | 54.6 | 45.7 |
+| c_in (fF) | 61.8 | 65.8 | 69.5 | 56.7 |
+| gm (S) | 0.180 | 0.174 | 0.163 | 0.195 |
+| f0 (GHz) | 54.4 | 49.5 | 42.7 | 66.2 |
+| Q | 0.83 | 0.95 | 0.94 | 0.62 |
+| c_out (fF) | 131 | 186 | 235 | 41 |
+| i_sat (mA) | 41.9 | 42.8 | 43.2 | 37.8 |
+| i_os (mA) | -30.5 | -38.6 | -33.2 | -26.1 |
+| v_0 (V) | 0.970 | 0.999 | 0.934 | 0.981 |
+| v_s (V) | 1.058 | 1.398 | 1.276 | 0.829 |
+| i_0 (mA) | -1.20 | -0.41 | -1.47 | -1.16 |
+| i_cm (mA) | 43.5 | 47.6 | 49.2 | 38.0 |
+| r_ofs (kohm) | 89.5 | 98.0 | 99.6 | 80.3 |
+| v_ofs (V) | 1.378 | 1.455 | 1.404 | 1.338 |
+| r_ref (kohm) | 2.12 | 2.23 | 2.10 | 2.11 |
+| i_q (mA) | 36.0 | 31.5 | 31.4 | 40.7 |
 
 The fit's residuals in the same run are given next. The Sdd21 figures are
 the largest errors from 0.5 GHz to 40 GHz.
 
 | Residual | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Sdd11, largest difference | 0.021 | 0.025 | 0.032 | 0.014 |
-| Sdd21 magnitude | 0.16 dB | 0.20 dB | 0.20 dB | 0.10 dB |
-| Sdd21 phase | 0.8 deg | 1.6 deg | 3.5 deg | 1.5 deg |
-| Compression steps (steps fitted) | 0.6 % (6) | 1.3 % (7) | 0.6 % (6) | 0.9 % (6) |
-| Offset | 5.7 mV | 3.8 mV | 3.3 mV | 10.2 mV |
-| Output common mode | 3.6 mV | 3.4 mV | 3.5 mV | 3.6 mV |
+| Sdd11, largest difference | 0.025 | 0.029 | 0.036 | 0.018 |
+| Sdd21 magnitude | 0.13 dB | 0.23 dB | 0.17 dB | 0.05 dB |
+| Sdd21 phase | 1.0 deg | 2.4 deg | 4.7 deg | 1.0 deg |
+| Compression steps (steps fitted) | 0.6 % (6) | 1.3 % (7) | 0.8 % (7) | 0.9 % (6) |
+| Offset | 4.6 mV | 2.4 mV | 2.5 mV | 8.1 mV |
+| Output common mode | 3.6 mV | 3.4 mV | 3.4 mV | 3.7 mV |
 
 The model's figures are compared with the transistors' below, from the same
 run. The transistor columns are the lane with the extracted core and nominal
@@ -347,10 +422,12 @@ devices. The model's figures are the row figures `bw_error_pct`, `rlm`,
 
 | Corner | Bandwidth, transistors / model | Error | P1dB, transistors / model | Lowest offset, model | Highest offset, model | Eye ratio, model | RLM, model |
 |---|---|---|---|---|---|---|---|
-| tt | 26.99 / 26.99 GHz | 0.004 % | 1.335 / 1.331 Vppd | -0.574 V | +0.289 V | 0.973 | 0.957 |
-| slow_cold | 24.36 / 24.19 GHz | 0.70 % | 1.404 / 1.333 Vppd | -0.544 V | +0.325 V | 0.975 | 0.957 |
-| slow_hot | 21.29 / 21.21 GHz | 0.41 % | 1.251 / 1.250 Vppd | -0.573 V | +0.240 V | 0.954 | 0.952 |
-| fast_cold | 31.00 / 31.38 GHz | 1.22 % | 1.275 / 1.233 Vppd | -0.566 V | +0.312 V | 0.964 | 0.952 |
+| tt | 25.34 / 25.07 GHz | 1.08 % | 1.353 / 1.349 Vppd | -0.530 V | +0.221 V | 0.975 | 0.958 |
+| slow_cold | 22.84 / 22.45 GHz | 1.69 % | 1.435 / 1.366 Vppd | -0.510 V | +0.254 V | 0.968 | 0.960 |
+| slow_hot | 20.11 / 19.83 GHz | 1.39 % | 1.391 / 1.364 Vppd | -0.527 V | +0.172 V | 0.920 | 0.960 |
+| fast_cold | 29.22 / 29.31 GHz | 0.32 % | 1.280 / 1.236 Vppd | -0.523 V | +0.247 V | 0.968 | 0.951 |
+
+RLM_TABLE
 
 The eye and RLM come from 8191 symbols of PRBS13Q (IEEE 802.3 clause
 120.5.11.2.1, the register started from all ones) at 28 GBaud on the model,
@@ -369,8 +446,9 @@ by 244.5 um, drawn by `layout/core.tcl` in Magic from the kit's KLayout
 PCells (`layout/devices.py`). It is split about a vertical axis, P side on
 the left, in the bands below. Every matched group is interleaved in one row
 with a dummy at each end, and the mirror's two reference units sit in slots
-on the axis of the two tail rows, at the same Vce, density and temperature
-as the tails. The picture is `make extract`'s `doc/plots/layout.png`.
+on the axis of the two tail rows, at the height of the tails they set. The
+picture is `doc/plots/layout.png`, drawn by `layout/png.py` from the core's
+GDS.
 
 ![Drawn core, 280 um by 244.5 um](plots/layout.png)
 
@@ -378,14 +456,21 @@ The bands are listed from the bottom up.
 
 | Band | y (um) | Contents |
 |---|---|---|
-| Bias | 0 to 45 | reference helper, OB and VCB followers, IBUF sink, the two MIMs |
-| Row T2 | 50 to 72 | offset tail, ten Nx=5 with dummies, reference unit XQR2 on the axis |
-| Row T1 | 76 to 98 | split tails, ten Nx=3 per side interleaved, reference unit XQR1 on the axis |
+| Bias | 0 to 45 | reference helper, OB follower, VCB replica and its sinks, IBUF sink, the two MIMs, VCC rail |
+| Hold | about 47 | the 96 um hold resistor from REF to VSS |
+| Row T2 | 50 to 72 | offset tail, twelve Nx=4 with dummies, reference unit XQR2 on the axis |
+| Row T1 | 76 to 98 | split tails, ten Nx=3 per side interleaved, reference unit XQR1 on the axis at the tails' height |
 | Offset | 102 to 127 | offset pair, ten Nx=2 per side interleaved, degeneration, OT straps |
 | Buses | 129 to 137 | CP and CN on TopMetal1, 3 um each |
-| Pair | 140 to 182 | pair, ten Nx=2 per side interleaved, R_EE and its 1 pF MIM on the axis |
+| Pair | 140 to 182 | pair, ten Nx=2 per side interleaved, R_EE and its 1 pF MIM on the axis, the bleeds at the outer edges |
 | Cascode | 182 to 202 | three Nx=10 per side |
 | Output | 206 to 245 | back-terminations, LP, OUTP, OUTN and LN on TopMetal2 to the top edge |
+
+The bleeds (5 um by 7.4 um rppd, 5.1 mA each) sit at the left and right
+edges, each beside its side's cascode emitter drop, and take VCC from the
+bias band's rail over a 2.5 um TopMetal2 riser up each edge. They stay at
+least 28 um from BP and BN, and their extracted coupling to OUTP, OUTN, BP
+and BN is below 0.1 fF.
 
 The layout scripts state each wire's current and rating, sized for 35 mA DC
 per side at 85 C by the process specification's current densities. The
@@ -397,19 +482,21 @@ counts, because the extraction holds capacitance only. Capacitances come from
 | Budget | Limit | As drawn |
 |---|---|---|
 | Back-termination current density | 1.2 mA/um | 1.17 mA/um at 35 mA (30 um wide) |
+| Bleed current density | 1.2 mA/um | 1.07 mA/um at 5.35 mA (fast_cold) |
 | Output path rating | 35 mA DC | 40 mA or more (the OUTP line pad, 40 mA, is under the 44 mA crest) |
 | Emitter wiring to R_EE | 0.2 ohm per side | 0.148 ohm (EP), 0.179 ohm (EN), R_EE shortened to 3.674 ohm |
 | EP and EN lengths | equal within 10 % | EP 6 % longer |
-| Tail and reference feet to the VSS pin | within 0.3 mV | spread 0.22 mV (T1), 0.11 mV (T2), 0.13 mV (bias star), spine 0.09 mV to 0.21 mV |
+| Tail and reference feet to the VSS pin | within 0.3 mV | strap spread 0.22 mV (T1), 0.17 mV (T2), 0.09 mV (bias star), spine 0.17 mV and 0.21 mV, so about 0.34 mV between the far T1 foot and the bias star, missed by estimate (listed) |
 | VSS strap width | under 30 um | 20 um to 22 um |
 | OUTP, OUTN wiring | 25 fF | 51.4 fF each, missed (listed) |
 | BP, BN | 30 fF | 29.7 fF and 32.8 fF, BN missed (listed) |
+| CP, CN | none | 198.9 fF and 190.2 fF, of which the bleeds add 4.9 fF each |
 
 The output nets' capacitance is mostly the three cascodes' own collector
-straps (about 10 fF each, strapped for 12 mA per device), and the extracted
-bandwidth at slow_hot still stands at 21.3 GHz. The emitter MIM's bottom
-plate, about 8 fF to the substrate, loads EN alone. EP and EN carry 323 fF
-and 302 fF, of which 124 fF lies between them, in parallel with the 1 pF MIM.
+straps (about 10 fF each, strapped for 12 mA per device). The emitter MIM's
+bottom plate, about 8 fF to the substrate, loads EN alone. The output band,
+the P and N twins and the inner row ends (review R34 to R36) are redrawn
+with the whole lane, and are listed until then.
 
 ## 11 Blocks
 
@@ -420,10 +507,10 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 | Cell | Contents | Current |
 |---|---|---|
 | input_ef | 50 ohm terminations, followers and level-shift diodes of ten Nx=2 each, ten 1 mA sources per side | 2 x 10 mA |
-| output_stage | pair of ten Nx=2 per side, 3.67 ohm and 1 pF between the emitters, split tails of ten Nx=3, cascodes of three Nx=10, 50 ohm back-terminations 30 um wide | 2 x 15 mA |
-| offset_stage | pair of ten Nx=2 per side with 40 ohm each, tail of ten Nx=6 | 24 mA |
-| bias_mirror | degenerated reference with beta helper, VCB follower, OB follower, IBUF sink | about 4.4 mA |
-| offset_buffer | two-stage Miller op-amp in sg13_hv MOS with an rppd attenuator | 0.3 mA |
+| output_stage | pair of ten Nx=2 per side, 3.67 ohm and 1 pF between the emitters, split tails of ten Nx=3, cascodes of three Nx=10, 50 ohm back-terminations 30 um wide, 400 ohm bleeds from VCC into CP and CN | 2 x 15 mA, and 2 x 5 mA of bleed |
+| offset_stage | pair of ten Nx=2 per side, each with 40 ohm (4 ohm per side), tail of twelve Nx=4 at 0.5 mA per Nx | 24 mA |
+| bias_mirror | degenerated reference with beta helper and a 50 kohm hold resistor on REF, VCB replica (698 ohm with 1.5 mA) and its 1 pF bypass, OB follower, IBUF sink | about 4.5 mA |
+| offset_buffer | two-stage Miller op-amp in sg13_hv MOS with an rppd attenuator (k = 2/9) and an npn13G2 output follower | about 1.75 mA |
 
 ## 12 Verification status
 

@@ -298,5 +298,5 @@ trough current towards zero at fast_cold. Moving the replica's split towards
 the cascode takes the same room from the offset device at slow_hot, which
 has 22 mV above the row. The design takes attempt 1's bleed with the split
 moved back towards the offset device (section 21, attempt 8) and keeps
-k = 2/9, and the crossing is listed in `signoff/pending` with its figure from
-`make crossed`.
+k = 2/9. On that design `make crossed` (extracted core) gives the P cascode
+0.241 V there, and the crossing is listed in `signoff/pending`.
