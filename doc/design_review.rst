@@ -267,10 +267,12 @@ Model review table
      - high
      - The project's own binding row ``model_offset_low`` holds the model's
        ``offset_min_v`` at -0.4 V or below at every corner. Its margin on
-       the product is 0.14 V or more (-0.544 V at slow_cold to -0.574 V at
-       tt). The second circuit fault draws the offset buffer's level-shift
-       resistor R12 at 3.84 um, and the model then gives -0.243 V to
-       -0.312 V.
+       the product is 0.11 V or more (-0.510 V at slow_cold to -0.530 V at
+       tt, ``make corners``). The second circuit fault draws the offset
+       buffer's level-shift resistor R12 at 3.84 um, and the model then
+       gives -0.215 V to -0.276 V over the four corners (``signoff sim
+       signoff/blodrive.toml model --schematic`` on a copy with the patch
+       applied, buffer with its output follower).
      - Row ``model_offset_low`` of ``signoff run signoff/blodrive.toml`` at
        every corner, and its faults check (fault
        ``short_level_shift_resistor``).

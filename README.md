@@ -76,7 +76,7 @@ check` holds the same rows in CI.
 Over 60 mismatch samples at every corner both offset ends keep at least
 4.1 sigma of margin (`make corners`, extracted core, datasheet section 5).
 On the transistors, a 512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd
-gives an RLM of RLM_MIN or more at the four corners and VOFS 0.6 V, 1.2 V and
+gives an RLM of 0.920 or more at the four corners and VOFS 0.6 V, 1.2 V and
 1.8 V (`make rlm`, extracted core, datasheet section 9). The core is 280 um
 by 244.5 um. DRC, LVS and the planted layout fault are judged by `signoff
 run signoff/core.toml`, and the two planted circuit faults by `signoff run

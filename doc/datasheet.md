@@ -229,6 +229,15 @@ proportion to 22 mA, an estimate and not a run, the slow_cold mean of the
 -0.4 V end would sit near -0.46 V, about 2.5 sigma from the limit, because
 the pair steers least there.
 
+The same 60 seeds were run on the schematic core (`signoff sim
+signoff/blodrive.toml offset --schematic --samples 60` at the four corners),
+and `python3 -m blodrive.spread ... --against ...` compares the two views.
+The extracted core's sigma over the schematic's is 0.98 to 1.01 at the
++0.05 V end and 1.05 to 1.13 at the -0.4 V end, each over 60 against 60
+samples, and every 90 % interval (from the F distribution, 0.79 to 1.40 at
+its widest) holds 1. The 1.4 times wider spread that the last landing saw
+over 30 samples was sampling noise.
+
 ## 6 Headroom
 
 The stack between the pair's emitter and the output trough is the tightest
@@ -427,7 +436,26 @@ devices. The model's figures are the row figures `bw_error_pct`, `rlm`,
 | slow_hot | 20.11 / 19.83 GHz | 1.39 % | 1.391 / 1.364 Vppd | -0.527 V | +0.172 V | 0.920 | 0.960 |
 | fast_cold | 29.22 / 29.31 GHz | 0.32 % | 1.280 / 1.236 Vppd | -0.523 V | +0.247 V | 0.968 | 0.951 |
 
-RLM_TABLE
+The transistors were also driven with 512 symbols of PRBS13Q at 28 GBaud and
+0.8 Vppd, after 16 settling symbols, at every corner and at both control
+ends (`make rlm`, extracted core, about 2.5 CPU minutes a run, not part of
+CI). The stretch row `rlm` stays on the model's 8191 symbols. The table
+gives the transistors' RLM and eye ratio.
+
+| Corner | RLM at VOFS 0.6 / 1.2 / 1.8 V | Eye ratio at VOFS 0.6 / 1.2 / 1.8 V |
+|---|---|---|
+| tt | 0.960 / 0.966 / 0.955 | 0.971 / 0.975 / 0.964 |
+| slow_cold | 0.969 / 0.972 / 0.969 | 0.930 / 0.929 / 0.931 |
+| slow_hot | 0.965 / 0.966 / 0.956 | 0.893 / 0.886 / 0.886 |
+| fast_cold | 0.947 / 0.958 / 0.920 | 0.955 / 0.962 / 0.933 |
+
+At slow_hot and VOFS 1.8 V the last landing gave an RLM of 0.81 on
+transistors, because its P cascode saturated there. The lowest figure is now
+0.920 at fast_cold and VOFS 1.8 V, where the light side's cascode carries
+10.4 mA of DC (headroom bench, schematic) and so runs down to about 0.4 mA
+at the crest of a 10 mA swing. The model does not see the
+offset's effect on compression (review R41), so its RLM at VOFS 1.2 V
+(0.951 at fast_cold) is the only figure it gives.
 
 The eye and RLM come from 8191 symbols of PRBS13Q (IEEE 802.3 clause
 120.5.11.2.1, the register started from all ones) at 28 GBaud on the model,

@@ -120,7 +120,10 @@ and at slow_hot the gain falls by up to 0.24 dB (one of 30 samples) as the
 offset approaches -0.4 V, where the P cascode carries about 37 mA at low Vce.
 Nominal offset curves of the schematic and the extracted core agree to
 0.1 mV at fast_cold, so the wider spread comes from the mismatch draws on
-the flat extracted netlist, not from the wiring. Its cause was not found.
+the flat extracted netlist, not from the wiring. Over 60 samples of each view
+on the later circuit, the sigma ratio is 0.98 to 1.13 at the four corners,
+and each 90 % interval holds 1 (datasheet section 5), so the 1.4 seen over
+30 samples was sampling noise.
 
 ## 11 Offset tail and offset device share CP's room
 
