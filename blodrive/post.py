@@ -20,8 +20,8 @@ COMPRESSION_LABELS    = {"mid": "p1db_vppd", "low": "p1db_low_vppd", "high": "p1
 OFFSET_WINDOW         = (-0.4, 0.05)
 OFFSET_TOLERANCE      = 1e-9
 
-# The pam4 transient must run this many symbols past the last counted one,
-# because the driver latency is searched over that range.
+# The pam4 and prbs transients must run this many symbols past the last
+# counted one, because the driver latency is searched over that range.
 DELAY_SYMBOLS         = 4
 
 # Every npn13G2 source whose base is on this line runs at this current per Nx.

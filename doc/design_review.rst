@@ -369,10 +369,11 @@ parts are built.
      - high
      - A 50 kohm rppd from REF to VSS holds both bases. It takes 4 % of
        IREF, which the reference's emitter resistors (54 ohm) give back.
-     - Bench ``powerup``: IREF ramps over 1 us after VCC, and a second run
+     - Own rows ``open_base_late`` and ``open_base_noiref`` (at most 0) on
+       bench ``powerup``: IREF ramps over 1 us after VCC, and a second run
        without IREF. It prints the count of npn13G2 whose base has no
-       resistive path (0 in both runs at every corner) and the highest Vce
-       among them.
+       resistive path (0 in both runs at every corner and crossing) and
+       the highest Vce among them.
    * - R30
      - VCB had no bypass and no bench looked at the cascodes' common-mode
        loop.

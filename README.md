@@ -68,6 +68,7 @@ check` holds the same rows in CI.
 | buffer_phase_margin | at least 45 deg | 52.7 deg (fast_cold) | `make corners`, in the lane, schematic buffer |
 | mirror_phase_margin (own row) | at least 45 deg | 75.9 deg (fast_cold) | `make corners`, in the lane, extracted core |
 | cm_overshoot (own row) | at most 10 % | 3.7 % (fast_cold) | `make corners`, extracted core |
+| open_base_late, open_base_noiref (own rows), npn13G2 with no resistive base hold | at most 0 | 0 at every corner | `make corners`, bench `powerup`, extracted core |
 | model_bandwidth | at most 10 % | 1.69 % (slow_cold) | `model` bench of `make corners`, model against the extracted core |
 | model_offset_low (own row) | at most -0.4 V | -0.510 V (slow_cold) | `model` bench of `make corners`, model fitted to the extracted core |
 | rlm (stretch) | at least 0.95 | 0.951 (fast_cold) | `model` bench of `make corners`, model, PRBS13Q at 28 GBaud |

@@ -104,6 +104,7 @@ every corner, and the lowest signal-path Vce at each corner's own supply, at
 | Offset buffer phase margin | at least 45 degrees | 52.7 degrees | fast_cold |
 | Mirror beta-helper phase margin (own row) | at least 45 degrees | 75.9 degrees | fast_cold |
 | Output common-mode overshoot, 2 mA step (own row) | at most 10 % | 3.7 % | fast_cold |
+| npn13G2 with an open base, IREF late or absent (own rows) | none | none | every corner |
 | Core bandwidth alone into the EAM load | at least 18 GHz | 24.3 GHz | slow_hot |
 | Group delay deviation to 18 GHz (stretch) | at most 7.5 ps | 10.95 ps, missed | fast_cold |
 | Model bandwidth against the transistors (model) | at most 10 % | 1.69 % | slow_cold |
@@ -546,13 +547,19 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 package and the model fit, then `signoff run signoff/core.toml` (DRC, LVS,
 extraction, the core's bandwidth at every corner and the planted layout
 fault) and `signoff run signoff/blodrive.toml` (every row on the extracted
-core, the model rows and the two planted circuit faults). `bash .ci/run` on
-a fresh clone ran all of it in 14 minutes, and both runs ended in SIGNOFF
-PASS. Both circuit faults were caught at all four corners and the layout
-fault by LVS. Every binding row is met at every corner. The stretch row
-`rlm` is met with 0.002 to spare at fast_cold, and the stretch row
-`group_delay` is missed by 0.8 ps at fast_cold. `signoff/pending` lists that
-miss, the cases listed from the design review (the cascode trough at the
-VOFS 1.8 V crest, the off devices with IREF absent, one crossed corner), the
-two layout capacitance budgets missed, and the second lane, which is later
-work.
+core, the own rows, the model rows and the two planted circuit faults).
+`bash .ci/run` on a fresh clone beside a copy of the shared folder, with an
+empty HOME, ran all of it in 12.6 minutes before the two open-base rows were
+added, and both runs ended in SIGNOFF PASS. Both circuit faults were caught
+at all four corners, the long input terminations by `input_match` (-8.3 dB
+to -5.8 dB) and the short level-shift resistor by `model_offset_low`
+(-0.276 V to -0.215 V), and the layout fault by LVS. Every binding row is
+met at every corner. The stretch row `rlm` is met with 0.001 to spare at
+fast_cold, and the stretch row `group_delay` is missed. CI_SECOND
+
+`signoff/pending` lists the stretch row `group_delay` (10.95 ps at
+fast_cold, read from `.ac`), the crossing with fast HBTs and slow passives at
+85 C (0.241 V of cascode Vce against the own row's 0.3 V), the layout
+findings R34 to R36 and the VSS star budget that go with the whole lane's
+drawing, the model's held-out checks (R39 to R42, R45, R46), the lane macro
+(R47 to R50) and the second lane, which is later work.
