@@ -48,7 +48,7 @@ signoff/blodrive.toml``. A run marked pending is listed in ``signoff/pending``.
      - Tail Nx 30 and pair Nx 20 per side, cascode Nx 30, 10 mA followers,
        25 mV tail degeneration, and VCB from a follower so that CP tracks
        the pair emitter. The level-shift diode stays, as the specification
-       sets it.
+       sets it. VCB now comes from a replica of the back-termination (R27).
      - Row ``compression`` and the printed ``p1db_low_vppd`` and
        ``p1db_high_vppd``, ``vce_min_v`` of bench ``vce``, and the headroom
        table of ``make corners``.
@@ -78,7 +78,7 @@ signoff/blodrive.toml``. A run marked pending is listed in ``signoff/pending``.
        conducting offset device at slow_cold.
      - high
      - The buffer attenuates, OA = OB + k (VOFS - V0) with k = 0.25, around
-       the Vbe-referenced OB.
+       the Vbe-referenced OB. k is now 2/9 (R27).
      - Offset rows, and row ``vce_max`` at both VOFS ends.
    * - R8
      - The beta-helper loop has about 12 degrees of phase margin.
@@ -152,7 +152,9 @@ run that covers it. Figures named "extracted" come from ``signoff sim`` or
        went from 46 ohm to 72 ohm, which moves their ratio from 1.036 to
        within 0.999 and 1.018. OB was lifted 40 mV (RX 6 um). On the
        extracted core both offset ends keep 72 mV or more over 30 samples at
-       every corner. Design notes section 10 gives the five attempts.
+       every corner. Design notes section 10 gives the five attempts. The
+       tail is now twelve Nx=4 units at the reference's density (R37), and
+       the margin is taken over 60 samples (R28).
      - Offset rows with 8 samples in CI, the 30-sample run of ``make
        corners`` (datasheet), and the headroom table of ``make headroom`` at
        VOFS 0.6 V, 1.2 V and 1.8 V.
@@ -164,7 +166,9 @@ run that covers it. Figures named "extracted" come from ``signoff sim`` or
        share CP (design notes section 11). On the extracted core at the four
        corners the lowest Vce is 0.21 V (P cascode, slow passives, 85 C,
        3.465 V, VOFS 1.8 V, where the offset is about -0.53 V), and P1dB at
-       that control end stays at 1.04 Vppd or more.
+       that control end stays at 1.04 Vppd or more. Fixed since by R27 and
+       R43: the lowest signal-path Vce is 0.339 V at the locked corners, and
+       0.241 V at one crossing, which stays listed.
      - ``vce_min_v`` of bench ``vce``, ``p1db_high_vppd`` of bench
        ``compression``, and the crossed-corner table of the datasheet.
    * - R15
@@ -174,8 +178,8 @@ run that covers it. Figures named "extracted" come from ``signoff sim`` or
        with IREF absent. It prints VBN, VCB, the output common mode and the
        offset after settling, and the highest Vce. With IREF absent every
        source is off and the off devices reach VCC (3.47 V at 3.465 V), below
-       BVcbo (3.8 V minimum) with their bases held low. The case is listed in
-       ``signoff/pending``.
+       BVcbo (3.8 V minimum) with their bases held low. REF and the bases
+       on it floated then, which R29 fixes, and IREF now ramps over 1 us.
      - ``make typ`` and ``make corners`` (bench ``powerup``).
    * - R16
      - Two documents said that work was done by hand.
