@@ -43,7 +43,8 @@ extracted. Every figure of sections 4 to 8 comes from ngspice 45 runs of the
 whole lane with the extracted core and the schematics of the input stage and
 the offset buffer, unless it says otherwise. The headroom table comes from
 the schematic. The figures of section 9 come from the Verilog-A model, fitted
-at each corner to the same lane, and say so.
+at each corner to the same lane, apart from the transistors' PRBS13Q table,
+and each says which it is.
 
 ## 2 Ports
 
