@@ -556,7 +556,10 @@ at all four corners, the long input terminations by `input_match` (-8.3 dB
 to -5.8 dB) and the short level-shift resistor by `model_offset_low`
 (-0.276 V to -0.215 V), and the layout fault by LVS. Every binding row is
 met at every corner. The stretch row `rlm` is met with 0.001 to spare at
-fast_cold, and the stretch row `group_delay` is missed. CI_SECOND
+fast_cold, and the stretch row `group_delay` is missed. With the two
+open-base rows added, a second `bash .ci/run` on a fresh clone took
+14.8 minutes, and both runs ended in SIGNOFF PASS with 23 of 23 rows and
+both faults caught.
 
 `signoff/pending` lists the stretch row `group_delay` (10.95 ps at
 fast_cold, read from `.ac`), the crossing with fast HBTs and slow passives at
