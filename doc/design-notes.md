@@ -303,3 +303,23 @@ has 22 mV above the row. The design takes attempt 1's bleed with the split
 moved back towards the offset device (section 21, attempt 8) and keeps
 k = 2/9. On that design `make crossed` (extracted core) gives the P cascode
 0.241 V there, and the crossing is listed in `signoff/pending`.
+
+## 27 Mirror loop bench after the hold resistor
+
+Once XRPD took about 35 uA from REF, the `mirror_loop` bench still took
+XRC's current as IREF less the two base currents, so its XRC came out about
+3.5 % high and the loop's admittance split was off by as much. The bench
+now also subtracts V(REF) over XRPD's resistance at the corner's sheet
+resistance (`signoff sim signoff/blodrive.toml mirror_loop --corner tt`
+gives XRC as 1148 ohm against 1150 ohm from the kit's rppd formula).
+
+## 28 Output follower's collector window
+
+The buffer's output follower first had a single 1.1 kohm rppd in its
+collector. Its Vce spread from 0.235 V (slow_hot, 3.135 V, VOFS 1.8 V) to
+1.319 V (fast_cold, 0 C, 3.465 V, VOFS 0.6 V), wider than the 0.35 V to
+1.4 V window, because the drop moved with the rppd corner and the bias
+current's rise when hot. A 740 ohm rppd from VCC and a 5.7 kohm rppd to VSS
+now set the collector partly by ratio, at a cost of about 0.4 mA, and its
+Vce stays between 0.45 V and 1.32 V (`vce` and `headroom` benches on the
+schematic at the four corners).
