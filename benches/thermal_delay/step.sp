@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------------
 * A deck body: blodrive/thermal_delay.py puts the netlist ahead of it and
 * the supply after it. The edge is at 1 ns and 10 ps long. Each EMF moves
-* by only 5 mV, because at 25 mV the lane's compression already takes 0.26 %
-* off the settled gain. The time step is capped at 50 ps, which fits the
-* tail as closely as 20 ps does.
+* by only 5 mV, because at 25 mV the lane's compression already takes about
+* 0.3 % off the settled gain. The time step is capped at 50 ps, which fits
+* the tail as closely as 20 ps does.
 
 * supply and reference
 VCC     vcc    0    {vdd}
