@@ -323,3 +323,34 @@ current's rise when hot. A 740 ohm rppd from VCC and a 5.7 kohm rppd to VSS
 now set the collector partly by ratio, at a cost of about 0.4 mA, and its
 Vce stays between 0.45 V and 1.32 V (`vce` and `headroom` benches on the
 schematic at the four corners).
+
+## 29 Held devices beside self-heating ones
+
+The first attempt to split the thermal tail by device group held one group
+at a time with selft=0 and its own dtemp and left the rest self-heating. The
+step's gain at the edge then moved by up to 4 % from run to run, and the
+group shares did not add up. On two single npn13G2 the cause showed:
+a device with selft=0 (rth = 0) in a deck where another npn13G2 self-heats
+runs at its own dtemp plus the other device's temperature rise (a held device
+with dtemp=0 beside one at 14.46 K conducts what a device held at 14.46 K
+conducts). With every device held, or none, the fault does not arise: at tt
+the held operating point of the lane matches the self-heating one within
+0.2 uV. A partial hold now uses selft=1e-6, which keeps every device in the
+self-heating code with a rise of about 1e-5 K, and `hold_self_heating`
+refuses a partial hold with selft=0. With that, the group shares add up to
+the whole tail within 0.04 % of gain (section 31).
+
+## 30 Held operating point away from 27 C
+
+Held at its own rise, a device does not carry exactly the current it carries
+with self-heating unless the ambient is 27 C (the card's tnom). One npn13G2
+(Nx=2, 0.88 V, 1.2 V) conducts 1.4589 mA with self-heating at 0 C and
+1.4537 mA held at the same rise (10.66 K), and 4.2989 mA against 4.3363 mA at
+85 C. At 27 C both give 2.2399 mA. Held through dtemp or through .temp the
+device gives the same current, so the difference lies in ngspice's
+self-heating temperature mapping. On the lane it moves nodes by 0.66 mV
+(slow_cold), 1.06 mV (slow_hot) and 1.92 mV (fast_cold) between the held and
+the self-heating operating points. The bench prints this as
+`held_op_error_mv` and fails above 5 mV. The low-frequency gain of the held
+`.ac` times the doublet still matches the step's settled gain within 0.05 %
+at every corner.
