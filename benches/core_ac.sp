@@ -42,9 +42,11 @@ XLOAD   outp    outn    0       eam_load
 ROA     ob      oa      1k
 RIBUF   vcc     ibuf    6k
 
+* The sweep starts at the 1 GHz reference, because .ac inverts the npn13G2
+* self-heating below about 0.5 GHz.
 .control
 set num_threads=1
-ac dec 50 10meg 100g
+ac dec 50 1g 100g
 let gain = db((v(outp) - v(outn)) / (v(topp) - v(topn)))
 meas ac gain_db find gain at=1g
 let edge = gain_db - 3

@@ -17,13 +17,15 @@ VSN     sn    0     {vdd-0.2}
 * offset control
 VOFS    vofsrc 0    {vofs}
 
-* AC probes at both ends of XRC (RCOL to REF). The names are the extracted
+* probes at both ends of XRC (RCOL to REF). The names are the extracted
 * core's (xbias_ref for xbias.ref), because the lane runs on the drawn core.
-IPREF   0     xdut.xcore.xbias_ref   dc 0 ac 0
-IPCOL   0     xdut.xcore.xbias_rcol  dc 0 ac 0
+IPREF   0     xdut.xcore.xbias_ref   dc 0 ac 0 sin(0 0 1meg)
+IPCOL   0     xdut.xcore.xbias_rcol  dc 0 ac 0 sin(0 0 1meg)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save xdut.vbn xdut.xcore.vcb xdut.ob xdut.xcore.xbias_ref xdut.xcore.xbias_rcol
 
 * ---------------------------------------------------------------------------
@@ -45,56 +47,55 @@ let rpd = rshc * 96e-6 / 0.506e-6 + 70e-6 / 0.5e-6
 let column_a = 1m - @q.xdut.xcore.xbias_xqf.qnpn13g2[ib] - @q.xdut.xcore.xbias_xqh.qnpn13g2[ib] - v(xdut.xcore.xbias_ref) / rpd
 let rc = (v(xdut.xcore.xbias_ref) - v(xdut.xcore.xbias_rcol)) / column_a
 
+echo "xrc = $&rc" > mirror_resistance.txt
+destroy all
+
 * ---------------------------------------------------------------------------
 * loop gain, broken between XRC and the REF node
 * ---------------------------------------------------------------------------
 * Every element stays in place. Current probes at REF and RCOL give the lane's
-* 2 x 2 impedance there, XRC is taken out of it as 1/R, and Middlebrook's
-* voltage and current ratios follow for a break at the REF end of XRC.
+* 2 x 2 impedance there, and the post step takes XRC out of it as 1/R.
 * Accuracy limit: XRC counts as a pure resistance, R from its DC drop over its
 * current, and its end capacitances stay with REF and RCOL.
-alter ipref acmag = 1
-alter ipcol acmag = 0
-ac dec 50 1k 100g
-set ref_plot = $curplot
-let z11 = v(xdut.xcore.xbias_ref)
-let z21 = v(xdut.xcore.xbias_rcol)
+* The crossover lies above 1 GHz, so it is read from .ac above 0.5 GHz,
+* where .ac holds. Below, the loop gain comes from DC sweeps and small
+* sines settled in transients, and the post step shows that it stays above
+* 0 dB there.
 
-alter ipref acmag = 0
-alter ipcol acmag = 1
-ac dec 50 1k 100g
-let z11 = {$ref_plot}.z11
-let z21 = {$ref_plot}.z21
-let z12 = v(xdut.xcore.xbias_ref)
-let z22 = v(xdut.xcore.xbias_rcol)
+* loop at DC, before any transient
+foreach probe ref col
+  dc ip{$probe} -10u 10u 10u
+  let ref = v(xdut.xcore.xbias_ref)
+  let col = v(xdut.xcore.xbias_rcol)
+  wrdata mirror_dc_{$probe}.dat ref col
+  destroy all
+end
 
-* lane admittance, then the lane without XRC
-let det = z11 * z22 - z12 * z21
-let y11 = z22 / det
-let y12 = -z12 / det
-let y21 = -z21 / det
-let y22 = z11 / det
-let rc = {$op_plot}.rc
-let yr = 1 / rc
-let n11 = y11 - yr
-let n12 = y12 + yr
-let n21 = y21 + yr
-let n22 = y22 - yr
+* crossover
+foreach probe ref col
+  alter ip{$probe} acmag = 1
+  ac dec 50 0.5g 100g
+  let ref = v(xdut.xcore.xbias_ref)
+  let col = v(xdut.xcore.xbias_rcol)
+  wrdata mirror_ac_{$probe}.dat ref col
+  alter ip{$probe} acmag = 0
+  destroy all
+end
 
-* Middlebrook ratios and their combination
-let ratio = -(n11 + n21) / (n12 + n22)
-let voltage_loop = -ratio + (n11 + n12 * ratio) / yr
-let ratio = (yr - n21) / (n22 + yr)
-let current_loop = yr * (1 - ratio) / (n11 + n12 * ratio)
-let loop = (voltage_loop * current_loop - 1) / (voltage_loop + current_loop + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac crossover_hz when loop_db = 0 fall = 1
-meas ac crossover_phase_deg find loop_deg at = crossover_hz
-let phase_margin_deg = 180 + crossover_phase_deg
-let crossover_ghz = crossover_hz / 1g
-let low_db = loop_db[0]
-echo "XRC $&rc ohm, loop $&low_db dB at 1 kHz"
-print phase_margin_deg crossover_ghz
+* 10 uA sines below 0.5 GHz at each probe in turn, 50 ns to settle
+foreach hz 30000000 100000000 250000000
+  foreach probe ref col
+    alter @ip{$probe}[sin] = [ 0 10u $hz ]
+    let step = 0.02 / $hz
+    let stop = 50e-9 + 2 / $hz
+    tran $&step $&stop 0 $&step
+    let ref = v(xdut.xcore.xbias_ref)
+    let col = v(xdut.xcore.xbias_rcol)
+    let drive = 10u * sin(2 * pi * $hz * time)
+    wrdata mirror_{$probe}_{$hz}.dat ref col drive
+    alter @ip{$probe}[sin] = [ 0 0 $hz ]
+    destroy all
+  end
+end
 .endc
 .end

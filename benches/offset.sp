@@ -27,11 +27,12 @@ let offset = v(outp) - v(outn)
 wrdata offset_dc.dat vofs offset
 destroy all
 
-* gain at each setting
+* Gain at each setting, read at 1 GHz. The sweep starts there, because .ac
+* inverts the npn13G2 self-heating below about 0.5 GHz.
 foreach mv 0600 0700 0800 0900 1000 1100 1200 1300 1400 1500 1600 1700 1800
   let volts = $mv / 1000
   alter vofs dc = $&volts
-  ac dec 20 100meg 10g
+  ac dec 20 1g 10g
   let vout = v(outp) - v(outn)
   let vsrc = v(sp) - v(sn)
   wrdata offset_ac_{$mv}.dat vout vsrc

@@ -26,7 +26,7 @@ save v(outp) v(outn)
 
 * drive for 0.8 Vppd at the output
 * Sized from Sdd21 at 1 GHz, where gain_db is read, because below about
-* 0.2 GHz ngspice's ac analysis inverts the HBT self-heating.
+* 0.5 GHz ngspice's ac analysis inverts the HBT self-heating.
 ac lin 1 1g 1g
 let sdd21      = mag(2 * (v(outp) - v(outn)))
 let gain_db    = db(sdd21)

@@ -2,10 +2,17 @@
 # measure.py : figures from frequency and time data
 # -----------------------------------------------------------------------------
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 from blodrive.readers import DataError
 
 Z_DIFF = 100.0
+
+# ngspice 45's .ac takes the npn13G2 self-heating with the wrong sign, and
+# the error reaches up to about this frequency, so no .ac figure is read
+# below it.
+AC_FLOOR = 0.5e9
 
 
 # -----------------------------------------------------------------------------
@@ -90,7 +97,7 @@ def bandwidth_ghz(freq, response, f_ref=1e9, drop_db=3.0):
     return float(np.exp(log_f[k - 1] + fraction * (log_f[k] - log_f[k - 1]))) / 1e9
 
 
-def sdd11_max_db(freq, reflection, f_min=10e6, f_max=15e9):
+def sdd11_max_db(freq, reflection, f_min=AC_FLOOR, f_max=15e9):
     return float(np.max(band(freq, db(reflection), f_min, f_max)))
 
 
@@ -105,21 +112,61 @@ def gd_dev_ps(freq, response, f_min=0.1e9, f_max=18e9):
     return float(0.5 * (delay.max() - delay.min()) * 1e12)
 
 
-def peaking_db(freq, response):
-    freq = check_frequency(freq, response)
-    return float((db(response) - db(response[0])).max())
+def peaking_db(reference, responses):
+    """Highest response over the reference level in dB, never below zero."""
+    responses = np.atleast_1d(np.asarray(responses))
+    if responses.size == 0:
+        raise DataError("no response to compare with the reference")
+    if not (np.all(np.isfinite(responses)) and np.isfinite(reference)):
+        raise DataError("a response or the reference is not finite")
+    return max(0.0, float(db(responses).max() - db(np.array([reference]))[0]))
 
 
-def phase_margin_deg(freq, loop_gain):
-    freq = check_frequency(freq, loop_gain)
-    level = db(loop_gain)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+def loop_gain(z11, z12, z21, z22, resistance):
+    """Loop gain broken at port 1's end of a resistor between the two ports.
+
+    The z-parameters are the whole circuit's with the resistor in place, so
+    the resistor is taken out as an admittance, and Middlebrook's voltage and
+    current ratios of the rest are combined.
+    """
+    z11, z12, z21, z22 = (np.asarray(value, dtype=complex) for value in (z11, z12, z21, z22))
+    if not resistance > 0:
+        raise DataError(f"resistance {resistance} ohm is not positive")
+    det = z11 * z22 - z12 * z21
+    if np.any(det == 0):
+        raise DataError("the impedance matrix is singular")
+    y11, y12, y21, y22 = z22 / det, -z12 / det, -z21 / det, z11 / det
+    yr = 1 / resistance
+    n11, n12, n21, n22 = y11 - yr, y12 + yr, y21 + yr, y22 - yr
+    ratio = -(n11 + n21) / (n12 + n22)
+    voltage_loop = -ratio + (n11 + n12 * ratio) / yr
+    ratio = (yr - n21) / (n22 + yr)
+    current_loop = yr * (1 - ratio) / (n11 + n12 * ratio)
+    return (voltage_loop * current_loop - 1) / (voltage_loop + current_loop + 2)
+
+
+def loop_crossing(freq, loop):
+    """Frequency of the first 0 dB crossing going down, and the phase margin there.
+
+    Level and phase are cubic splines in log f, so a grid of a few points
+    per octave serves as well as a dense sweep.
+    """
+    freq = check_frequency(freq, loop)
+    level = db(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
     down = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
     if len(down) == 0:
-        raise DataError("loop gain never crosses 0 dB going down")
+        raise DataError(f"loop gain never crosses 0 dB going down from {freq[0]:.4g} Hz to {freq[-1]:.4g} Hz")
+    log_f = np.log(freq)
+    level_curve, phase_curve = CubicSpline(log_f, level), CubicSpline(log_f, phase)
     k = down[0]
-    fraction = level[k] / (level[k] - level[k + 1])
-    return float(180 + phase[k] + fraction * (phase[k + 1] - phase[k]))
+    crossing = brentq(level_curve, log_f[k], log_f[k + 1]) if level[k] > 0 else log_f[k]
+    margin = (180 + float(phase_curve(crossing)) + 180) % 360 - 180
+    return float(np.exp(crossing)), margin
+
+
+def phase_margin_deg(freq, loop):
+    return loop_crossing(freq, loop)[1]
 
 
 # -----------------------------------------------------------------------------
@@ -137,9 +184,11 @@ def time_series(time, values, what):
     return time, values
 
 
-def fundamental_amplitude(time, values, freq, t_start, t_stop):
-    """Amplitude at freq, fitted over whole periods from t_start."""
+def whole_periods(time, values, freq, t_start, t_stop):
+    """Uniform samples and their phase over the whole periods of freq from t_start."""
     time, values = time_series(time, values, "time data")
+    if not freq > 0:
+        raise DataError(f"frequency {freq} Hz is not positive")
     if np.any(np.diff(time) < 0):
         raise DataError("time must not decrease")
     periods = int(np.floor((t_stop - t_start) * freq + 1e-6))
@@ -164,10 +213,50 @@ def fundamental_amplitude(time, values, freq, t_start, t_stop):
         count = max(64 * periods, 2 * np.count_nonzero(inside))
         grid = t_start + np.arange(count) * (periods / freq) / count
         sampled = np.interp(grid, time, values)
-    phase = 2 * np.pi * freq * (grid - t_start)
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(grid))))
+    return grid, sampled, 2 * np.pi * freq * (grid - t_start)
+
+
+def fundamental_amplitude(time, values, freq, t_start, t_stop):
+    """Amplitude at freq, fitted over whole periods from t_start."""
+    _, sampled, phase = whole_periods(time, values, freq, t_start, t_stop)
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(phase))))
     (a, b, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
     return float(np.hypot(a, b))
+
+
+def phasor(time, values, freq, t_start, t_stop):
+    """Complex amplitude at freq over whole periods from t_start, phase taken at t = 0.
+
+    An offset and a straight drift are fitted with it, because a settling
+    tail that is left over changes slowly against one period.
+    """
+    grid, sampled, phase = whole_periods(time, values, freq, t_start, t_stop)
+    drift = (grid - grid.mean()) * freq
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(phase)), drift))
+    (a, b, _, _), *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return complex(a - 1j * b) * np.exp(-2j * np.pi * freq * t_start)
+
+
+def settled_phasor(time, values, freq, periods=2, tolerance=5e-3):
+    """Phasor over the last whole periods of a record, which must have settled.
+
+    The last period and the one before it must agree within tolerance of
+    the answer, or the record is too short for the drive to have settled.
+    """
+    time, values = time_series(time, values, "time data")
+    if periods < 2:
+        raise DataError("the settled check needs at least two periods")
+    end = time[-1]
+    start = end - periods / freq
+    if start < time[0]:
+        raise DataError(f"record of {end - time[0]:.4g} s is shorter than {periods} periods of {freq:.4g} Hz")
+    answer = phasor(time, values, freq, start, end)
+    last = phasor(time, values, freq, end - 1 / freq, end)
+    before = phasor(time, values, freq, end - 2 / freq, end - 1 / freq)
+    if abs(last - before) > tolerance * max(abs(answer), 1e-30):
+        raise DataError(f"not settled at {freq:.4g} Hz: the last two periods differ by "
+                        f"{abs(last - before) / max(abs(answer), 1e-30) * 100:.2f} %")
+    return answer
 
 
 def compression_point(source_amplitude, output_amplitude, drop_db=1.0):

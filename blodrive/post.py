@@ -12,8 +12,8 @@ import numpy as np
 
 from blodrive import measure
 from blodrive.netlist import GROUND, NPN_MODEL, descend, read_deck, split_instance, transistors
-from blodrive.readers import (DataError, raw_node, read_key_values, read_raw, read_raw_plots,
-                              read_text, read_wrdata, vector)
+from blodrive.readers import (DataError, parse_number, raw_node, read_key_values, read_raw,
+                              read_raw_plots, read_text, read_wrdata, vector)
 
 COMPRESSION_FREQUENCY = 5e9
 COMPRESSION_LABELS    = {"mid": "p1db_vppd", "low": "p1db_low_vppd", "high": "p1db_high_vppd"}
@@ -94,18 +94,100 @@ def numbered_files(folder, pattern, prefix):
 
 
 # -----------------------------------------------------------------------------
+# DC slopes and settled sines
+# -----------------------------------------------------------------------------
+# Below measure.AC_FLOOR a small-signal figure comes from DC sweeps, which
+# ngspice gets right, or from small sines settled in transients.
+
+def dc_slopes(path, names):
+    """Slope of each named vector over the scale of a DC sweep."""
+    _, scale, data = read_wrdata(path)
+    if len(scale) < 2 or np.ptp(scale) == 0:
+        raise DataError(f"{path}: the sweep needs at least two distinct points")
+    return {name: float(np.polyfit(scale, vector(data, name, path, False), 1)[0]) for name in names}
+
+
+def dc_differential(folder, stem, names):
+    """Change of each vector for +1 V on VSP and -1 V on VSN, from one sweep of each."""
+    positive = dc_slopes(Path(folder) / f"{stem}_sp.dat", names)
+    negative = dc_slopes(Path(folder) / f"{stem}_sn.dat", names)
+    return {name: positive[name] - negative[name] for name in names}
+
+
+def sine_files(folder, prefix):
+    """Files PREFIX_HZ.dat as (frequency, path), lowest frequency first."""
+    found = [(int(match.group(1)), path)
+             for match, path in numbered_files(folder, re.escape(prefix) + r"_(\d+)\.dat", prefix + "_")]
+    if not found:
+        raise DataError(f"{folder}: no {prefix}_HZ.dat files")
+    if any(hz <= 0 for hz, _ in found):
+        raise DataError(f"{folder}: a {prefix}_HZ.dat file names a frequency of zero")
+    return sorted(found)
+
+
+def low_sines(folder, prefix):
+    """Sine files of a band that .ac cannot serve, every one below measure.AC_FLOOR."""
+    found = sine_files(folder, prefix)
+    for hz, path in found:
+        if hz >= measure.AC_FLOOR:
+            raise DataError(f"{path}: a sine at or above {measure.AC_FLOOR:.4g} Hz, where .ac serves")
+    return found
+
+
+def sine_phasors(path, hz, names):
+    """Settled phasor of each named vector of one sine record."""
+    _, time, data = read_wrdata(path)
+    if np.any(np.diff(time) <= 0):
+        raise DataError(f"{path}: time does not increase")
+    try:
+        return {name: measure.settled_phasor(time, vector(data, name, path, False), hz) for name in names}
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+
+
+def below_floor(freq, path):
+    if freq[0] < measure.AC_FLOOR * (1 - 1e-9):
+        raise DataError(f"{path}: .ac data starts at {freq[0]:.4g} Hz, below {measure.AC_FLOOR:.4g} Hz, "
+                        f"where ngspice inverts the npn13G2 self-heating")
+
+
+# -----------------------------------------------------------------------------
 # sparam
 # -----------------------------------------------------------------------------
 
+SPARAM_VECTORS        = ("vout", "vsrc", "vin", "iin")
+
+
 def post_sparam(folder):
     path, _, freq, data = load(folder, "sparam.dat")
-    vout, vsrc, vin, iin = (vector(data, name, path, True) for name in ("vout", "vsrc", "vin", "iin"))
+    vout, vsrc, vin, iin = (vector(data, name, path, True) for name in SPARAM_VECTORS)
     gain = measure.sdd21(vout, vsrc)
+
+    # DC and small sines below the .ac floor
+    change = dc_differential(folder, "sparam_dc", SPARAM_VECTORS)
+    points = [(0.0, *(change[name] for name in SPARAM_VECTORS))]
+    for hz, sine_path in low_sines(folder, "sparam_sine"):
+        phasors = sine_phasors(sine_path, hz, SPARAM_VECTORS)
+        points.append((float(hz), *(phasors[name] for name in SPARAM_VECTORS)))
+    low_freq, low_out, low_src, low_in, low_current = (np.array(column) for column in zip(*points))
+    low_gain = measure.db(measure.sdd21(low_out, low_src))
+    # a perfect match is a reflection of zero, so its level has a floor
+    low_match = 20 * np.log10(np.maximum(np.abs(measure.sdd11(low_in, low_current)), 1e-15))
+
+    # The sweep serves gd_dev_ps from 0.1 GHz, so Sdd11 takes its points from
+    # the first one at the floor, never an edge interpolated from below it.
+    above = freq >= measure.AC_FLOOR * (1 - 1e-9)
+    if np.count_nonzero(above) < 3:
+        raise DataError(f"{path}: fewer than three points at or above {measure.AC_FLOOR:.4g} Hz")
+    high_match = measure.sdd11_max_db(freq[above], measure.sdd11(vin[above], iin[above]), f_min=freq[above][0])
     return [
         ("gain_db", measure.gain_db(freq, gain)),
         ("bw_ghz", measure.bandwidth_ghz(freq, gain)),
-        ("sdd11_max_db", measure.sdd11_max_db(freq, measure.sdd11(vin, iin))),
+        ("sdd11_max_db", max(high_match, float(low_match.max()))),
         ("gd_dev_ps", measure.gd_dev_ps(freq, gain)),
+        f"{'below 0.5 GHz':<16}{'Sdd21 (dB)':>12}{'Sdd11 (dB)':>12}",
+        *(f"{'DC' if hz == 0 else f'{hz / 1e6:g} MHz':<16}{level:12.3f}{reflection:12.2f}"
+          for hz, level, reflection in zip(low_freq, low_gain, low_match)),
     ]
 
 
@@ -628,6 +710,146 @@ def post_cmstep(folder):
 
 
 # -----------------------------------------------------------------------------
+# ef_ac
+# -----------------------------------------------------------------------------
+
+def post_ef_ac(folder):
+    # DC level from one sweep of each source
+    change = dc_differential(folder, "ef_dc", ("vout", "vin"))
+    if change["vin"] == 0:
+        raise DataError(f"{folder}: the DC sweeps do not move the input pins")
+    low = change["vout"] / change["vin"]
+
+    # small sines below the .ac floor, .ac above it
+    points = []
+    for hz, path in low_sines(folder, "ef_sine"):
+        phasors = sine_phasors(path, hz, ("vout", "vin"))
+        points.append((float(hz), phasors["vout"] / phasors["vin"]))
+    path, _, freq, data = load(folder, "ef_ac.dat")
+    below_floor(freq, path)
+    response = vector(data, "vout", path, True) / vector(data, "vin", path, True)
+    points += list(zip(measure.check_frequency(freq, response), response))
+
+    levels = measure.db(np.array([value for _, value in points]))
+    top = int(np.argmax(levels))
+    low_db = float(measure.db(np.array([low]))[0])
+    return [("peaking_db", measure.peaking_db(low, [value for _, value in points])),
+            ("low_db", low_db), ("top_db", float(levels[top])),
+            f"DC level {low_db:.4f} dB from DC sweeps, highest {levels[top]:.4f} dB at "
+            f"{points[top][0] / 1e9:.4g} GHz",
+            "sines: " + ", ".join(f"{level:.4f} dB at {hz / 1e6:g} MHz"
+                                  for (hz, _), level in zip(points, levels) if hz < measure.AC_FLOOR)]
+
+
+# -----------------------------------------------------------------------------
+# loops
+# -----------------------------------------------------------------------------
+# Each loop bench injects a current at both ends of one resistor in turn.
+# The node voltages over the injected current give the circuit's z-matrix
+# there, and measure.loop_gain takes the resistor out of it.
+
+def loop_resistances(path):
+    """Resistor value of each setting, 'label = ohm' lines."""
+    values = {}
+    for label, text in read_key_values(path).items():
+        value = parse_number(text, f"{path} '{label}'")
+        if value <= 0:
+            raise DataError(f"{path}: resistance '{text}' of '{label}' is not positive")
+        values[label] = value
+    if not values:
+        raise DataError(f"{path}: no resistance given")
+    return values
+
+
+def sine_impedances(folder, stem, probes, files=sine_files):
+    """Frequencies and z-matrix from the files STEM_PROBE_HZ.dat of both probes."""
+    frequencies, columns = None, []
+    for probe in probes:
+        records = files(folder, f"{stem}_{probe}")
+        found = [hz for hz, _ in records]
+        if frequencies is None:
+            frequencies = found
+        elif found != frequencies:
+            raise DataError(f"{folder}: {stem}_{probe} runs at other frequencies than {stem}_{probes[0]}")
+        column = []
+        for hz, path in records:
+            phasors = sine_phasors(path, hz, (*probes, "drive"))
+            if abs(phasors["drive"]) == 0:
+                raise DataError(f"{path}: the drive current is zero")
+            column.append([phasors[node] / phasors["drive"] for node in probes])
+        columns.append(np.array(column))
+    z11, z21 = columns[0][:, 0], columns[0][:, 1]
+    z12, z22 = columns[1][:, 0], columns[1][:, 1]
+    return np.array(frequencies, dtype=float), (z11, z12, z21, z22)
+
+
+def dc_impedances(folder, stem, probes):
+    """z-matrix at DC from the sweeps STEM_PROBE.dat of each probe current."""
+    slopes = [dc_slopes(Path(folder) / f"{stem}_{probe}.dat", probes) for probe in probes]
+    return slopes[0][probes[0]], slopes[1][probes[0]], slopes[0][probes[1]], slopes[1][probes[1]]
+
+
+def dc_loop_db(folder, stem, probes, resistance):
+    """Magnitude of the loop gain at DC in dB. Its sign is not judged, because
+    with the resistor taken out the probe node floats at DC, and the loop
+    gain may carry a pole in the right half plane there."""
+    loop = measure.loop_gain(*dc_impedances(folder, stem, probes), resistance)
+    return float(measure.db(np.array([loop.real]))[0])
+
+
+def post_buffer_loop(folder):
+    path = Path(folder) / "buffer_resistance.txt"
+    lines, margins = [], []
+    for label, r2 in sorted(loop_resistances(path).items()):
+        if not re.fullmatch(r"\d{4}", label):
+            raise DataError(f"{path}: '{label}' is not a control setting in mV")
+        freq, impedances = sine_impedances(folder, f"buffer_{label}", ("fb", "oa"))
+        crossover, margin = measure.loop_crossing(freq, measure.loop_gain(*impedances, r2))
+        low_db = dc_loop_db(folder, f"buffer_dc_{label}", ("fb", "oa"), r2)
+        margins.append((margin, crossover, label))
+        lines.append(f"VOFS {int(label) / 1000:.1f} V: XR2 {r2:.2f} ohm, loop {low_db:.1f} dB at DC, "
+                     f"crossover {crossover / 1e6:.2f} MHz, margin {margin:.2f} deg")
+    margin, crossover, _ = min(margins)
+    return [("phase_margin_deg", margin), ("crossover_hz", crossover), *lines,
+            f"from small sines at {len(freq)} frequencies, {freq[0] / 1e6:g} MHz to {freq[-1] / 1e6:g} MHz, "
+            f"settled in transients"]
+
+
+def post_mirror_loop(folder):
+    rc = loop_resistances(Path(folder) / "mirror_resistance.txt")
+    if set(rc) != {"xrc"}:
+        raise DataError(f"{folder}/mirror_resistance.txt: expected the one key 'xrc'")
+    rc = rc["xrc"]
+
+    # crossover and margin from .ac above the floor
+    columns = []
+    for probe in ("ref", "col"):
+        path = Path(folder) / f"mirror_ac_{probe}.dat"
+        _, freq_probe, data = read_wrdata(path)
+        below_floor(freq_probe, path)
+        if columns and not np.array_equal(freq_probe, freq):
+            raise DataError(f"{path}: frequencies differ from mirror_ac_ref.dat")
+        freq = freq_probe
+        columns.append([vector(data, node, path, True) for node in ("ref", "col")])
+    loop = measure.loop_gain(columns[0][0], columns[1][0], columns[0][1], columns[1][1], rc)
+    crossover, margin = measure.loop_crossing(freq, loop)
+
+    # the loop must stay above 0 dB below the floor, or the crossover lies there
+    low_db = dc_loop_db(folder, "mirror_dc", ("ref", "col"), rc)
+    sine_freq, impedances = sine_impedances(folder, "mirror", ("ref", "col"), low_sines)
+    sine_db = measure.db(measure.loop_gain(*impedances, rc))
+    first_db = float(measure.db(loop[:1])[0])
+    lowest = min(low_db, float(sine_db.min()), first_db)
+    if lowest <= 0:
+        raise DataError(f"the loop gain falls to {lowest:.2f} dB at or below {freq[0]:.4g} Hz, "
+                        f"so the crossover may lie where .ac cannot be read")
+    return [("phase_margin_deg", margin), ("crossover_ghz", crossover / 1e9), ("loop_dc_db", low_db),
+            f"XRC {rc:.2f} ohm, loop {low_db:.1f} dB at DC, "
+            + ", ".join(f"{level:.1f} dB at {hz / 1e6:g} MHz" for hz, level in zip(sine_freq, sine_db))
+            + f" (small sines), {first_db:.1f} dB at {freq[0] / 1e9:g} GHz (.ac)"]
+
+
+# -----------------------------------------------------------------------------
 # command line
 # -----------------------------------------------------------------------------
 
@@ -641,6 +863,9 @@ BENCHES = {
     "headroom": post_headroom,
     "powerup": post_powerup,
     "cmstep": post_cmstep,
+    "ef_ac": post_ef_ac,
+    "buffer_loop": post_buffer_loop,
+    "mirror_loop": post_mirror_loop,
 }
 
 

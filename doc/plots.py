@@ -20,6 +20,7 @@ SAMPLES           = range(1, 9)
 VOFS_MV           = range(600, 1900, 100)
 COMPRESSION_STEPS = range(10)
 COMPRESSION_VOFS  = {"mid": 1.2, "low": 0.6, "high": 1.8}
+DC_EDGE           = 0.01
 
 
 # ---------------------------------------------------------------------------
@@ -39,8 +40,32 @@ def sample_folders(runs, corner):
 
 
 def sparam_data(runs, corner):
+    """.ac from measure.AC_FLOOR up, because ngspice inverts the npn13G2 self-heating below."""
     path, _, freq, data = post.load(runs / "sparam" / corner, "sparam.dat")
-    return freq, {name: vector(data, name, path, True) for name in ("vout", "vsrc", "vin", "iin")}
+    data = {name: vector(data, name, path, True) for name in ("vout", "vsrc", "vin", "iin")}
+    inside = freq >= measure.AC_FLOOR * (1 - 1e-9)
+    return freq[inside], {name: values[inside] for name, values in data.items()}
+
+
+def sparam_low(runs, corner):
+    """DC and small-sine points below measure.AC_FLOOR, as the sparam post step reads them."""
+    folder = runs / "sparam" / corner
+    names = ("vout", "vsrc", "vin", "iin")
+    change = post.dc_differential(folder, "sparam_dc", names)
+    points = [(0.0, *(change[name] for name in names))]
+    for hz, path in post.sine_files(folder, "sparam_sine"):
+        phasors = post.sine_phasors(path, hz, names)
+        points.append((float(hz), *(phasors[name] for name in names)))
+    freq = np.array([point[0] for point in points])
+    gain = measure.sdd21([point[1] for point in points], [point[2] for point in points])
+    reflection = measure.sdd11([point[3] for point in points], [point[4] for point in points])
+    return freq, gain, reflection
+
+
+def low_points(axis, freq, levels, color):
+    """Sines as markers at their frequency, DC as a marker at the left edge."""
+    axis.plot(freq[1:] / 1e9, levels[1:], ls="none", marker="o", ms=3, color=color)
+    axis.plot([DC_EDGE], [levels[0]], ls="none", marker="<", ms=4, color=color)
 
 
 def within(freq, values, f_min, f_max):
@@ -67,29 +92,37 @@ def compression_files(folder, label):
 
 def sdd21(runs, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
-        _, freq, data = read_wrdata(runs / "sparam" / corner / "sparam.dat")
-        gain = 20 * np.log10(np.abs(measure.sdd21(data["vout"], data["vsrc"])))
-        axis.semilogx(freq / 1e9, gain, label=corner)
-    axis.set_xlim(0.1, 60)
+    for index, corner in enumerate(CORNERS):
+        freq, data = sparam_data(runs, corner)
+        gain = measure.db(measure.sdd21(data["vout"], data["vsrc"]))
+        axis.semilogx(freq / 1e9, gain, color=f"C{index}", label=corner)
+        low_freq, low_gain, _ = sparam_low(runs, corner)
+        low_points(axis, low_freq, measure.db(low_gain), f"C{index}")
+    axis.plot([], [], ls="none", marker="o", ms=3, color="k", label="small sines")
+    axis.plot([], [], ls="none", marker="<", ms=4, color="k", label="DC")
+    axis.set_xlim(DC_EDGE, 60)
     axis.set_ylim(-5, 16)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("Sdd21 (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
     figure.savefig(out / "sdd21.png")
 
 
 def sdd11(runs, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         freq, data = sparam_data(runs, corner)
         reflection = measure.db(measure.sdd11(data["vin"], data["iin"]))
-        freq, reflection = within(freq, reflection, 0.01e9, 40e9)
-        axis.semilogx(freq / 1e9, reflection, label=corner)
-    axis.hlines(-10, 0.01, 15, color="k", lw=0.8, ls="--", label="limit to 15 GHz")
-    axis.set_xlim(0.01, 40)
+        axis.semilogx(freq / 1e9, reflection, color=f"C{index}", label=corner)
+        low_freq, _, low_reflection = sparam_low(runs, corner)
+        low_points(axis, low_freq, 20 * np.log10(np.maximum(np.abs(low_reflection), 1e-15)), f"C{index}")
+    axis.plot([], [], ls="none", marker="o", ms=3, color="k", label="small sines")
+    axis.plot([], [], ls="none", marker="<", ms=4, color="k", label="DC")
+    axis.hlines(-10, DC_EDGE, 15, color="k", lw=0.8, ls="--", label="limit to 15 GHz")
+    axis.set_xlim(DC_EDGE, 40)
+    axis.set_ylim(-60, 0)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("Sdd11 (dB)")
     axis.grid(True, which="both", alpha=0.3)
@@ -100,14 +133,14 @@ def sdd11(runs, out):
 
 def group_delay(runs, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.axvspan(0.1, 18, color="0.9", label="judged, 0.1 to 18 GHz")
+    axis.axvspan(measure.AC_FLOOR / 1e9, 18, color="0.9", label="0.5 to 18 GHz")
     for corner in CORNERS:
         freq, data = sparam_data(runs, corner)
         gain = measure.sdd21(data["vout"], data["vsrc"])
-        deviation = measure.gd_dev_ps(freq, gain)
-        freq, delay = within(freq, measure.group_delay(freq, gain), 0.1e9, 40e9)
+        deviation = measure.gd_dev_ps(freq, gain, freq[0], 18e9)
+        freq, delay = within(freq, measure.group_delay(freq, gain), freq[0], 40e9)
         axis.semilogx(freq / 1e9, delay * 1e12, label=f"{corner}, ±{deviation:.1f} ps")
-    axis.set_xlim(0.1, 40)
+    axis.set_xlim(measure.AC_FLOOR / 1e9, 40)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("group delay (ps)")
     axis.grid(True, which="both", alpha=0.3)

@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from blodrive import measure
+from blodrive.post import dc_differential
 from blodrive.readers import DataError, read_wrdata, vector
 
 # -----------------------------------------------------------------------------
@@ -28,9 +29,11 @@ R_PAR      = 373.0
 C_END      = 10e-15
 I_REF      = 1e-3       # reference current that the benches supply
 
-# fit bands and weights
-INPUT_BAND         = (10e6, 15e9)
-RESPONSE_BAND      = (0.5e9, 40e9)
+# Fit bands and weights. No band reaches below measure.AC_FLOOR, because
+# ngspice's .ac inverts the npn13G2 self-heating there, and the input
+# resistance comes from DC sweeps.
+INPUT_BAND         = (measure.AC_FLOOR, 15e9)
+RESPONSE_BAND      = (measure.AC_FLOOR, 40e9)
 PHASE_WEIGHT       = 0.3       # per 10 degrees, against 1 dB of magnitude
 Q_BOUNDS           = (0.3, 2.0)
 F0_BOUNDS          = (5e9, 200e9)
@@ -130,20 +133,29 @@ def need_pair(x, y, count, what):
     return x[order], y[order]
 
 
-def fit_input(freq, vin, iin):
-    """r_in and c_in from the differential input impedance."""
+def input_resistance(change):
+    """r_in of one pin from the DC change of the differential input voltage and current."""
+    if change["iin"] == 0:
+        raise FitError("input resistance: the DC sweeps move no input current")
+    r_in = change["vin"] / (2 * change["iin"])
+    if not (np.isfinite(r_in) and r_in > 0):
+        raise FitError(f"input resistance: {r_in:.4g} ohm is not a positive resistance")
+    return float(r_in)
+
+
+def fit_input(freq, vin, iin, r_in):
+    """c_in from the differential input impedance, with r_in taken at DC."""
     freq = need(freq, 10, "input impedance")
     inside = (freq >= INPUT_BAND[0]) & (freq <= INPUT_BAND[1])
     if np.count_nonzero(inside) < 10:
-        raise FitError("input impedance: fewer than 10 points from 10 MHz to 15 GHz")
+        raise FitError(f"input impedance: fewer than 10 points from {INPUT_BAND[0] / 1e9:g} GHz to "
+                       f"{INPUT_BAND[1] / 1e9:g} GHz")
     admittance = 2 * np.asarray(iin)[inside] / np.asarray(vin)[inside]
     omega = 2 * np.pi * freq[inside]
-    conductance = float(np.mean(admittance.real))
     capacitance = float(np.sum(admittance.imag * omega) / np.sum(omega ** 2))
-    if conductance <= 0 or capacitance <= C_PAD:
-        raise FitError(f"input impedance: no positive resistance and capacitance "
-                       f"(G = {conductance:.4g} S, C = {capacitance:.4g} F)")
-    r_in, c_in = 1 / conductance, capacitance - C_PAD
+    if capacitance <= C_PAD:
+        raise FitError(f"input impedance: no capacitance beyond the pad (C = {capacitance:.4g} F)")
+    c_in = capacitance - C_PAD
     model = measure.sdd11(2 / input_admittance(1j * omega, r_in, c_in), 1.0)
     found = measure.sdd11(np.asarray(vin)[inside], np.asarray(iin)[inside])
     residual = float(np.max(np.abs(model - found)))
@@ -271,7 +283,8 @@ def fit_corner(folder, vdd):
     path = folder / "ac.dat"
     _, freq, data = read_wrdata(path)
     vin, iin = vector(data, "vin", path, True), vector(data, "iin", path, True)
-    found, error = fit_input(freq, vin, iin)
+    r_in = input_resistance(dc_differential(folder, "input_dc", ("vin", "iin")))
+    found, error = fit_input(freq, vin, iin, r_in)
     params.update(found)
     residuals.update(error)
     response = measure.sdd21(vector(data, "vout", path, True), vector(data, "vsrc", path, True))

@@ -41,9 +41,25 @@ def test_input_is_recovered():
     s = 2j * np.pi * FREQ
     vin = np.ones_like(s)
     iin = fit.input_admittance(s, 48.0, 55e-15) / 2
-    found, residual = fit.fit_input(FREQ, vin, iin)
+    found, residual = fit.fit_input(FREQ, vin, iin, 48.0)
     close(found, {"r_in": 48.0, "c_in": 55e-15})
     assert residual["sdd11"] < 1e-6
+
+
+def test_input_capacitance_ignores_the_band_below_the_floor():
+    # a low-frequency admittance that no pin has, where .ac is not read
+    s = 2j * np.pi * FREQ
+    iin = fit.input_admittance(s, 48.0, 55e-15) / 2 + (FREQ < 0.4e9) * 1e-3j
+    found, _ = fit.fit_input(FREQ, np.ones_like(s), iin, 48.0)
+    assert found["c_in"] == pytest.approx(55e-15, rel=1e-6)
+
+
+def test_input_resistance_from_the_dc_change():
+    assert fit.input_resistance({"vin": 0.01, "iin": 1e-4}) == pytest.approx(50.0)
+    with pytest.raises(fit.FitError, match="no input current"):
+        fit.input_resistance({"vin": 0.01, "iin": 0.0})
+    with pytest.raises(fit.FitError, match="not a positive"):
+        fit.input_resistance({"vin": 0.01, "iin": -1e-4})
 
 
 def test_response_with_nan_fails():
@@ -132,6 +148,15 @@ def write_ac(path, freq, r_in, c_in, core):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_input_dc(folder, r_in):
+    """DC sweeps of each source into two pins of r_in, as model/decks/ac.sp writes them."""
+    scale = 3.1 + np.array([-5e-3, 0.0, 5e-3])
+    for source, sign in (("sp", 1.0), ("sn", -1.0)):
+        vin = sign * 0.5 * (scale - 3.1)
+        lines = [" v-sweep vin iin"] + [f" {a:.10e} {b:.10e} {b / (2 * r_in):.10e}" for a, b in zip(scale, vin)]
+        (folder / f"input_dc_{source}.dat").write_text("\n".join(lines) + "\n")
+
+
 def test_truncated_input_fails(tmp_path):
     write_ac(tmp_path / "ac.dat", FREQ, 50.0, 40e-15, {"gm": 0.17, "f0": 45e9, "q": 0.85, "c_out": 180e-15})
     text = (tmp_path / "ac.dat").read_text()
@@ -142,7 +167,16 @@ def test_truncated_input_fails(tmp_path):
 
 def test_missing_steps_fail(tmp_path):
     write_ac(tmp_path / "ac.dat", FREQ, 50.0, 40e-15, {"gm": 0.17, "f0": 45e9, "q": 0.85, "c_out": 180e-15})
+    write_input_dc(tmp_path, 50.0)
     with pytest.raises(fit.FitError, match="step_K.dat"):
+        fit.fit_corner(tmp_path, 3.3)
+
+
+def test_missing_input_sweep_fails(tmp_path):
+    write_ac(tmp_path / "ac.dat", FREQ, 50.0, 40e-15, {"gm": 0.17, "f0": 45e9, "q": 0.85, "c_out": 180e-15})
+    write_input_dc(tmp_path, 50.0)
+    (tmp_path / "input_dc_sn.dat").unlink()
+    with pytest.raises(DataError, match="input_dc_sn.dat: file not found"):
         fit.fit_corner(tmp_path, 3.3)
 
 

@@ -125,16 +125,22 @@ def test_sdd11_swapped_input_half():
     impedance, magnitude = shunt_rc(FREQ)
     reflection = measure.sdd11(-impedance, np.ones(len(FREQ)))
     np.testing.assert_allclose(np.abs(reflection), 1 / magnitude, rtol=1e-12)
-    expected = -20 * np.log10(shunt_rc(10e6)[1])
+    expected = -20 * np.log10(shunt_rc(measure.AC_FLOOR)[1])
     assert measure.sdd11_max_db(FREQ, reflection) == pytest.approx(expected, abs=1e-3)
 
 
-@pytest.mark.parametrize("peak", [20e6, 12e9])
+@pytest.mark.parametrize("peak", [0.7e9, 12e9])
 def test_sdd11_max_finds_the_peak_at_either_end(peak):
     level = -30 + 20 * np.exp(-np.log(FREQ / peak) ** 2 / 0.01)
-    level += 40 * ((FREQ < 9e6) | (FREQ > 16e9))
+    level += 40 * ((FREQ < 0.45e9) | (FREQ > 16e9))
     reflection = 10 ** (level / 20) * np.exp(1j * FREQ / 1e9)
     assert measure.sdd11_max_db(FREQ, reflection) == pytest.approx(-10, abs=0.05)
+
+
+def test_sdd11_max_reads_nothing_below_the_floor():
+    level = -30 + 25 * np.exp(-np.log(FREQ / 50e6) ** 2 / 0.01)
+    reflection = 10 ** (level / 20)
+    assert measure.sdd11_max_db(FREQ, reflection) == pytest.approx(-30, abs=1e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -146,11 +152,25 @@ def test_peaking_of_a_second_order_section(quality):
     ratio = FREQ / 10e9
     response = 3 / (1 - ratio ** 2 + 1j * ratio / quality)
     expected = 20 * np.log10(quality / np.sqrt(1 - 1 / (4 * quality ** 2)))
-    assert measure.peaking_db(FREQ, response) == pytest.approx(expected, abs=0.01)
+    assert measure.peaking_db(3.0, response) == pytest.approx(expected, abs=0.01)
+
+
+def test_peaking_over_a_low_reference():
+    # a response that rises by 1 dB over its DC level and then falls
+    response = single_pole(FREQ, 1e9)
+    assert measure.peaking_db(10 ** (-1 / 20), response) == pytest.approx(1.0, abs=1e-5)
+    assert measure.peaking_db(10 ** (-1 / 20), response[::-1]) == pytest.approx(1.0, abs=1e-5)
 
 
 def test_no_peaking_is_zero():
-    assert measure.peaking_db(FREQ, single_pole(FREQ, 1e9)) == 0.0
+    assert measure.peaking_db(1.0, single_pole(FREQ, 1e9)) == 0.0
+
+
+def test_peaking_with_nan_fails():
+    with pytest.raises(DataError, match="not finite"):
+        measure.peaking_db(1.0, np.array([1.0, np.nan]))
+    with pytest.raises(DataError, match="no response"):
+        measure.peaking_db(1.0, np.array([]))
 
 
 def loop(freq, dc_gain, poles):
@@ -178,6 +198,47 @@ def test_phase_margin_skips_an_upward_crossing():
     assert measure.phase_margin_deg(freq, gain) == pytest.approx(expected, abs=0.05)
     with pytest.raises(DataError, match="never crosses"):
         measure.phase_margin_deg(freq, loop(freq, 0.5, (1e9,)))
+
+
+def two_port(freq, resistance=1e3, gm=0.5, pole=100e6, c1=0.1e-12, g2=1e-3, c2=1e-9):
+    """z-matrix of a gate node and an inverting transconductor's output joined by a
+    resistor, and the loop gain broken at the gate's end of that resistor."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    y1, y2, gain = s * c1, g2 + s * c2, gm / (1 + s / (2 * np.pi * pole))
+    det = (y1 + 1 / resistance) * (y2 + 1 / resistance) - (gain - 1 / resistance) * (-1 / resistance)
+    z11, z12 = (y2 + 1 / resistance) / det, (1 / resistance) / det
+    z21, z22 = -(gain - 1 / resistance) / det, (y1 + 1 / resistance) / det
+    return (z11, z12, z21, z22), gain / (y1 * y2 * resistance + y1 + y2)
+
+
+def test_loop_gain_of_a_known_two_port():
+    freq = np.geomspace(1e3, 1e10, 71)
+    impedances, expected = two_port(freq)
+    np.testing.assert_allclose(measure.loop_gain(*impedances, 1e3), expected, rtol=1e-9)
+
+
+def test_loop_gain_needs_the_resistor_between_the_ports():
+    impedances, expected = two_port(np.array([1e6, 1e7, 1e8]))
+    assert not np.allclose(measure.loop_gain(*impedances, 2e3), expected, rtol=1e-3)
+    with pytest.raises(DataError, match="not positive"):
+        measure.loop_gain(*impedances, 0.0)
+
+
+def test_loop_crossing_on_a_coarse_grid():
+    dense = np.geomspace(1e6, 1e10, 4001)
+    crossing = brentq(lambda f: abs(two_port(np.array([f]))[1][0]) - 1, 1e6, 1e10)
+    expected = 180 + np.degrees(np.angle(two_port(np.array([crossing]))[1][0]))
+    coarse = np.geomspace(crossing / 2.2, crossing * 2.2, 6)
+    for freq in (dense, coarse):
+        found, margin = measure.loop_crossing(freq, two_port(freq)[1])
+        assert found == pytest.approx(crossing, rel=2e-3)
+        assert margin == pytest.approx(expected, abs=0.05)
+
+
+def test_loop_crossing_outside_the_grid_fails():
+    freq = np.geomspace(1e6, 4e6, 6)
+    with pytest.raises(DataError, match="never crosses"):
+        measure.loop_crossing(freq, two_port(freq)[1])
 
 
 # -----------------------------------------------------------------------------
@@ -208,6 +269,34 @@ def test_fundamental_window_outside_the_data():
         measure.fundamental_amplitude(time, np.sin(time), 5e9, 0.5e-9, 1.5e-9)
     with pytest.raises(DataError, match="shorter than one period"):
         measure.fundamental_amplitude(time, np.sin(time), 5e9, 0.5e-9, 0.6e-9)
+
+
+def test_phasor_known_amplitude_and_phase():
+    time = np.linspace(0, 400e-9, 8001)
+    values = 1.2 + 3e-3 * np.cos(2 * np.pi * 20e6 * time - 0.7) + 1e-4 * time / 400e-9
+    found = measure.phasor(time, values, 20e6, 200e-9, 400e-9)
+    assert abs(found) == pytest.approx(3e-3, rel=1e-6)
+    assert np.angle(found) == pytest.approx(-0.7, abs=1e-6)
+    negated = measure.phasor(time, 2.4 - values, 20e6, 200e-9, 400e-9)
+    assert negated == pytest.approx(-found, rel=1e-6)
+
+
+def test_phasor_of_the_ngspice_rc():
+    _, time, data = read_wrdata(CASES / "rc/rc_tran.dat")
+    ratio = (measure.phasor(time, data["v(b)"], 2e9, 1e-9, 2e-9)
+             / measure.phasor(time, data["v(a)"], 2e9, 1e-9, 2e-9))
+    assert ratio == pytest.approx(1 / (1 + 2j), rel=3e-3)
+
+
+def test_settled_phasor_and_a_record_still_settling():
+    time = np.linspace(0, 150e-9, 3001)
+    sine = 1e-3 * np.sin(2 * np.pi * 20e6 * time)
+    assert measure.settled_phasor(time, sine, 20e6) == pytest.approx(-1e-3j, rel=1e-6)
+    tail = sine + 2e-3 * np.exp(-time / 30e-9)
+    with pytest.raises(DataError, match="not settled"):
+        measure.settled_phasor(time, tail, 20e6)
+    with pytest.raises(DataError, match="shorter than"):
+        measure.settled_phasor(time[:1000], sine[:1000], 2e6)
 
 
 def tanh_fundamental(amplitude):

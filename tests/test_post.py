@@ -54,9 +54,15 @@ def notes(lines):
 TAU = 50 * 1.2732395e-12
 
 
+def sparam_folder(tmp_path):
+    for path in (CASES / "sparam").glob("sparam*.dat"):
+        shutil.copy(path, tmp_path)
+    return tmp_path
+
+
 def test_sparam_of_the_ngspice_port(tmp_path):
-    shutil.copy(CASES / "sparam/sparam.dat", tmp_path)
-    values = figures(post.run("sparam", tmp_path))
+    lines = post.run("sparam", sparam_folder(tmp_path))
+    values = figures(lines)
     half = 2 * np.pi * 1e9 * TAU / 2
     assert values["gain_db"] == pytest.approx(-10 * np.log10(1 + half ** 2), abs=2e-3)
     pole = 2 / (2 * np.pi * TAU)
@@ -67,12 +73,246 @@ def test_sparam_of_the_ngspice_port(tmp_path):
     delay = TAU / 2 / (1 + (np.array([0.1e9, 18e9]) / pole) ** 2)
     assert values["gd_dev_ps"] == pytest.approx(0.5 * (delay[0] - delay[1]) * 1e12, rel=5e-3)
 
+    # the sines below 0.5 GHz, against the port's own reflection
+    row = [line for line in notes(lines) if line.startswith("300 MHz")][0].split()
+    x = 2 * np.pi * 300e6 * TAU
+    assert float(row[-1]) == pytest.approx(10 * np.log10(x ** 2 / (4 + x ** 2)), abs=0.01)
+    assert float(row[-2]) == pytest.approx(-10 * np.log10(1 + (x / 2) ** 2), abs=2e-3)
+
+
+def write_sine(path, hz, phasors, levels=None, tail=0.0, settle=50e-9):
+    """A record of two periods after settle, each vector a sine of the given phasor."""
+    time = np.arange(0, settle + 2 / hz + 1e-15, 0.01 / hz)
+    columns = {}
+    for name, phasor in phasors.items():
+        level = 0.0 if levels is None else levels[name]
+        columns[name] = level + np.real(phasor * np.exp(2j * np.pi * hz * time)) + tail * np.exp(-time / 40e-9)
+    write_wrdata(path, ("time", time), columns)
+
+
+def test_sparam_takes_a_mismatch_below_the_floor(tmp_path):
+    folder = sparam_folder(tmp_path)
+    (folder / "sparam_sine_20000000.dat").unlink()
+    # 150 ohm at 20 MHz (-14 dB) stays under the port's 15 GHz reflection, 6 kohm does not
+    write_sine(folder / "sparam_sine_20000000.dat", 20e6,
+               {"vout": 6e-3, "vsrc": 10e-3, "vin": 6e-3, "iin": 4e-5})
+    values = figures(post.run("sparam", folder))
+    x = 2 * np.pi * 15e9 * TAU
+    assert values["sdd11_max_db"] == pytest.approx(10 * np.log10(x ** 2 / (4 + x ** 2)), abs=0.01)
+    write_sine(folder / "sparam_sine_20000000.dat", 20e6,
+               {"vout": 6e-3, "vsrc": 10e-3, "vin": 6e-3, "iin": 1e-6})
+    assert figures(post.run("sparam", folder))["sdd11_max_db"] == pytest.approx(20 * np.log10(5900 / 6100), abs=1e-4)
+
+
+def test_sparam_low_band_must_be_whole(tmp_path):
+    folder = sparam_folder(tmp_path)
+    (folder / "sparam_dc_sn.dat").unlink()
+    with pytest.raises(DataError, match="sparam_dc_sn.dat: file not found"):
+        post.run("sparam", folder)
+
+    folder = sparam_folder(tmp_path)
+    write_sine(folder / "sparam_sine_600000000.dat", 600e6, {"vout": 1e-3, "vsrc": 1e-3, "vin": 1e-3, "iin": 1e-5})
+    with pytest.raises(DataError, match="where .ac serves"):
+        post.run("sparam", folder)
+
+    folder = sparam_folder(tmp_path)
+    (folder / "sparam_sine_600000000.dat").unlink()
+    write_sine(folder / "sparam_sine_20000000.dat", 20e6, {"vout": 1e-3, "vsrc": 1e-3, "vin": 1e-3, "iin": 1e-5},
+               tail=1e-3, settle=20e-9)
+    with pytest.raises(DataError, match="not settled"):
+        post.run("sparam", folder)
+
 
 def test_sparam_missing_vector(tmp_path):
+    folder = sparam_folder(tmp_path)
     text = (CASES / "sparam/sparam.dat").read_text()
-    (tmp_path / "sparam.dat").write_text(text.replace("iin ", "iix ", 2))
+    (folder / "sparam.dat").write_text(text.replace("iin ", "iix ", 2))
     with pytest.raises(DataError, match="'iin' is missing"):
-        post.run("sparam", tmp_path)
+        post.run("sparam", folder)
+
+
+# -----------------------------------------------------------------------------
+# ef_ac
+# -----------------------------------------------------------------------------
+
+def write_dc_sweeps(folder, stem, slopes, names, step=5e-3, centre=3.1):
+    """Sweeps of VSP and VSN, each vector moving by slopes[source][name] per volt."""
+    for source in ("sp", "sn"):
+        scale = centre + step * np.array([-1.0, 0.0, 1.0])
+        write_wrdata(folder / f"{stem}_{source}.dat", ("v-sweep", scale),
+                     {name: 1.0 + slopes[source][name] * (scale - centre) for name in names})
+
+
+def write_ef_case(folder, low, sines, peak_quality):
+    write_dc_sweeps(folder, "ef_dc", {"sp": {"vout": low / 2, "vin": 0.5}, "sn": {"vout": -low / 2, "vin": -0.5}},
+                    ("vout", "vin"))
+    for hz, gain in sines.items():
+        write_sine(folder / f"ef_sine_{int(hz)}.dat", hz, {"vout": 5e-3 * gain, "vin": 5e-3},
+                   levels={"vout": 1.5, "vin": 3.2})
+    freq = np.geomspace(0.5e9, 100e9, 1001)
+    ratio = freq / 30e9
+    response = 1 / (1 - ratio ** 2 + 1j * ratio / peak_quality)
+    write_wrdata(folder / "ef_ac.dat", ("frequency", freq), {"vout": 0.5 * response, "vin": np.full(len(freq), 0.5 + 0j)})
+
+
+def test_ef_peaking_over_the_dc_level(tmp_path):
+    write_ef_case(tmp_path, 0.9, {20e6: 0.95, 200e6: 0.99}, 2.0)
+    values = figures(post.run("ef_ac", tmp_path))
+    top = 20 * np.log10(2.0 / np.sqrt(1 - 1 / 16))
+    assert values["low_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-6)
+    assert values["top_db"] == pytest.approx(top, abs=0.01)
+    assert values["peaking_db"] == pytest.approx(top - 20 * np.log10(0.9), abs=0.01)
+
+
+def test_ef_peaking_found_in_the_sines(tmp_path):
+    # a rise below 0.5 GHz over a flat .ac band, then the other way round
+    write_ef_case(tmp_path, 0.9, {20e6: 1.2, 200e6: 0.95}, 0.5)
+    assert figures(post.run("ef_ac", tmp_path))["peaking_db"] == pytest.approx(20 * np.log10(1.2 / 0.9), abs=1e-4)
+    for path in tmp_path.glob("ef_sine_*.dat"):
+        path.unlink()
+    write_ef_case(tmp_path, 0.9, {20e6: 0.95, 200e6: 1.2}, 0.5)
+    assert figures(post.run("ef_ac", tmp_path))["peaking_db"] == pytest.approx(20 * np.log10(1.2 / 0.9), abs=1e-4)
+
+
+def test_ef_no_rise_is_zero(tmp_path):
+    write_ef_case(tmp_path, 1.0, {20e6: 0.99}, 0.5)
+    assert figures(post.run("ef_ac", tmp_path))["peaking_db"] == 0.0
+
+
+def test_ef_refuses_ac_below_the_floor_and_garbled_sweeps(tmp_path):
+    write_ef_case(tmp_path, 0.9, {20e6: 0.95}, 0.7)
+    freq = np.geomspace(10e6, 100e9, 201)
+    write_wrdata(tmp_path / "ef_ac.dat", ("frequency", freq),
+                 {"vout": np.full(len(freq), 0.45 + 0j), "vin": np.full(len(freq), 0.5 + 0j)})
+    with pytest.raises(DataError, match="below 5e\\+08 Hz"):
+        post.run("ef_ac", tmp_path)
+
+    write_ef_case(tmp_path, 0.9, {20e6: 0.95}, 0.7)
+    text = (tmp_path / "ef_dc_sp.dat").read_text().splitlines()
+    (tmp_path / "ef_dc_sp.dat").write_text("\n".join(text[:1] + text[2:]) + "\n")
+    write_wrdata(tmp_path / "ef_dc_sp.dat", ("v-sweep", np.array([3.1, 3.1])), {"vout": np.ones(2), "vin": np.ones(2)})
+    with pytest.raises(DataError, match="two distinct points"):
+        post.run("ef_ac", tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# loops
+# -----------------------------------------------------------------------------
+
+def two_port(freq, resistance=1e3, gm=0.5, pole=100e6, c1=0.1e-12, g2=1e-3, c2=1e-9):
+    """z-matrix of a gate node and an inverting transconductor's output joined by a
+    resistor, and the loop gain broken at the gate's end of that resistor."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    y1, y2, gain = s * c1, g2 + s * c2, gm / (1 + s / (2 * np.pi * pole))
+    det = (y1 + 1 / resistance) * (y2 + 1 / resistance) + (gain - 1 / resistance) / resistance
+    z = np.array([[(y2 + 1 / resistance) / det, (1 / resistance) / det],
+                  [-(gain - 1 / resistance) / det, (y1 + 1 / resistance) / det]])
+    return z, gain / (y1 * y2 * resistance + y1 + y2)
+
+
+def true_margin(**network):
+    crossing = brentq(lambda f: abs(two_port(f, **network)[1]) - 1, 1e5, 1e11)
+    return 180 + np.degrees(np.angle(two_port(crossing, **network)[1]))
+
+
+def write_probe_sines(folder, stem, nodes, frequencies, **network):
+    for hz in frequencies:
+        z, _ = two_port(hz, **network)
+        for column, probe in enumerate(nodes):
+            drive = -1e-5j
+            phasors = {node: z[row, column] * drive for row, node in enumerate(nodes)}
+            write_sine(folder / f"{stem}_{probe}_{int(hz)}.dat", hz, {**phasors, "drive": drive},
+                       levels={nodes[0]: 1.3, nodes[1]: 1.3, "drive": 0.0})
+
+
+def write_probe_sweeps(folder, stem, nodes, **network):
+    z, _ = two_port(0.0, **network)
+    current = np.array([-1e-5, 0.0, 1e-5])
+    for column, probe in enumerate(nodes):
+        write_wrdata(folder / f"{stem}_{probe}.dat", ("i-sweep", current),
+                     {node: 1.3 + z[row, column].real * current for row, node in enumerate(nodes)})
+
+
+BUFFER_GRID = np.round(np.geomspace(20e6, 160e6, 7))
+
+
+def write_buffer_case(folder, settings):
+    lines = []
+    for label, network in settings.items():
+        lines.append(f"{label} = 1000")
+        write_probe_sweeps(folder, f"buffer_dc_{label}", ("fb", "oa"), **network)
+        write_probe_sines(folder, f"buffer_{label}", ("fb", "oa"), BUFFER_GRID, **network)
+    (folder / "buffer_resistance.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.3), (0.3, 0.5)])
+def test_buffer_loop_takes_the_worst_setting(tmp_path, order):
+    write_buffer_case(tmp_path, {"0600": {"gm": order[0]}, "1800": {"gm": order[1]}})
+    lines = post.run("buffer_loop", tmp_path)
+    assert figures(lines)["phase_margin_deg"] == pytest.approx(true_margin(gm=0.5), abs=0.05)
+    assert true_margin(gm=0.5) < true_margin(gm=0.3) - 5
+    dc_db = 20 * np.log10(0.5e3)
+    assert any(f"loop {dc_db:.1f} dB at DC" in line for line in notes(lines))
+
+
+def test_buffer_loop_needs_both_probes_at_every_frequency(tmp_path):
+    write_buffer_case(tmp_path, {"1200": {}})
+    (tmp_path / f"buffer_1200_oa_{int(BUFFER_GRID[3])}.dat").unlink()
+    with pytest.raises(DataError, match="other frequencies"):
+        post.run("buffer_loop", tmp_path)
+
+
+def test_buffer_loop_garbled_resistance(tmp_path):
+    write_buffer_case(tmp_path, {"1200": {}})
+    (tmp_path / "buffer_resistance.txt").write_text("1200 = 1k0\n")
+    with pytest.raises(DataError, match="not a number"):
+        post.run("buffer_loop", tmp_path)
+    (tmp_path / "buffer_resistance.txt").write_text("vofs = 1000\n")
+    with pytest.raises(DataError, match="not a control setting"):
+        post.run("buffer_loop", tmp_path)
+
+
+def test_buffer_loop_crossover_off_the_grid_fails(tmp_path):
+    write_buffer_case(tmp_path, {"1200": {"gm": 20.0}})
+    with pytest.raises(DataError, match="never crosses"):
+        post.run("buffer_loop", tmp_path)
+
+
+MIRROR = {"c2": 50e-12, "pole": 3e9}
+
+
+def write_mirror_case(folder, sine_network=None):
+    (folder / "mirror_resistance.txt").write_text("xrc = 1000\n")
+    write_probe_sweeps(folder, "mirror_dc", ("ref", "col"), **MIRROR)
+    write_probe_sines(folder, "mirror", ("ref", "col"), [30e6, 100e6, 250e6], **(sine_network or MIRROR))
+    freq = np.geomspace(0.5e9, 100e9, 116)
+    z, _ = two_port(freq, **MIRROR)
+    for column, probe in enumerate(("ref", "col")):
+        write_wrdata(folder / f"mirror_ac_{probe}.dat", ("frequency", freq),
+                     {node: z[row, column] for row, node in enumerate(("ref", "col"))})
+
+
+def test_mirror_loop_margin_and_low_band(tmp_path):
+    write_mirror_case(tmp_path)
+    values = figures(post.run("mirror_loop", tmp_path))
+    assert values["phase_margin_deg"] == pytest.approx(true_margin(**MIRROR), abs=0.05)
+    assert values["crossover_ghz"] == pytest.approx(1.1855, rel=2e-3)
+    assert values["loop_dc_db"] == pytest.approx(20 * np.log10(0.5e3), abs=0.01)
+
+
+def test_mirror_loop_below_0_db_under_the_floor_fails(tmp_path):
+    write_mirror_case(tmp_path, sine_network={**MIRROR, "gm": 0.02})
+    with pytest.raises(DataError, match="falls to"):
+        post.run("mirror_loop", tmp_path)
+
+
+def test_mirror_loop_refuses_ac_below_the_floor(tmp_path):
+    write_mirror_case(tmp_path)
+    freq = np.geomspace(1e3, 100e9, 401)
+    z, _ = two_port(freq, **MIRROR)
+    write_wrdata(tmp_path / "mirror_ac_ref.dat", ("frequency", freq), {"ref": z[0, 0], "col": z[1, 0]})
+    with pytest.raises(DataError, match="inverts the npn13G2 self-heating"):
+        post.run("mirror_loop", tmp_path)
 
 
 # -----------------------------------------------------------------------------
@@ -557,7 +797,7 @@ def test_main_needs_a_folder(monkeypatch, capsys):
 
 
 def test_main_reads_signoff_dir(monkeypatch, capsys, tmp_path):
-    shutil.copy(CASES / "sparam/sparam.dat", tmp_path)
+    sparam_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["sparam"]) == 0
     assert sorted(figures(capsys.readouterr().out.splitlines())) == \

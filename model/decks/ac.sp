@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 * A deck body: model/bench.py puts the netlist ahead of it and the supply
 * after it.
+.csparam vddc={vdd}
 
 * supply and reference
 VCC     vcc    0    {vdd}
@@ -21,7 +22,23 @@ set wr_vecnames
 op
 let supply = v(vcc)
 echo supply $&supply > supply_ac.txt
-ac dec 50 10meg 100g
+
+* input resistance from DC sweeps of each source
+destroy all
+foreach source sp sn
+  let dcin = vddc - 0.2
+  let low = dcin - 0.005
+  let high = dcin + 0.005
+  dc v{$source} $&low $&high 0.005
+  let vin  = v(inp) - v(inn)
+  let iin  = (i(vsn) - i(vsp)) / 2
+  wrdata input_dc_{$source}.dat vin iin
+  destroy all
+end
+
+* .ac inverts the npn13G2 self-heating below about 0.5 GHz, so the sweep
+* starts there.
+ac dec 50 0.5g 100g
 let vout = v(outp) - v(outn)
 let vsrc = v(sp) - v(sn)
 let vin  = v(inp) - v(inn)
