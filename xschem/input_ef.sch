@@ -20,59 +20,34 @@ C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RTN w=10e-6 l=1.65e-6 model=rppd body=VSS
 T {50 ohm termination} 290 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=INN}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QEP1 model=npn13G2 spiceprefix=X Nx=2}
-T {follower, 1 mA each, ten for matching} 550 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QEP1 model=npn13G2 spiceprefix=X Nx=3}
+T {follower, 2 mA each, five of Nx=3 so its thermal tail offsets more of the pair's} 550 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=QEP2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=QEP2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QEP3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QEP3 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l15 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=QEP4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=QEP4 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l18 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l19 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=QEP5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=QEP5 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1580 -30 0 1 {name=l21 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l23 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1820 0 0 0 {name=QEP6 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l25 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l26 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l27 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 0 0 0 {name=QEP7 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l29 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l30 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l31 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 0 0 0 {name=QEP8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2360 -30 0 1 {name=l33 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l34 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 2360 30 0 1 {name=l35 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 2360 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QEP9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l37 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l38 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l39 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 200 0 0 {name=QEP10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 280 170 0 1 {name=l41 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l42 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l43 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 280 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=QDP1 model=npn13G2 spiceprefix=X Nx=2}
-T {level-shift diode, ten as the follower} 550 240 0 0 0.2 0.2 {}
+T {level-shift diode, 1 mA each, ten for matching} 550 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l45 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l46 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l47 sig_type=std_logic lab=BP}
@@ -208,59 +183,34 @@ C {devices/lab_pin.sym} 280 800 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RSP10 w=8e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 770 0 0 {name=l145 sig_type=std_logic lab=SEP10}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 800 0 0 {name=QEN1 model=npn13G2 spiceprefix=X Nx=2}
-T {follower, 1 mA each, ten for matching} 810 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 800 0 0 {name=QEN1 model=npn13G2 spiceprefix=X Nx=3}
+T {follower, 2 mA each, five of Nx=3 so its thermal tail offsets more of the pair's} 810 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l147 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l148 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l149 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 800 800 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QEN2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QEN2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l151 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l152 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l153 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 800 0 0 {name=QEN3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1300 800 0 0 {name=QEN3 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1320 770 0 1 {name=l155 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l156 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1320 830 0 1 {name=l157 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 800 0 0 {name=QEN4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1560 800 0 0 {name=QEN4 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1580 770 0 1 {name=l159 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l160 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1580 830 0 1 {name=l161 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 1580 800 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1820 800 0 0 {name=QEN5 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1820 800 0 0 {name=QEN5 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 1840 770 0 1 {name=l163 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1800 800 0 0 {name=l164 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1840 830 0 1 {name=l165 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 1840 800 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 800 0 0 {name=QEN6 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l167 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 2060 800 0 0 {name=l168 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l169 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 2100 800 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 800 0 0 {name=QEN7 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2360 770 0 1 {name=l171 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 2320 800 0 0 {name=l172 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 2360 830 0 1 {name=l173 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 2360 800 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QEN8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l175 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l176 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l177 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 1000 0 0 {name=QEN9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 280 970 0 1 {name=l179 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 240 1000 0 0 {name=l180 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 280 1030 0 1 {name=l181 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 280 1000 0 1 {name=l182 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 1000 0 0 {name=QEN10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 540 970 0 1 {name=l183 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l184 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 540 1030 0 1 {name=l185 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l186 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 780 1000 0 0 {name=QDN1 model=npn13G2 spiceprefix=X Nx=2}
-T {level-shift diode, ten as the follower} 810 1040 0 0 0.2 0.2 {}
+T {level-shift diode, 1 mA each, ten for matching} 810 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l187 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l188 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l189 sig_type=std_logic lab=BN}
@@ -398,7 +348,7 @@ C {devices/lab_pin.sym} 780 1570 0 0 {name=l287 sig_type=std_logic lab=SEN10}
 C {devices/lab_pin.sym} 780 1630 0 0 {name=l288 sig_type=std_logic lab=VSS}
 T {Estimated wire loads, until the stage is drawn} 4000 1500 0 0 0.3 0.3 {}
 C {devices/capa.sym} 4000 1600 0 0 {name=CWEFP m=1 value=40f footprint=1206 device="wire load"}
-T {ten emitters and ten diodes, two rows} 4030 1640 0 0 0.2 0.2 {}
+T {five emitters and ten diodes, two rows} 4030 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4000 1570 0 0 {name=l900a sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 4000 1630 0 0 {name=l900b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 4260 1600 0 0 {name=CWEFN m=1 value=40f footprint=1206 device="wire load"}

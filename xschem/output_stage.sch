@@ -17,57 +17,27 @@ C {devices/ipin.sym} -300 160 0 0 {name=p8 lab=VCB}
 C {devices/ipin.sym} -300 200 0 0 {name=p9 lab=VBN}
 C {devices/iopin.sym} -300 240 0 0 {name=p10 lab=CP}
 C {devices/iopin.sym} -300 280 0 0 {name=p11 lab=CN}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QPP1 model=npn13G2 spiceprefix=X Nx=2}
-T {pair, 1.5 mA each, ten for matching} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QPP1 model=npn13G2 spiceprefix=X Nx=10}
+T {pair, 3.75 mA each, Nx=10 to halve the thermal tail, four for matching} 30 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=QPP2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=QPP2 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QPP3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QPP3 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=QPP4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=QPP4 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QPP5 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=QPP6 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=QPP7 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1820 0 0 0 {name=QPP8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 0 0 0 {name=QPP9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l33 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l34 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l35 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 0 0 0 {name=QPP10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2360 -30 0 1 {name=l37 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l38 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 2360 30 0 1 {name=l39 sig_type=std_logic lab=EP}
-C {devices/lab_pin.sym} 2360 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QTP1 model=npn13G2 spiceprefix=X Nx=3}
 T {split tail unit, 1.5 mA} 30 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l41 sig_type=std_logic lab=EP}
@@ -150,57 +120,27 @@ C {devices/lab_pin.sym} 2100 400 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2340 400 0 0 {name=RTP10 w=12e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2340 370 0 0 {name=l99 sig_type=std_logic lab=TEP10}
 C {devices/lab_pin.sym} 2340 430 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QPN1 model=npn13G2 spiceprefix=X Nx=2}
-T {pair, 1.5 mA each, ten for matching} 30 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QPN1 model=npn13G2 spiceprefix=X Nx=10}
+T {pair, 3.75 mA each, Nx=10 to halve the thermal tail, four for matching} 30 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l101 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l102 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l103 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=QPN2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 260 600 0 0 {name=QPN2 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 280 570 0 1 {name=l105 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l106 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l107 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=QPN3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 520 600 0 0 {name=QPN3 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l109 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l110 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l111 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 780 600 0 0 {name=QPN4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 780 600 0 0 {name=QPN4 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l113 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l114 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l115 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1040 600 0 0 {name=QPN5 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1060 570 0 1 {name=l117 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l118 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 1060 630 0 1 {name=l119 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1060 600 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1300 600 0 0 {name=QPN6 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l121 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l122 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l123 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1320 600 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1560 600 0 0 {name=QPN7 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1580 570 0 1 {name=l125 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l126 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 1580 630 0 1 {name=l127 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1580 600 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1820 600 0 0 {name=QPN8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1840 570 0 1 {name=l129 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l130 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 1840 630 0 1 {name=l131 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1840 600 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2080 600 0 0 {name=QPN9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2100 570 0 1 {name=l133 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 2060 600 0 0 {name=l134 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 2100 630 0 1 {name=l135 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2100 600 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 600 0 0 {name=QPN10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2360 570 0 1 {name=l137 sig_type=std_logic lab=CP}
-C {devices/lab_pin.sym} 2320 600 0 0 {name=l138 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 2360 630 0 1 {name=l139 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2360 600 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QTN1 model=npn13G2 spiceprefix=X Nx=3}
 T {split tail unit, 1.5 mA} 30 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l141 sig_type=std_logic lab=EN}
@@ -323,12 +263,12 @@ C {sg13g2_pr/rppd.sym} 1820 1200 0 0 {name=RBN w=30e-6 l=5.5e-6 model=rppd body=
 T {50 ohm back-termination, 30 um for 35 mA at 1.2 mA/um} 1850 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l227 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l228 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=54.43e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {3.67 ohm, shortened for the drawn emitter wiring (0.33 ohm), 4 ohm between emitters in all, sets 13 dB} 2110 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=36.6e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {5.48 ohm, leaves 0.33 ohm for the emitter wiring, holds 13.1 dB with the Nx 40 pair's lower re} 2110 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2080 1170 0 0 {name=l229 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2080 1230 0 0 {name=l230 sig_type=std_logic lab=EN}
-C {sg13g2_pr/cap_cmim.sym} 2340 1200 0 0 {name=CEE model=cap_cmim spiceprefix=X w=25.8e-6 l=25.8e-6 m=1}
-T {1 pF emitter peaking, zero near 40 GHz} 2370 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 1200 0 0 {name=CEE model=cap_cmim spiceprefix=X w=21.4e-6 l=21.4e-6 m=1}
+T {0.69 pF emitter peaking, zero near 40 GHz with R_EE} 2370 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2340 1170 0 0 {name=l231 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2340 1230 0 0 {name=l232 sig_type=std_logic lab=EN}
 T {Bleed into CP and CN} 0 1400 0 0 0.3 0.3 {}
