@@ -25,6 +25,9 @@ import pya  # noqa: E402
 # substrate taps for the leaves' rows, w by l in um
 TAPS = [("1u", "10u"), ("1u", "20u"), ("1u", "4u")]
 
+# npn13G2 sizes drawn as row-end dummies, which no netlist holds
+DUMMIES = [1]
+
 DEVICE = re.compile(r"^\s*X\S+\s+(.*?)\s+(npn13G2|rppd|cap_cmim|sg13_hv_nmos)\b(.*)$", re.IGNORECASE)
 PARAM = re.compile(r"(\w+)\s*=\s*([^\s]+)")
 
@@ -78,6 +81,9 @@ def sizes(netlists):
     for w, l in TAPS:
         name = f"ptap1_w{tag(microns(w))}_l{tag(microns(l))}"
         found.setdefault(name, (name, "ptap1", {"w": w, "l": l}))
+    for nx in DUMMIES:
+        name = f"npn13G2_nx{nx}"
+        found.setdefault(name, (name, "npn13G2", {"Nx": nx}))
     return [found[name] for name in sorted(found)], instances
 
 

@@ -15,7 +15,7 @@ proc output_stack {from to x1 y1 x2 y2} {
     stack $from $to [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
-# Interleave order of one half row, outer end first: P N N P P N N P P N.
+# Interleave order of a row T1 half, outer end first: P N N P P N N P P N.
 # The other half mirrors it, so the whole row reads P N N P ... N P.
 proc output_side {j} { lindex {P N N P P N N P P N} [expr {$j - 1}] }
 
@@ -55,19 +55,23 @@ proc output_tap {cell x y name} {
 #
 #   output wiring, OUTP and OUTN   51.4 fF each, limit 25 fF (not met; see
 #                                  below), 4.0 fF of it to the rppd body
-#   BP                             29.7 fF, limit 30 fF
-#   BN                             32.8 fF, limit 30 fF (not met)
-#   CP and CN                      199 fF and 190 fF, 4.9 fF of each from
+#   BP and BN                      34.3 fF and 34.5 fF, limit 30 fF (not
+#                                  met; see below)
+#   CP and CN                      223 fF and 221 fF, 4.9 fF of each from
 #                                  the bleed, no limit
-#   EP and EN                      323 fF and 302 fF, 124 fF of it EP to EN
-#   pair emitters to R_EE          EP 0.148 ohm, EN 0.179 ohm, limit 0.2 ohm
+#   EP and EN                      340 fF and 326 fF, 128 fF of it EP to EN
+#   pair emitters to R_EE          EP 0.166 ohm, EN 0.184 ohm, limit 0.2 ohm
 #                                  a side
-#     device stacks                EP 0.087, EN 0.103 ohm
-#     straps and bridges           EP 0.024, EN 0.029 ohm
-#     R_EE ends                    EP 0.037, EN 0.047 ohm
-#   R_EE                           54.43 um wide, 3.674 ohm, 4.0 ohm with
+#     device stacks                EP 0.065, EN 0.066 ohm
+#     straps and bridges           EP 0.060, EN 0.047 ohm
+#     R_EE ends                    EP 0.041, EN 0.071 ohm
+#   R_EE                           36.6 um wide, 5.48 ohm, 5.83 ohm with
 #                                  the wiring
-#   EP and EN route length         EP 6 % longer (Metal4 6 %), limit 10 %
+#   BP and BN route length         within 5 % on every layer, limit 10 %
+#   EP and EN route length         Metal1 to Metal4 within 5 %, Metal5 EN
+#                                  17 % longer, TopMetal1 EP 19 % and
+#                                  TopMetal2 EP 31 % longer, limit 10 %
+#                                  (not met; see below)
 #   tail feet on the VSS strap     0.22 mV apart at 20 x 1.5 mA, limit 0.3 mV
 #
 # Each cascode's collector strap (PCell strip, widened Metal1, stack to
@@ -75,13 +79,24 @@ proc output_tap {cell x y name} {
 # collector to emitter metal, so three of them fill the output budget
 # before any routing.
 #
+# BP and BN each carry 7 to 8 fF of their own devices' base to emitter
+# metal, which grew with the pair's emitter count (40 a side against 20),
+# and about 7 fF to the N emitters' Metal5 where it crosses the base lines.
+#
 # The emitter resistance is the series resistance that dissipates the same
-# power at 1 A differential, with every via stack solved as a grid of its
-# drawn metal and counted cuts. The stacks over the emitter bars still
-# dominate, at 0.87 ohm for a P device and 0.85 to 1.25 ohm for an N
-# device, because Via2 and Via3 can only be widened along the row: Metal2
-# and Metal3 above the bar would add base capacitance. Route length is
-# half the perimeter of each net's merged metal, layer by layer.
+# power at 1 A differential, solved on a 0.2 um grid of each net's drawn
+# metal and counted cuts, from the emitter bars (the PCell's own Via1 is
+# left to the device) to R_EE's contact strip, which takes the current
+# evenly along its width. Each Nx=10 stack is about 0.26 ohm by itself.
+# The EN end of R_EE costs more than the EP end because its stack reaches
+# only 4.6 um below the strip before the upper base line. The wiring adds
+# 0.02 ohm to the 0.33 ohm that the schematic leaves for it (about 0.02 dB
+# of gain), so R_EE keeps its width.
+#
+# Route length is half the perimeter of each net's merged metal, layer by
+# layer. EP crosses the EN plate on TopMetal2 at the axis and EN reaches
+# over the base lines on Metal5, so the two cannot share those layers in
+# one row. Their capacitances are within 5 %.
 #
 # Every wire of the back-termination, cascode and output path is sized
 # for 35 mA DC per side at 85 C (44 mA at the crest), with the widths and
@@ -244,7 +259,7 @@ proc output_tail_row {} {
 # 7.5 mA). Above the buses EN_L, EN_R and EP_R step in on Metal4, EN into
 # the MIM's bottom plate and EP_R under the MIM to its landing beside it.
 # EP_L stays on Metal5 beside the MIM up to its own landing, which keeps
-# EP's Metal4 within 6 % of EN's.
+# EP's Metal4 within 5 % of EN's.
 
 proc output_emitter_runs {} {
     set outer_x1 14.15 ; set outer_x2 20.05
@@ -271,7 +286,7 @@ proc output_emitter_runs {} {
     }
 
     # EP_L goes on up beside the MIM to its landing, narrowed to 5.5 um
-    # past the last N device
+    # past the inner P device's collector stack
     rect metal5 -$outer_x1 $near_y1 -$outer_x2 158.0
     rect metal5 -$outer_x1 158.0 -19.65 168.8
     netlabel 5 -20.05 110.0 -14.15 112.0 EP
@@ -281,65 +296,87 @@ proc output_emitter_runs {} {
 # ---------------------------------------------------------------------------
 # Pair band: pair row, EP and EN straps, R_EE and its MIM
 # ---------------------------------------------------------------------------
-# The pair devices are flipped (collector strip down) so each collector
-# drops straight onto its bus on TopMetal2. The P emitters stack up into
-# the EP strap over the row, the N emitters reach the EN strap above it on
-# Metal5. R_EE lies across the axis above the EN plate, the MIM in the
-# 35 um gap of the row, its top plate on EP and its bottom plate on EN.
-# The bottom plate (about 8 fF to the substrate) sits on EN alone.
+# Four Nx=10 per side, two P and two N in each half row, abut at 23.35 um
+# from the 35 um gap on the axis, with an Nx=1 dummy at each outer end
+# (the row ends at x = +/-117.6, clear of the VCB trunk). The devices are
+# flipped (collector strip down) so each collector drops straight onto its
+# bus on TopMetal2. The P emitters stack up into the EP strap over the
+# row, the N emitters reach the EN strap above it on Metal5. R_EE lies
+# across the axis above the EN plate, the MIM in the gap, its top plate on
+# EP and its bottom plate on EN. The bottom plate (about 6 fF to the
+# substrate by its area) sits on EN alone.
 #
-# R_EE (y 178.0 to 178.5), the EN strap (up to 182) and R_EE's EP pad (up
-# to 187.5, |x| < 27.3) reach past the top of fp(pair). The pad fills the
+# R_EE (y 178.8 to 179.3), the EN strap (up to 182) and R_EE's EP pad (up
+# to 187.5, |x| < 18.3) reach past the top of fp(pair). The pad fills the
 # empty middle of the cascode band, where only VCB passes at 189.3.
+
+# Pair devices of one half row, outer end first. The other half mirrors
+# it, so the row reads P N N P, the gap, P N N P.
+set ::pair_order {P N N P}
+
+# Origin x of an npn13G2 whose box, pitch wide, starts `inner` um from the
+# axis on side half (-1 left, 1 right)
+proc pair_box_x {half inner pitch} {
+    if {$half < 0} {
+        return [expr {-$inner - $pitch + 3.35}]
+    }
+    return [expr {$inner + 3.35}]
+}
 
 proc output_pair_row {} {
     global fp
-    set pitch  8.55
-    set nx     2
+    set nx     10
     set span   [npn_span $nx]
+    set pitch  23.35
+    set gap    17.5                      ;# half the gap on the axis
     set yp     168.0                     ;# npn origin, flipped
-    set outer  111.55                    ;# leaves a 35 um gap on the axis
+    set slots  [llength $::pair_order]
 
     # Emitter straps, 15 mA DC each, sized for resistance. EP is 2.43 um of
     # TopMetal1 under 6 um of TopMetal2 over the row. EN is a TopMetal1
-    # plate under R_EE (4.23 um) and 6.5 um of TopMetal1 with 6 um of
+    # plate under R_EE (6.95 um) and 8.5 um of TopMetal1 with 6 um of
     # TopMetal2 over the row. EN's TopMetal2 keeps 5.6 um from EP's (TM2.bR).
     set ep_y1  166.72 ; set ep_y2  169.15
     set ep2_y1 164.4  ; set ep2_y2 170.4
-    set en_y1  172.72 ; set en_y2  176.95
-    set eo_y1  175.5  ; set eo_y2  182.0
+    set en_y1  170.8  ; set en_y2  177.75
+    set eo_y1  173.5  ; set eo_y2  182.0
     set eo2_y1 176.0
-    set plate  31.9                      ;# half width of the EN plate
-    set outer_start 29.6                 ;# EN outer strap, 1.64 um from R_EE's EP pad
-    set inner  26.7                      ;# N devices inside this land on the plate
+    set plate  23.9                      ;# half width of the EN plate
+    set outer_start 20.0                 ;# EN outer strap, 1.72 um from R_EE's EP pad
 
-    # base lines, 0.24 um Metal3. BN keeps 2.3 um from BP except beside
-    # R_EE, where it steps down to keep 1.1 um from the EN end's Metal3.
-    set bp_y1 170.4  ; set bp_y2 170.64
-    set bn_y1 171.98 ; set bn_y2 172.22
-    set bo_y1 172.94 ; set bo_y2 173.18
-    set bend  30.0
+    # Base lines, 0.24 um Metal3 on two levels 2.3 um apart. They cross on
+    # the axis, BP low on the left and high on the right and BN the other
+    # way round, so every P riser has an N riser of the same length.
+    set low_y1  170.4  ; set low_y2  170.64
+    set high_y1 172.94 ; set high_y2 173.18
+    set mid_y1  171.67 ; set mid_y2  171.91
 
     lassign $fp(bus_cn) cnx1 cny1 cnx2 cny2
     lassign $fp(bus_cp) cpx1 cpy1 cpx2 cpy2
 
-    set count(P) 0 ; set count(N) 0
-    set order [output_order]
+    # slots from the left end to the right end, as {half j}
+    set row {}
+    for {set j 1} {$j <= $slots} {incr j} { lappend row [list -1 $j] }
+    for {set j $slots} {$j >= 1} {incr j -1} { lappend row [list 1 $j] }
 
-    set bp_right -1e9
-    foreach item $order {
+    set count(P) 0 ; set count(N) 0
+    set bp_end -1e9
+    foreach item $row {
         lassign $item half j
-        set side [output_side $j]
+        set side [lindex $::pair_order [expr {$j - 1}]]
         set index [incr count($side)]
         set name XQP$side$index
-        set x  [output_slot_x $half $j $pitch $outer]
+        set x  [pair_box_x $half [expr {$gap + $pitch * ($slots - $j)}] $pitch]
         set xl [expr {$x - 0.925}]
         set xh [expr {$x + $span + 0.925}]
         place [dev output_stage $name] $x $yp $name v
+        if {[npn_nx [dev output_stage $name]] != $nx} {
+            error "output_pair_row: $name is not Nx=$nx"
+        }
 
-        # collector, 1.5 mA DC (2.5 mA at the crest): strip on 9 Via1 cuts,
-        # Metal2 to Metal5 below it, 6 TopVia1 and 1 TopVia2 cuts, 3.7 um
-        # TopMetal2 drop onto its bus
+        # collector, 3.75 mA DC (5 mA at the crest): strip on 45 Via1 cuts
+        # (18 mA), Metal2 to Metal5 below it, 42 TopVia1 and 9 TopVia2 cuts,
+        # 18.5 um TopMetal2 drop onto its bus
         stack 1 2 $xl [expr {$yp - 1.46}] $xh [expr {$yp - 1.02}]
         rect metal2 $xl 162.4 $xh [expr {$yp - 1.02}]
         output_stack 2 5 $xl 162.4 $xh 166.3
@@ -355,24 +392,21 @@ proc output_pair_row {} {
         rect via6 $xl 160.2 $xh 162.1
         rect via6 $xl [expr {$by1 + 0.55}] $xh [expr {$by2 - 0.55}]
 
-        # emitter, 1.5 mA: P straight up into the EP strap, N on 3.7 um of
-        # Metal5 to the EN strap. The stack is widened to the right, 1.05 um
-        # short of the next base tab, for more cuts. The innermost left
-        # device has EP_L beside it and keeps the bar's width.
+        # emitter, 3.75 mA: 129 cuts a level up from the bar, then P straight
+        # into the EP strap on 50 TopVia1 cuts, N on 18.5 um of Metal5 to the
+        # EN strap on 198. The stack is widened to the right, 1.05 um short
+        # of the next base tab, for more cuts.
         set ey1 [expr {$yp - 0.77}]
         set ey2 [expr {$yp + 0.785}]
-        set xe [expr {($half < 0 && $j == 10) ? $xh : $x + 5.2}]
+        set xe [expr {$x + $span + 3.35}]
         output_stack 2 5 $xl $ey1 $xe $ey2
         if {$side eq "P"} {
             rect via5 $xl $ey1 $xe $ey2
         } else {
-            if {abs($x) < $inner} {
-                rect metal5 $xl $ey1 $xh 176.8
-                rect via5 $xl 173.1 $xh 176.5
-            } else {
-                rect metal5 $xl $ey1 $xh 181.8
-                rect via5 $xl 175.9 $xh 181.6
-            }
+            rect metal5 $xl $ey1 $xh 181.8
+            set vx1 [expr {$half < 0 ? $xl : max($xl, $outer_start + 0.2)}]
+            set vx2 [expr {$half < 0 ? min($xh, -$outer_start - 0.2) : $xh}]
+            rect via5 $vx1 173.85 $vx2 181.6
         }
 
         # base tab at the left end, Metal2 up to its line
@@ -385,24 +419,23 @@ proc output_pair_row {} {
         # the riser keeps to the outer 0.4 um of the tab, 1 um from the
         # emitter stack, to keep base to emitter coupling down
         set sx2 [expr {$tx1 + 0.4}]
-        if {$side eq "P"} {
-            rect metal2 $tx1 [expr {$yp + 1.02}] $sx2 [expr {$bp_y2 + 0.12}]
-            output_stack 2 3 $tx1 [expr {$bp_y1 - 0.12}] $sx2 [expr {$bp_y2 + 0.12}]
-            set bp_right [expr {max($bp_right, $tx2)}]
+        if {($side eq "P") == ($half < 0)} {
+            set ly1 $low_y1 ; set ly2 $low_y2
         } else {
-            if {abs($x) < $bend} {
-                set ly1 $bn_y1 ; set ly2 $bn_y2
-            } else {
-                set ly1 $bo_y1 ; set ly2 $bo_y2
-            }
-            rect metal2 $tx1 [expr {$yp + 1.02}] $sx2 [expr {$ly2 + 0.12}]
-            output_stack 2 3 $tx1 [expr {$ly1 - 0.12}] $sx2 [expr {$ly2 + 0.12}]
+            set ly1 $high_y1 ; set ly2 $high_y2
+        }
+        rect metal2 $tx1 [expr {$yp + 1.02}] $sx2 [expr {$ly2 + 0.12}]
+        output_stack 2 3 $tx1 [expr {$ly1 - 0.12}] $sx2 [expr {$ly2 + 0.12}]
+        if {$side eq "P"} {
+            set bp_end [expr {max($bp_end, $tx2)}]
         }
     }
 
-    # straps over the row, each from just past its outermost widened stack
-    set xend [expr {[output_slot_x -1 1 $pitch $outer] - 0.925}]
+    # straps over the row, each from just past its outermost widened stack.
+    # TopMetal2 stops at x2, 2 um clear of the cascodes' drops at the ends.
+    set xend [expr {[pair_box_x -1 [expr {$gap + $pitch * ($slots - 1)}] $pitch] - 0.925}]
     set x1 [expr {$xend - 3.0}]
+    set x2 -110.0
     rect metal6 $x1 $ep_y1 [expr {-$x1}] $ep_y2
     rect metal6 -$plate $en_y1 $plate $en_y2
     rect metal6 $x1 $eo_y1 -$outer_start $eo_y2
@@ -411,35 +444,47 @@ proc output_pair_row {} {
     netlabel 6 58.0 $eo_y1 60.0 $eo_y2 EN
 
     # TopMetal2 over the EP strap and the outer EN strap
-    rect metal7 $x1 $ep2_y1 [expr {-$x1}] $ep2_y2
-    rect via6 [expr {$x1 + 0.2}] [expr {$ep_y1 + 0.2}] [expr {-$x1 - 0.2}] [expr {$ep_y2 - 0.2}]
-    foreach {a b} [list $x1 -$plate $plate [expr {-$x1}]] {
+    rect metal7 $x2 $ep2_y1 [expr {-$x2}] $ep2_y2
+    rect via6 [expr {$x2 + 0.2}] [expr {$ep_y1 + 0.2}] [expr {-$x2 - 0.2}] [expr {$ep_y2 - 0.2}]
+    foreach {a b} [list $x2 -$plate $plate [expr {-$x2}]] {
         rect metal7 $a $eo2_y1 $b $eo_y2
         rect via6 [expr {$a + 0.2}] [expr {$eo2_y1 + 0.2}] [expr {$b - 0.2}] [expr {$eo_y2 - 0.2}]
     }
 
-    # BP from the left edge and BN from the right edge, of equal length
-    # (238.4 um): BN runs past its last tap, BP past its last by the length
-    # of BN's two risers
-    set rise   [expr {$bo_y1 - $bn_y1}]
-    set length [expr {$bp_right - $fp(left) + 2.0 * $rise}]
-    rect metal3 $fp(left) $bp_y1 [expr {$bp_right + 2.0 * $rise}] $bp_y2
-    set bn_end [expr {$fp(right) - $length + 2.0 * $rise}]
-    rect metal3 [expr {$bend + 0.3}] $bo_y1 $fp(right) $bo_y2
-    rect metal3 -$bend $bn_y1 [expr {$bend + 0.3}] $bn_y2
-    rect metal3 $bn_end $bo_y1 [expr {-$bend + 0.3}] $bo_y2
-    rect metal3 $bend $bn_y1 [expr {$bend + 0.3}] $bo_y2
-    rect metal3 -$bend $bn_y1 [expr {-$bend + 0.3}] $bo_y2
-    netlabel 3 $fp(left) $bp_y1 [expr {$fp(left) + 1.0}] $bp_y2 BP
-    netlabel 3 [expr {$fp(right) - 1.0}] $bo_y1 $fp(right) $bo_y2 BN
+    # Base lines. BP enters at the left edge and BN at the right edge, both
+    # on the low level. On the axis BP climbs on Metal2 and BN drops in two
+    # Metal2 steps joined on Metal3 between the levels, so each takes about
+    # 3 um of Metal2 there. BN ends 0.4 um short of BP's mirror image, which
+    # evens out the Metal3 of the crossing.
+    set bn_end [expr {$bp_end - 0.4}]
+    rect metal3 $fp(left) $low_y1 -0.8 $low_y2
+    rect metal2 -1.2 [expr {$low_y1 - 0.12}] -0.8 [expr {$high_y2 + 0.12}]
+    output_stack 2 3 -1.2 [expr {$low_y1 - 0.12}] -0.8 [expr {$low_y2 + 0.12}]
+    output_stack 2 3 -1.2 [expr {$high_y1 - 0.12}] -0.8 [expr {$high_y2 + 0.12}]
+    rect metal3 -1.2 $high_y1 $bp_end $high_y2
 
-    # dummies, C B E on Metal2 and down to the tap strip on Metal1
+    rect metal3 -$bn_end $high_y1 -2.0 $high_y2
+    rect metal2 -2.4 [expr {$mid_y1 - 0.12}] -2.0 [expr {$high_y2 + 0.12}]
+    output_stack 2 3 -2.4 [expr {$high_y1 - 0.12}] -2.0 [expr {$high_y2 + 0.12}]
+    output_stack 2 3 -2.4 [expr {$mid_y1 - 0.12}] -2.0 [expr {$mid_y2 + 0.12}]
+    rect metal3 -2.4 $mid_y1 0.4 $mid_y2
+    rect metal2 0.0 [expr {$low_y1 - 0.12}] 0.4 [expr {$mid_y2 + 0.12}]
+    output_stack 2 3 0.0 [expr {$mid_y1 - 0.12}] 0.4 [expr {$mid_y2 + 0.12}]
+    output_stack 2 3 0.0 [expr {$low_y1 - 0.12}] 0.4 [expr {$low_y2 + 0.12}]
+    rect metal3 0.0 $low_y1 $fp(right) $low_y2
+    netlabel 3 $fp(left) $low_y1 [expr {$fp(left) + 1.0}] $low_y2 BP
+    netlabel 3 [expr {$fp(right) - 1.0}] $low_y1 $fp(right) $low_y2 BN
+
+    # Nx=1 dummies at the outer ends, C B E on Metal2 and down to the tap
+    # strip on Metal1
+    set dummy npn13G2_nx1
+    set dpitch 6.7
     foreach half {-1 1} {
-        set x [output_slot_x $half 0 $pitch $outer]
+        set x [pair_box_x $half [expr {$gap + $pitch * $slots}] $dpitch]
         set xl [expr {$x - 0.925}]
-        set xh [expr {$x + $span + 0.925}]
+        set xh [expr {$x + 0.925}]
         set name [expr {$half < 0 ? "XQPDL" : "XQPDR"}]
-        place [dev output_stage XQPP1] $x $yp $name v
+        place $dummy $x $yp $name v
         stack 1 2 $xl [expr {$yp - 1.46}] $xh [expr {$yp - 1.02}]
         rect metal1 [expr {$x - 2.3}] [expr {$yp + 1.02}] $xl [expr {$yp + 1.26}]
         rect metal1 [expr {$x - 2.3}] [expr {$yp + 1.02}] [expr {$x - 1.3}] [expr {$yp + 1.8}]
@@ -448,25 +493,32 @@ proc output_pair_row {} {
         rect metal1 $xl 157.3 [expr {$xl + 1.5}] [expr {$yp - 1.02}]
     }
 
-    # substrate taps under the row
+    # substrate taps under the row, out to the dummies
     foreach half {-1 1} {
         for {set k 0} {$k < 4} {incr k} {
-            set x [expr {-111.5 + 20.5 * $k}]
+            set x [expr {-117.5 + 20.5 * $k}]
             if {$half > 0} { set x [expr {-$x - 20.0}] }
             output_tap ptap1_w1_l20 $x 158.0 XTP[expr {$half < 0 ? "L" : "R"}]$k
         }
-        set x [expr {$half < 0 ? -29.0 : 19.0}]
+        set x [expr {$half < 0 ? -35.5 : 25.5}]
         output_tap ptap1_w1_l10 $x 158.0 XTP[expr {$half < 0 ? "L" : "R"}]4
     }
 
-    # MIM on the axis: top plate joins the EP strap, bottom plate (Metal5)
-    # takes the EN runs from below (120 Via4 cuts each) and reaches the EN
-    # strap above
+    # MIM in the gap, 2.2 um right of the axis so that both EN columns land
+    # under its bottom plate. The top plate joins the EP strap on TopMetal1,
+    # the bottom plate (Metal5) takes the EN runs from below and reaches
+    # the EN plate above.
     set cname [dev output_stage XCEE]
+    lassign $::devbox($cname) cx1 cy1 cx2 cy2
+    set side_mim [expr {$cy2 - 0.6}]
+    set xm [expr {13.5 - $cx2}]
     set ym 143.65
-    place $cname -12.9 $ym XCEE
-    rect metal5 -13.5 [expr {$ym + 26.0}] 13.5 $en_y2
-    rect via5 -12.5 173.1 12.5 176.5
+    place $cname $xm $ym XCEE
+    set mx1 [expr {$xm + $cx1}]
+    set mx2 [expr {$xm + $cx2}]
+    rect metal6 [expr {$xm - 0.01}] [expr {$ym + $side_mim - 0.2}] [expr {$xm + $side_mim + 0.01}] [expr {$ep_y1 + 0.1}]
+    rect metal5 $mx1 [expr {$ym + $side_mim + 0.2}] $mx2 $en_y2
+    rect via5 [expr {$mx1 + 1.0}] 171.3 [expr {$mx2 - 1.0}] [expr {$en_y2 - 0.45}]
     foreach x1 {-7.2 7.5} {
         rect via4 $x1 144.2 [expr {$x1 + 5.9}] 149.0
     }
@@ -485,25 +537,28 @@ proc output_pair_row {} {
 
     # R_EE above the EN plate, with both strips stacked over their whole
     # width: the bottom strip (EN) down into the plate, the top strip (EP)
-    # up into a pad in the empty middle of the cascode band. Metal3 stays
-    # 1.1 um above the BN line. The pad is bridged on TopMetal2 down onto
-    # the EP strap and the MIM top plate.
+    # up into a pad in the empty middle of the cascode band. Metal2 to
+    # Metal4 start 0.92 um above the high base line, and Metal5 reaches on
+    # down for seven rows of TopVia1. The pad is bridged on TopMetal2 down
+    # onto the EP strap and the MIM top plate.
     set rname [dev output_stage XREE]
     set rw [rppd_width $rname]
     set rl [rppd_length $rname]
     set xr [expr {-$rw / 2.0}]
-    set yr 178.0
+    set yr 178.8
     place $rname $xr $yr XREE
     set a [expr {$xr + 0.02}]
     set b [expr {$xr + $rw - 0.02}]
 
     # EN end
     set foot [expr {$yr - 0.13}]
+    set floor 174.1
     rppd_bottom $xr $yr $rw 2
-    rect metal1 $a 173.35 $b $foot
-    stack 1 2 [expr {$a + 0.1}] 173.41 [expr {$b - 0.1}] [expr {$foot - 0.07}]
-    output_stack 2 5 $a 173.35 $b $foot
-    rect via5 [expr {$a + 0.4}] 173.45 [expr {$b - 0.4}] 176.5
+    rect metal1 $a $floor $b $foot
+    stack 1 2 [expr {$a + 0.1}] [expr {$floor + 0.06}] [expr {$b - 0.1}] [expr {$foot - 0.07}]
+    output_stack 2 5 $a $floor $b $foot
+    rect metal5 $a 170.9 $b $floor
+    rect via5 [expr {$a + 0.4}] 171.3 [expr {$b - 0.4}] [expr {$en_y2 - 0.45}]
 
     # EP end and pad
     set top [expr {$yr + $rl + 0.13}]
@@ -516,12 +571,12 @@ proc output_pair_row {} {
     rect via5 [expr {$a + 0.4}] [expr {$top + 0.4}] [expr {$b - 0.4}] [expr {$pad - 0.4}]
     rect metal7 $a [expr {$top + 0.2}] $b $pad
     rect via6 [expr {$a + 0.2}] [expr {$top + 0.4}] [expr {$b - 0.2}] [expr {$pad - 0.2}]
-    foreach {x1 x2} {-24.0 -2.0 2.0 24.0} {
+    foreach {x1 x2} [list $a -2.0 2.0 $b] {
         rect metal7 $x1 $ep2_y1 $x2 $pad
     }
-    foreach x1 {-12.0 3.0} {
-        rect metal7 $x1 160.0 [expr {$x1 + 9.0}] $ep2_y1
-        rect via6 [expr {$x1 + 0.2}] 160.5 [expr {$x1 + 8.8}] [expr {$ep_y2 - 0.2}]
+    foreach {x1 x2} [list [expr {$xm + 0.6}] 1.0 3.2 [expr {$xm + $side_mim - 0.6}]] {
+        rect metal7 $x1 160.0 $x2 $ep2_y1
+        rect via6 [expr {$x1 + 0.2}] 160.5 [expr {$x2 - 0.2}] [expr {$ep_y2 - 0.2}]
     }
 }
 
