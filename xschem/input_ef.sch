@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 1540 0 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l23 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 520 200 0 0 {name=QDP1 model=npn13G2 spiceprefix=X Nx=2}
-T {level-shift diode, 1 mA each, ten for matching} 550 240 0 0 0.2 0.2 {}
+T {level-shift diode, 1.43 mA each, seven to lift the pair by 9 mV} 550 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l45 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l46 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l47 sig_type=std_logic lab=BP}
@@ -82,21 +82,6 @@ C {devices/lab_pin.sym} 2100 170 0 1 {name=l69 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 2060 200 0 0 {name=l70 sig_type=std_logic lab=EFP}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l71 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 2100 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2340 200 0 0 {name=QDP8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 2360 170 0 1 {name=l73 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l74 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 2360 230 0 1 {name=l75 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 2360 200 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QDP9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l77 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l78 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l79 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 400 0 0 {name=QDP10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 280 370 0 1 {name=l81 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l82 sig_type=std_logic lab=EFP}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l83 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 280 400 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=RCP w=10e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {72 ohm, source Vce near the reference for 2 % matching} 550 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l85 sig_type=std_logic lab=BP}
@@ -210,7 +195,7 @@ C {devices/lab_pin.sym} 1800 800 0 0 {name=l164 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1840 830 0 1 {name=l165 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 1840 800 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 780 1000 0 0 {name=QDN1 model=npn13G2 spiceprefix=X Nx=2}
-T {level-shift diode, 1 mA each, ten for matching} 810 1040 0 0 0.2 0.2 {}
+T {level-shift diode, 1.43 mA each, seven to lift the pair by 9 mV} 810 1040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l187 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l188 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l189 sig_type=std_logic lab=BN}
@@ -245,21 +230,6 @@ C {devices/lab_pin.sym} 2360 970 0 1 {name=l211 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 2320 1000 0 0 {name=l212 sig_type=std_logic lab=EFN}
 C {devices/lab_pin.sym} 2360 1030 0 1 {name=l213 sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 2360 1000 0 1 {name=l214 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QDN8 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l215 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l216 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l217 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l218 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 260 1200 0 0 {name=QDN9 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 280 1170 0 1 {name=l219 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 240 1200 0 0 {name=l220 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 280 1230 0 1 {name=l221 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l222 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 520 1200 0 0 {name=QDN10 model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l223 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l224 sig_type=std_logic lab=EFN}
-C {devices/lab_pin.sym} 540 1230 0 1 {name=l225 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l226 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=RCN w=10e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {72 ohm, source Vce near the reference for 2 % matching} 810 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l227 sig_type=std_logic lab=BN}

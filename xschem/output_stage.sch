@@ -263,12 +263,12 @@ C {sg13g2_pr/rppd.sym} 1820 1200 0 0 {name=RBN w=30e-6 l=5.5e-6 model=rppd body=
 T {50 ohm back-termination, 30 um for 35 mA at 1.2 mA/um} 1850 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l227 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l228 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=36.6e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {5.48 ohm, leaves 0.33 ohm for the emitter wiring, holds 13.1 dB with the Nx 40 pair's lower re} 2110 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 1200 0 0 {name=REE w=33.4e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {6.0 ohm, trades 0.4 dB of gain for a smaller thermal tail, 0.33 ohm of wiring counted} 2110 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2080 1170 0 0 {name=l229 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2080 1230 0 0 {name=l230 sig_type=std_logic lab=EN}
 C {sg13g2_pr/cap_cmim.sym} 2340 1200 0 0 {name=CEE model=cap_cmim spiceprefix=X w=21.4e-6 l=21.4e-6 m=1}
-T {0.69 pF emitter peaking, zero near 40 GHz with R_EE} 2370 1240 0 0 0.2 0.2 {}
+T {0.69 pF emitter peaking, zero near 38 GHz with R_EE} 2370 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2340 1170 0 0 {name=l231 sig_type=std_logic lab=EP}
 C {devices/lab_pin.sym} 2340 1230 0 0 {name=l232 sig_type=std_logic lab=EN}
 T {Bleed into CP and CN} 0 1400 0 0 0.3 0.3 {}
