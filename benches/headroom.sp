@@ -31,6 +31,8 @@ let room_v         = trough_v - pair_emitter_v - 0.045
 let cp_v           = v(xdut.xcore.cp)
 let cn_v           = v(xdut.xcore.cn)
 let ot_v           = v(xdut.xcore.xofs.ot)
-print vbe_sum_v pair_emitter_v output_cm_v trough_v room_v cp_v cn_v ot_v
+let vcb_v          = v(xdut.xcore.vcb)
+let cm_less_vcb_v  = output_cm_v - vcb_v
+print vbe_sum_v pair_emitter_v output_cm_v trough_v room_v cp_v cn_v ot_v vcb_v cm_less_vcb_v
 .endc
 .end

@@ -29,6 +29,11 @@ foreach label low high
     alter vofs dc = 1.8
   end
 
+* Output common mode less VCB at this end, idle.
+  op
+  let cm_less_vcb = (v(outp) + v(outn)) / 2 - v(xdut.xcore.vcb)
+  echo "cm_less_vcb_{$label}_v = $&cm_less_vcb"
+
 * Set the drive for 1.0 Vppd at the output from the gain at 5 GHz.
   ac lin 1 5g 5g
   let gain = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))

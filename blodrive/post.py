@@ -45,6 +45,10 @@ SIGNAL_GROUPS         = {
     "offset pair": ("base",      ("oa", "ob")),
 }
 
+# The VCB replica's offset copy also has its base on OB, so the offset pair
+# is told apart by its collectors on CP and CN.
+SIGNAL_COLLECTORS     = {"offset pair": ("cp", "cn")}
+
 # kit devices by how their first terminals conduct at DC
 KIT_RESISTORS         = {"rppd", "rhigh", "rsil"}
 KIT_CHANNELS          = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -432,6 +436,9 @@ def lowest_in_signal_path(devices, extremes):
     lowest, holder = None, None
     for group, (terminal, names) in SIGNAL_GROUPS.items():
         members = [device for device in devices if last_component(getattr(device, terminal)) in names]
+        collectors = SIGNAL_COLLECTORS.get(group)
+        if collectors:
+            members = [device for device in members if last_component(device.collector) in collectors]
         if not members:
             raise DataError(f"no npn13G2 in the signal group '{group}' ({terminal} on {' or '.join(names)})")
         for device in members:

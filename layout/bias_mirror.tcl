@@ -111,6 +111,19 @@ proc bias_nmos_diode {info y w gate} {
     }
 }
 
+# Turned npn13G2 of any Nx (emitters run to the left of x): collector
+# strap stacked to metal `cto`, base tab stacked to `bto`. Returns the
+# emitter span {x1 x2}.
+proc bias_npn_turned {instance x y cto bto} {
+    set name [dev bias_mirror $instance]
+    bias_npn_down $name $x $y $instance $bto
+    set x1 [expr {$x - [npn_span [npn_nx $name]] - 0.925}]
+    set x2 [expr {$x + 0.925}]
+    rect metal1 $x1 [expr {$y - 1.46}] $x2 [expr {$y - 1.02}]
+    stack 1 $cto $x1 [expr {$y - 1.46}] $x2 [expr {$y - 1.02}]
+    return [list $x1 $x2]
+}
+
 # rppd of this leaf placed with its top contact strip at `top`; returns
 # the origin y
 proc bias_rppd_top_at {name x top instance} {
@@ -138,8 +151,7 @@ proc draw_bias_mirror {} {
     set ul      [rppd_length $unit]
     set yu      [expr {$feet - 0.13 - $ul}]
     set yq      [expr {$yu - 4.34}]          ;# npn origin under its rppd
-    set row     {XQV1 -34.5 XRV1 XQV2 -23 XRV2 XQV3 -11.5 XRV3 XQI 0 XRI
-                 XQO1 11.5 XRO1 XQO2 23 XRO2 XQO3 34.5 XRO3}
+    set row     {XQI 0 XRI XQO1 11.5 XRO1 XQO2 23 XRO2 XQO3 34.5 XRO3}
     set vbn_y1  [expr {$yq + 1.02}]
     set vbn_y2  [expr {$yq + 2.3}]
 
@@ -173,14 +185,27 @@ proc draw_bias_mirror {} {
         }
     }
 
-    # VSS strap, Metal2 to Metal4 6.47 um wide, 1.6 mA a side (38 mA). With
-    # the Via1 arrays and the lanes, every foot, the references' included,
-    # sits 0.08 to 0.21 mV above the star point at tt currents.
-    bias_run 2 4 -40.5 $feet 40.5 $strap2
+    # VSS strap, Metal2 to Metal4 6.47 um wide (38 mA). Along the mirror
+    # outputs every foot, the references' included, sits 0.08 to 0.21 mV
+    # above the star point. It runs on to the left under the replica's copy
+    # sinks, whose 9 mA would lift their far feet by about 1.8 mV on Metal2
+    # to Metal4 alone, so there it is doubled on Metal5 to TopMetal2 into
+    # the VSS spine (about 0.006 ohm per square): the copies' feet sit 0.05
+    # to 0.35 mV above the spine's foot. Metal5 breaks for XRVB's VCB
+    # riser, which TopMetal1 and TopMetal2 bridge.
+    bias_run 2 4 -92.0 $feet 40.5 $strap2
+    set sv1 [expr {$feet + 0.5}]
+    foreach {x1 x2} {-90.5 -41.8 -39.1 -9.5} {
+        rect metal5 $x1 $sv1 $x2 $strap2
+        stack 4 6 [expr {$x1 + 0.3}] [expr {$sv1 + 0.3}] [expr {$x2 - 0.3}] [expr {$strap2 - 0.3}]
+    }
+    rect metal6 -90.5 $sv1 -9.5 $strap2
+    rect metal7 -90.5 $sv1 -9.5 $strap2
+    rect via6 -90.0 [expr {$sv1 + 0.5}] -10.0 [expr {$strap2 - 0.5}]
 
-    # VBN along the row, 1.28 um Metal4; XQH's 1.1 mA reaches XRB over
-    # 10 um of it (2.6 mA)
-    rect metal4 -45.0 $vbn_y1 43.0 $vbn_y2
+    # VBN along the row and under the copy sinks, 1.28 um Metal4; XQH's
+    # 1.1 mA reaches XRB over 10 um of it (2.6 mA)
+    rect metal4 -92.0 $vbn_y1 43.0 $vbn_y2
 
     # star point: the lane from the reference slots lands here, and a stack
     # up to TopMetal2 meets the VSS spine
@@ -259,10 +284,11 @@ proc draw_bias_mirror {} {
     rect metal2 2.0 41.2 3.4 $lane_top
     netlabel 2 2.0 46.0 3.4 47.0 RCOL
 
-    # VBN lane and its turn to the left end of the row
+    # VBN lane, dropped on Metal5 across the strap onto the row's line
     rect metal4 3.8 43.0 5.0 $vbn_top
-    rect metal4 -45.0 43.0 5.0 44.4
-    rect metal4 -45.0 $vbn_y1 -43.6 44.4
+    rect metal5 3.8 [expr {$vbn_y1 + 0.1}] 5.0 44.2
+    rect via4 3.9 43.2 4.9 44.1
+    rect via4 3.9 [expr {$vbn_y1 + 0.2}] 4.9 [expr {$vbn_y2 - 0.2}]
 
     # -----------------------------------------------------------------------
     # Reference node, helper and VBN pull-down (right of the row)
@@ -400,7 +426,7 @@ proc draw_bias_mirror {} {
     netlabel 3 79.3 12.0 80.5 12.5 FCOL
 
     # -----------------------------------------------------------------------
-    # OB, VSNK, VSNKX and ICOL from the row's collectors
+    # OB and ICOL from the row's collectors
     # -----------------------------------------------------------------------
     # OB collects 3 x 0.525 mA on 1.5 um Metal3, with XQF's 1.57 mA down a
     # 1.9 um Metal4 riser to the trunk line
@@ -419,13 +445,6 @@ proc draw_bias_mirror {} {
     stack 4 5 [expr {$tx1 + 0.3}] 5.7 [expr {$tx2 - 0.3}] 6.8
     netlabel 4 [expr {$tx1 - 2.0}] 5.5 [expr {$tx1 - 1.0}] 7.0 OB
 
-    # VSNK from XQV2 and XQV3 (1.03 mA) on 1.5 um Metal3 to XRSNK
-    foreach q {XQV2 XQV3} x {-23 -11.5} {
-        rect metal3 [expr {$x - 0.6}] $ob_y1 [expr {$x + 0.6}] [expr {$cy($q) - 1.02}]
-    }
-    rect metal3 -51.0 $ob_y1 -10.9 $ob_y2
-    netlabel 3 -30.0 $ob_y1 -29.0 $ob_y2 VSNK
-
     # ICOL from XQI down to XMI's sources
     set name [dev bias_mirror XMI]
     set xi -1.03
@@ -443,120 +462,261 @@ proc draw_bias_mirror {} {
     rect metal3 -0.3 0.5 0.3 [expr {$yi + 0.5}]
     netlabel 3 -0.3 0.5 0.3 2.5 IBUF
 
-    # VSNKX from XQV1 down on Metal2, on to XRSNKX's left end below
-    set xv -34.5
-    stack 1 2 [expr {$xv - 0.925}] [expr {$cy(XQV1) - 1.46}] [expr {$xv + 0.925}] [expr {$cy(XQV1) - 1.02}]
-    rect metal2 [expr {$xv - 0.8}] 2.6 [expr {$xv + 0.8}] [expr {$cy(XQV1) - 1.02}]
-
     # -----------------------------------------------------------------------
     # VCB replica (left of the row)
     # -----------------------------------------------------------------------
-    # XRVCB, the back-termination at 1/14 of its width, carries the sinks'
-    # 1.5 mA and the cascodes' base current from VCC, so VCB is a replica
-    # of the output common mode. VCB joins its trunk straight from the
-    # resistor's foot, with no follower between.
+    # A third of one output: XRVCB is the back-termination at a third of its
+    # width, fed by a pair branch (XQVP, XQPK, XQPS) and an offset branch
+    # (XQVO, XQOK, XQOS) less the bleed copy XRVL. The copy sinks hang from
+    # the strap like the mirror outputs, their cascodes below them and the
+    # replica cascodes below those, just above the VCB line.
+    set ys [expr {$feet - 0.13 - 0.5 - 4.34}]   ;# copy sinks, 0.5 um rppd
+    set yk 21.0                                ;# cascodes
+    set yv 12.85                               ;# replica cascodes
+    set xo -63.0                               ;# offset branch, first emitter
+    set xp -15.0                               ;# pair branch, first emitter
 
-    # XRSNKX lies along x under the trunk lines: VCB at its right end,
-    # VSNKX at its left end
-    set name [dev bias_mirror XRSNKX]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
-    set sx [expr {-44.8 - $l - 0.43}]
-    set sy 8.0
-    place $name $sx $sy XRSNKX 90
-    set left1  [expr {$sx - 0.43}]
-    set right1 [expr {$sx + $l + 0.13}]
-    bias_run 1 2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.3}] [expr {$sy - 0.02}]
-    bias_run 1 2 $left1 [expr {$sy - $w + 0.02}] [expr {$left1 + 0.3}] [expr {$sy - 0.02}]
+    # copy sinks: XRPS (5 mA) and XROS (4 mA) from the strap, each emitter
+    # up to its rppd on Metal2 over the whole emitter row
+    foreach {q r x rx} [list XQOS XROS $xo -90.5 XQPS XRPS $xp -47.5] {
+        set rname [dev bias_mirror $r]
+        set rw [rppd_width $rname]
+        set yr [expr {$feet - 0.63}]
+        place $rname $rx $yr $r
+        lassign [bias_npn_turned $q $x $ys 3 4] ex1 ex2
+        set span($q) [list $ex1 $ex2]
+        stack 1 2 $ex1 [expr {$yr - 0.43}] $ex2 [expr {$yr - 0.13}]
+        rect metal2 $ex1 [expr {$ys + 0.5}] $ex2 [expr {$yr - 0.13}]
+        netlabel 2 $ex1 [expr {$ys + 2.0}] [expr {$ex1 + 1.0}] [expr {$ys + 2.5}] E[string range $q 2 end]
+        rect metal1 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
+        stack 1 4 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
+    }
 
-    # XRVCB, VCB at the bottom and VCC at the top: 1.5 mA and the
-    # cascodes' base current, 1.66 mA at slow_hot, on 2.09 um of rppd (0.8
-    # mA/um). Both ends are widened on Metal1 so that Via1 gets two rows or
-    # more (10 and 15 cuts, 4 and 6 mA).
+    # cascodes: XQOK (base OB) and XQPK (base BPR), each collector strap of
+    # a copy sink dropped on Metal3 onto its emitter bar
+    set span(XQOK) [bias_npn_turned XQOK $xo $yk 3 2]
+    set span(XQPK) [bias_npn_turned XQPK $xp $yk 3 4]
+    set tabok [list [expr {$xo + 1.3}] [expr {$yk + 1.02}] [expr {$xo + 2.3}] [expr {$yk + 1.8}]]
+    set tabpk [list [expr {$xp + 1.3}] [expr {$yk + 1.02}] [expr {$xp + 2.3}] [expr {$yk + 1.8}]]
+    foreach {sink cascode} {XQOS XQOK XQPS XQPK} {
+        lassign $span($cascode) kx1 kx2
+        set x1 [expr {$kx1 + 0.3}]
+        set x2 [expr {$kx2 - 0.3}]
+        rect metal3 $x1 [expr {$yk - 0.6}] $x2 [expr {$ys - 1.02}]
+        stack 2 3 $x1 [expr {$yk - 0.6}] $x2 [expr {$yk + 0.6}]
+    }
+    netlabel 3 -72.0 24.0 -71.0 25.0 EOK
+    netlabel 3 -24.0 24.0 -23.0 25.0 EPK
+
+    # replica cascodes: XQVO (base BVO through XRVB) and XQVP (diode), each
+    # under its cascode, whose collector strap drops onto its emitter bar
+    lassign [bias_npn_turned XQVO $xo $yv 4 4] vx1 vx2
+    set span(XQVO) [list $vx1 $vx2]
+    lassign [bias_npn_turned XQVP [expr {$xp + 1.0}] $yv 4 2] vx1 vx2
+    set span(XQVP) [list $vx1 $vx2]
+    foreach {cascode replica} {XQOK XQVO XQPK XQVP} {
+        lassign $span($replica) vx1 vx2
+        lassign $span($cascode) kx1 kx2
+        set x1 [expr {max($vx1, $kx1) + 0.3}]
+        set x2 [expr {min($vx2, $kx2) - 0.3}]
+        rect metal3 $x1 [expr {$yv - 0.6}] $x2 [expr {$yk - 1.02}]
+        stack 2 3 $x1 [expr {$yv - 0.6}] $x2 [expr {$yv + 0.6}]
+    }
+    netlabel 3 -66.0 16.0 -65.0 17.0 CPR
+    netlabel 3 -20.0 16.0 -19.0 17.0 CPK
+
+    # XQVP's base tab down to its collector on Metal2, the diode
+    set bx1 [expr {$xp + 1.0 + 1.3}]
+    set bx2 [expr {$xp + 1.0 + 2.3}]
+    rect metal2 $bx1 [expr {$yv - 1.46}] $bx2 [expr {$yv + 1.8}]
+    rect metal2 [lindex $span(XQVP) 1] [expr {$yv - 1.46}] $bx2 [expr {$yv - 1.02}]
+
+    # VCB line along the bottom, 1.5 um Metal4 with each replica
+    # collector dropped onto it (5 mA and 2.3 mA, 3 mA/um)
+    set vcb_y1 8.0
+    set vcb_y2 9.5
+    lassign $fp(trunk_vcb) tx1 ty1 tx2 ty2
+    rect metal4 $tx1 $vcb_y1 [expr {$xp + 3.3}] $vcb_y2
+    foreach q {XQVO XQVP} {
+        lassign $span($q) vx1 vx2
+        rect metal4 $vx1 $vcb_y1 $vx2 [expr {$yv - 1.02}]
+    }
+    rect metal5 $tx1 7.7 $tx2 9.8
+    stack 4 5 [expr {$tx1 + 0.3}] 8.2 [expr {$tx2 - 0.3}] 9.3
+    netlabel 4 [expr {$tx2 + 1.0}] $vcb_y1 [expr {$tx2 + 2.0}] $vcb_y2 VCB
+
+    # XRVCB, VCB at the bottom onto the line and VCC at the top: 7.3 mA
+    # on 10 um of rppd (0.73 mA/um), with a 6 um Metal5 riser from the
+    # rail (12 mA) that keeps clear of BVI
     set name [dev bias_mirror XRVCB]
     set w [rppd_width $name]
     set l [rppd_length $name]
-    set xr -57.0
-    set yr 20.5
+    set xr -48.0
+    set yr 8.6
     place $name $xr $yr XRVCB
-    set a   [expr {$xr + 0.02}]
-    set b   [expr {$xr + $w - 0.02}]
-    set top [expr {$yr + $l + 0.13}]
-    bias_run 1 2 $a [expr {$yr - 1.1}] $b [expr {$yr - 0.13}]
-    bias_pad 5 $a $top $b [expr {$top + 1.1}]
+    rppd_bottom $xr $yr $w 4
+    rect metal1 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + $w - 0.02}] [expr {$yr + $l + 0.43}]
+    stack 1 5 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + 3.0}] [expr {$yr + $l + 0.43}]
+    rect metal5 [expr {$xr - 3.0}] 0.5 [expr {$xr + 3.0}] [expr {$yr + $l + 0.43}]
 
-    # VCB: XRVCB's foot down 2 um of Metal2 (4 mA) to the line along x,
-    # which takes XCV's top plate and XRSNKX's right end (0.5 mA on 0.8 um)
-    rect metal2 -57.0 9.0 -55.0 [expr {$yr - 0.13}]
-    rect metal2 -57.0 9.0 $right1 9.8
-    rect metal2 $right1 [expr {$sy - $w + 0.02}] [expr {$right1 + 0.8}] 9.8
-
-    # VSNKX: left end of XRSNKX under the row to XQV1 on Metal2
-    rect metal2 $left1 2.6 [expr {$left1 + 0.8}] [expr {$sy - 0.02}]
-    rect metal2 $left1 2.6 [expr {$xv + 0.8}] 3.5
-    netlabel 2 -40.0 2.6 -39.0 3.5 VSNKX
-
-    # VCC: a 1.8 um Metal5 riser (3.6 mA) from the rail to XRVCB's top
-    rect metal5 -56.4 0.5 -54.6 [expr {$top + 1.1}]
-
-    # VCB on Metal4 from the line: 1 mA up 1.2 um (2.4 mA) to XRSNK's top,
-    # the cascodes' 0.16 mA of base current along 1.5 um (3 mA) to the
-    # trunk
-    set name [dev bias_mirror XRSNK]
+    # XRVL, the bleed copy: VCC at the bottom from a Metal5 riser, CPR at
+    # the top across to XQOK's collector strap on Metal2 (0.8 mA)
+    set name [dev bias_mirror XRVL]
     set w [rppd_width $name]
     set l [rppd_length $name]
-    set xs -51.0
-    set ys 21.5
-    place $name $xs $ys XRSNK
-    rppd_bottom $xs $ys $w 3
-    rppd_top $xs $ys $w $l 4
-    bias_run 2 4 -56.0 8.0 -52.0 9.8
-    rect metal4 -51.3 8.0 -50.1 [expr {$ys + $l + 0.43}]
-    rect metal4 -51.3 [expr {$ys + $l + 0.13}] [expr {$xs + $w}] [expr {$ys + $l + 1.2}]
-    lassign $fp(trunk_vcb) tx1 ty1 tx2 ty2
-    rect metal4 $tx1 8.0 -50.1 9.5
-    rect metal5 $tx1 7.7 $tx2 9.8
-    stack 4 5 [expr {$tx1 + 0.3}] 8.2 [expr {$tx2 - 0.3}] 9.3
-    netlabel 4 [expr {$tx2 + 1.0}] 8.0 [expr {$tx2 + 2.0}] 9.5 VCB
+    set xl -80.0
+    set yl 10.5
+    place $name $xl $yl XRVL
+    stack 1 5 [expr {$xl + 0.02}] [expr {$yl - 0.43}] [expr {$xl + $w - 0.02}] [expr {$yl - 0.13}]
+    rect metal5 [expr {$xl + 0.02}] 0.5 [expr {$xl + $w - 0.02}] [expr {$yl - 0.13}]
+    rppd_top $xl $yl $w $l 2
+    lassign $span(XQOK) kx1 kx2
+    rect metal2 [expr {$xl + 0.02}] [expr {$yl + $l + 0.13}] [expr {$kx1 + 1.0}] [expr {$yl + $l + 0.73}]
+    rect metal2 $kx1 [expr {$yl + $l + 0.13}] [expr {$kx1 + 1.0}] [expr {$yk - 1.02}]
+    stack 1 2 $kx1 [expr {$yk - 1.46}] [expr {$kx1 + 1.0}] [expr {$yk - 1.02}]
 
-    # VBN from the row's left end down to its trunk
+    # XRVB above the strap along x: VCB at its right end, a Metal5 riser
+    # down to the VCB line; BVO at its left end, a Metal5 riser down to a
+    # Metal4 line into XQVO's base tab. 9 uA at slow_hot.
+    set name [dev bias_mirror XRVB]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set bx [expr {-91.5 + 0.43}]
+    set by 42.4
+    place $name $bx $by XRVB 90
+    set left  [expr {$bx - 0.43}]
+    set right [expr {$bx + $l + 0.13}]
+    bias_run 1 5 $right [expr {$by - 1.0}] [expr {$right + 1.0}] [expr {$by + 0.2}]
+    rect metal5 $right $vcb_y1 [expr {$right + 1.0}] [expr {$by + 0.2}]
+    stack 4 5 $right [expr {$vcb_y1 + 0.2}] [expr {$right + 1.0}] [expr {$vcb_y2 - 0.2}]
+    bias_run 1 5 [expr {$left - 0.7}] [expr {$by - 1.0}] [expr {$left + 0.3}] [expr {$by + 0.2}]
+    rect metal5 [expr {$left - 0.7}] 13.6 [expr {$left + 0.3}] [expr {$by + 0.2}]
+    set tab [list [expr {$xo + 1.3}] [expr {$yv + 1.02}] [expr {$xo + 2.3}] [expr {$yv + 1.8}]]
+    rect metal4 [expr {$left - 0.7}] 13.6 [lindex $tab 2] 14.6
+    stack 4 5 [expr {$left - 0.7}] 13.8 [expr {$left + 0.3}] 14.4
+    netlabel 4 -88.0 13.6 -87.0 14.6 BVO
+
+    # OB from its Metal3 line at the row to XQOK's base tab, 0.8 um Metal2
+    # at y 23.1 above the cascodes' tabs
+    rect metal2 10.9 $ob_y1 12.1 23.9
+    stack 2 3 10.9 [expr {$ob_y1 + 0.1}] 12.1 [expr {$ob_y2 - 0.1}]
+    lassign $tabok ox1 oy1 ox2 oy2
+    rect metal2 $ox1 23.1 12.1 23.9
+    rect metal2 $ox1 $oy1 $ox2 23.9
+
+    # ---------------------------------------------------------------------
+    # Input level for the pair copy (XRVI, XQVE, XQVD, XRVD)
+    # ---------------------------------------------------------------------
+    # The two diodes at the cascodes' height, left of XQPK; BPR runs on a
+    # Metal4 line at y 18.2 from XRVD past XQVD's emitter to XQPK's tab.
+    set xe -44.0
+    set xd -35.0
+    set ylo 18.2
+    set yhi 18.9
+    foreach q {XQVE XQVD} x [list $xe $xd] {
+        lassign [bias_npn_turned $q $x $yk 2 2] dx1 dx2
+        set span($q) [list $dx1 $dx2]
+    }
+
+    # XRVI: VCC at the bottom from a Metal5 riser, BVI at the top
+    set name [dev bias_mirror XRVI]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xi2 -36.0
+    set yi2 10.6
+    place $name $xi2 $yi2 XRVI
+    stack 1 5 [expr {$xi2 + 0.02}] [expr {$yi2 - 0.43}] [expr {$xi2 + $w - 0.02}] [expr {$yi2 - 0.13}]
+    rect metal5 [expr {$xi2 + 0.02}] 0.5 [expr {$xi2 + 3.0}] [expr {$yi2 - 0.13}]
+    rppd_top $xi2 $yi2 $w $l 2
+
+    # BVI: XRVI's top over to XQVE's collector strap and base tab (diode)
+    set top [expr {$yi2 + $l + 0.13}]
+    rect metal2 [expr {$xe - 0.5}] $top [expr {$xi2 + $w - 0.02}] [expr {$top + 0.3}]
+    rect metal2 [expr {$xe - 0.5}] $top [expr {$xe + 0.5}] [expr {$yk - 1.02}]
+    rect metal2 [expr {$xe + 1.3}] [expr {$yk - 1.46}] [expr {$xe + 2.1}] [expr {$yk + 1.8}]
+    rect metal2 [expr {$xe + 0.5}] [expr {$yk - 1.46}] [expr {$xe + 2.1}] [expr {$yk - 1.02}]
+    netlabel 2 [expr {$xe - 0.5}] 15.0 [expr {$xe + 0.5}] 15.5 BVI
+
+    # BVE: XQVE's emitter bar across on Metal3 to XQVD's collector strap
+    # and base tab (diode)
+    set e2 [expr {$yk + 0.6}]
+    stack 2 3 [expr {$xe - 0.925}] [expr {$yk - 0.6}] [expr {$xe + 0.925}] $e2
+    rect metal3 [expr {$xe - 0.925}] [expr {$yk - 0.6}] [expr {$xd - 1.0}] $e2
+    rect metal3 [expr {$xd - 1.8}] [expr {$yk - 1.46}] [expr {$xd - 1.0}] $e2
+    stack 1 3 [expr {$xd - 0.925}] [expr {$yk - 1.46}] [expr {$xd - 0.6}] [expr {$yk - 1.02}]
+    rect metal3 [expr {$xd - 1.8}] [expr {$yk - 1.46}] [expr {$xd - 0.6}] [expr {$yk - 1.02}]
+    rect metal3 [expr {$xd + 1.3}] [expr {$yk - 1.46}] [expr {$xd + 2.3}] [expr {$yk + 1.8}]
+    stack 2 3 [expr {$xd + 1.3}] [expr {$yk + 1.02}] [expr {$xd + 2.3}] [expr {$yk + 1.8}]
+    rect metal3 [expr {$xd + 0.6}] [expr {$yk - 1.46}] [expr {$xd + 2.3}] [expr {$yk - 1.02}]
+    stack 1 3 [expr {$xd + 0.6}] [expr {$yk - 1.46}] [expr {$xd + 0.925}] [expr {$yk - 1.02}]
+    netlabel 3 [expr {$xd - 1.8}] [expr {$yk - 0.5}] [expr {$xd - 1.0}] $yk BVE
+
+    # BPR: XQVD's emitter down to the Metal4 line, on to XQPK's tab and to
+    # XRVD's bottom
+    stack 2 4 [expr {$xd - 0.3}] [expr {$yk - 0.6}] [expr {$xd + 0.925}] [expr {$yk + 0.6}]
+    rect metal4 [expr {$xd - 0.3}] $ylo [expr {$xd + 0.925}] [expr {$yk + 0.6}]
+    lassign $tabpk px1 py1 px2 py2
+    set name [dev bias_mirror XRVD]
+    set w [rppd_width $name]
+    set l [rppd_length $name]
+    set xdr -54.5
+    set ydr 19.6
+    place $name $xdr $ydr XRVD
+    rppd_bottom $xdr $ydr $w 4
+    rect metal4 $xdr $ylo $px2 $yhi
+    rect metal4 $xdr $ylo [expr {$xdr + $w}] [expr {$ydr - 0.13}]
+    rect metal4 $px1 $ylo $px2 $py2
+    netlabel 4 -30.0 $ylo -29.0 $yhi BPR
+
+    # XRVD's foot up to the strap on Metal3 (0.5 mA)
+    rppd_top $xdr $ydr $w $l 3
+    rect metal3 [expr {$xdr + 0.02}] [expr {$ydr + $l + 0.13}] [expr {$xdr + $w - 0.02}] [expr {$feet + 1.0}]
+    stack 2 3 [expr {$xdr + 0.02}] [expr {$feet + 0.1}] [expr {$xdr + $w - 0.02}] [expr {$feet + 0.9}]
+
+    # VBN from the row's line down the gap between the branches to its
+    # trunk, on Metal5 across the VCB line
     lassign $fp(trunk_vbn) tx1 ty1 tx2 ty2
-    rect metal4 -45.0 5.5 -43.6 $vbn_y1
-    rect metal4 $tx1 5.5 -43.6 7.0
+    rect metal4 -57.2 9.9 -55.8 $vbn_y2
+    rect metal5 -57.2 5.5 -55.8 10.6
+    stack 4 5 -57.0 5.7 -56.0 6.8
+    stack 4 5 -57.0 10.0 -56.0 10.4
+    rect metal4 $tx1 5.5 -55.8 7.0
     rect metal5 $tx1 5.2 $tx2 7.3
     stack 4 5 [expr {$tx1 + 0.3}] 5.7 [expr {$tx2 - 0.3}] 6.8
     netlabel 4 [expr {$tx2 + 1.0}] 5.5 [expr {$tx2 + 2.0}] 7.0 VBN
 
     # -----------------------------------------------------------------------
-    # MIMs at the left side
+    # MIMs at the ends of the band
     # -----------------------------------------------------------------------
-    # XCR: CZ on the top plate, VSS on the bottom plate (Metal5)
+    # XCV at the left end: VCB on the top plate, dropped below the MIM
+    # onto the VCB line; VCC on the bottom plate
+    set name [dev bias_mirror XCV]
+    lassign $::devbox($name) bx1 by1 bx2 by2
+    set vx0 [expr {-120.5 - $bx1}]
+    set vy0 10.8
+    place $name $vx0 $vy0 XCV
+    rect metal6 -101.0 7.7 -97.0 [expr {$vy0 + 2.0}]
+    rect via5 -100.7 8.0 -97.3 9.5
+    rect metal5 -101.0 7.7 -97.0 9.8
+    stack 4 5 -100.7 8.2 -97.3 9.3
+    rect metal5 [expr {$vx0 + $bx1 + 2.0}] 0.5 [expr {$vx0 + $bx1 + 6.0}] [expr {$vy0 + 1.0}]
+
+    # XCR at the right end: CZ on the top plate from XRZ's TopMetal1 line,
+    # VSS on the bottom plate (Metal5) up to the VSS line
     set name [dev bias_mirror XCR]
     lassign $::devbox($name) bx1 by1 bx2 by2
-    set cx [expr {-87.0 - $bx2}]
+    set cx [expr {89.8 - $bx1}]
     set cyr 10.8
     place $name $cx $cyr XCR
     set plate_top [expr {$cyr + $by2}]
-    rect metal6 [expr {$cx + 20.0}] [expr {$plate_top - 3.0}] [expr {$cx + $bx2 - 0.65}] $cz_y2
-    rect metal6 [expr {$cx + 20.0}] $cz_y1 $cz_x2 $cz_y2
-
-    # XCV: VCB on the top plate, VCC on the bottom plate
-    set name [dev bias_mirror XCV]
-    lassign $::devbox($name) bx1 by1 bx2 by2
-    set vx0 [expr {-59.0 - $bx2}]
-    set vy0 10.8
-    place $name $vx0 $vy0 XCV
-    rect metal6 -61.0 16.0 -56.2 19.0
-    rect metal6 [expr {$vx0 + 0.3}] 16.0 -59.0 19.0
-    bias_run 2 5 -58.6 16.5 -57.0 18.5
-    rect via5 -58.3 16.8 -57.3 18.2
-    rect metal5 [expr {$vx0 + $bx1 + 2.0}] 0.5 [expr {$vx0 + $bx1 + 6.0}] [expr {$vy0 + 1.0}]
+    rect metal6 [expr {$xz - 0.6}] $cz_y1 [expr {$cx + 12.0}] $cz_y2
+    rect metal6 [expr {$cx - 0.6}] [expr {$plate_top - 3.0}] [expr {$cx + 12.0}] $cz_y2
 
     # -----------------------------------------------------------------------
     # VCC rail and VSS line
     # -----------------------------------------------------------------------
-    # VCC, the band's own 4.3 mA, on a 2.5 um Metal5 rail (5 mA) along the
-    # bottom edge; core.tcl doubles it for the bleeds
+    # VCC, the band's own 12 mA, on a 2.5 um Metal5 rail along the bottom
+    # edge, which core.tcl doubles on TopMetal1 and TopMetal2
     rect metal5 -118.0 0.5 88.0 3.0
     netlabel 5 -20.0 0.5 -18.0 2.5 VCC
 
@@ -566,16 +726,24 @@ proc draw_bias_mirror {} {
     rect metal1 -1.0 43.6 118.0 44.6
     stack 1 2 -0.9 43.7 1.5 44.5
     rect metal2 -1.0 43.6 1.6 44.6
-    set plate [expr {$cx + 8.0}]
+    set plate [expr {$cx + 20.0}]
     rect metal5 $plate [expr {$plate_top - 0.6}] [expr {$plate + 6.0}] 44.6
-    bias_run 2 5 $plate 43.6 [expr {$plate + 6.0}] 44.6
+    bias_run 1 5 $plate 43.6 [expr {$plate + 6.0}] 44.6
 
-    # substrate ties beside the MOS devices and the row
+    # substrate ties beside the MOS devices, the row and the replica
     foreach {cell x y name} {ptap1_w1_l10 -5.5 8.0 tap_xmi ptap1_w1_l20 62.3 24.0 tap_xmh
-                             ptap1_w1_l20 86.6 12.0 tap_xmf ptap1_w1_l10 -42.0 24.0 tap_row} {
+                             ptap1_w1_l20 86.6 12.0 tap_xmf} {
         place $cell $x $y $name
         set top [expr {$y + [lindex $::devbox($cell) 3] - 0.25}]
         rect metal1 [expr {$x + 0.08}] [expr {$top - 0.5}] [expr {$x + 0.92}] 44.6
         bias_run 1 2 [expr {$x + 0.08}] 43.7 [expr {$x + 0.92}] 44.5
+    }
+
+    # the replica's ties reach the strap on Metal2, clear of its rppd ends
+    foreach {x y name} {-91.8 26.0 tap_ofs -39.5 25.6 tap_pair} {
+        place ptap1_w1_l4 $x $y $name
+        set top [expr {$y + [lindex $::devbox(ptap1_w1_l4) 3] - 0.25}]
+        stack 1 2 [expr {$x + 0.08}] [expr {$top - 0.5}] [expr {$x + 0.92}] $top
+        rect metal2 [expr {$x + 0.08}] [expr {$top - 0.5}] [expr {$x + 0.92}] [expr {$feet + 1.0}]
     }
 }

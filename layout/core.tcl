@@ -41,7 +41,7 @@ rect metal5 {*}$fp(trunk_ob)
 # ---------------------------------------------------------------------------
 # VCC rail and risers to the bleeds
 # ---------------------------------------------------------------------------
-# The bleeds take 10.7 mA at fast_cold on top of the bias band's 4.3 mA,
+# The bleeds take 10.7 mA at fast_cold on top of the bias band's 12 mA,
 # past the 5 mA of the band's Metal5 rail, so TopMetal1 and TopMetal2 of
 # 2.5 um (37 and 40 mA) double it, joined to it by 490 TopVia1 cuts along
 # its whole length. Each riser carries its bleed's 5.35 mA.
@@ -59,9 +59,10 @@ rect metal7 {*}$fp(vcc_riser_n)
 # The VSS pin, the one ground point of the core, sits on the spine between
 # the two tail rows. Row T2 (24 mA) enters the spine below it and row T1
 # (30 mA) above it, each over 13 um of 20 um TopMetal2 (0.65 squares at
-# 0.011 ohm, 0.17 mV and 0.21 mV). The bias star at y 37 carries only the
-# bias band's 4.4 mA over 35 um (0.09 mV). Along their straps the feet
-# spread by 0.22 mV in row T1 and 0.17 mV in row T2.
+# 0.011 ohm, 0.17 mV and 0.21 mV). The bias star at y 37 carries the bias
+# band's 12.4 mA over 35 um (0.26 mV), 9 mA of it from the VCB replica's
+# copy sinks. Along their straps the feet spread by 0.22 mV in row T1 and
+# 0.17 mV in row T2.
 rect metal7 {*}$fp(vss_spine)
 rect metal7 {*}$fp(vss_pin)
 

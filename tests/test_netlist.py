@@ -39,6 +39,7 @@ def signal_groups(monkeypatch):
         "cascodes":    ("collector", ("oa", "ob")),
         "offset pair": ("base",      ("vbn",)),
     })
+    monkeypatch.setattr(post, "SIGNAL_COLLECTORS", {})
 
 
 # -----------------------------------------------------------------------------

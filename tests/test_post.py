@@ -290,6 +290,16 @@ def test_vce_signal_path_excludes_the_tail(tmp_path):
     assert values["vce_min_signal_v"] == pytest.approx(0.5, abs=1e-9)
 
 
+def test_vce_signal_path_excludes_the_replica_on_ob(tmp_path):
+    write_signal_case(tmp_path, 0.5, 0.5)
+    write_deck(tmp_path, SIGNAL_DECK.replace("xqot1", "xqok1   cpr   ob    eok   0     npn13G2 nx=6\nxqot1"))
+    raw = post.read_raw(tmp_path / "vce_low.raw")
+    write_raw(tmp_path / "vce_low.raw", {**raw, "v(xdut.cpr)": np.full(4, 0.6), "v(xdut.eok)": np.full(4, 0.4)})
+    values = figures(post.run("vce", tmp_path))
+    assert values["vce_min_v"] == pytest.approx(0.2, abs=1e-9)
+    assert values["vce_min_signal_v"] == pytest.approx(0.5, abs=1e-9)
+
+
 def test_vce_signal_group_missing(tmp_path):
     write_signal_case(tmp_path, 0.31, 0.35)
     write_deck(tmp_path, SIGNAL_DECK.replace("xqoa1   cp    oa", "xqoa1   cp    oc"))

@@ -125,47 +125,87 @@ C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=RI w=1u l=2.825u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 720 730 0 0 {name=l65 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {80 mV, unit at a fifth of the density} 760 750 0 0 0.2 0.2 {}
-T {VCB from a replica of the output common mode} 1400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=2.15u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -490 0 0 {name=l201 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1400 -430 0 0 {name=l202 sig_type=std_logic lab=VCB}
-T {back-termination at 1/14 width, 700 ohm, tracks the rppd corner} 1440 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CV model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l203 sig_type=std_logic lab=VCB}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l204 sig_type=std_logic lab=VCC}
-T {1 pF bypass, 0.23 GHz against the 700 ohm} 1440 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RSNKX w=4u l=39.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -170 0 0 {name=l205 sig_type=std_logic lab=VCB}
-C {devices/lab_pin.sym} 1400 -110 0 0 {name=l206 sig_type=std_logic lab=VSNKX}
-T {2.6 k keeps QV1 between 0.35 V and 1.4 V} 1440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QV1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1420 -10 0 1 {name=l207 sig_type=std_logic lab=VSNKX}
-C {devices/lab_pin.sym} 1380 20 0 0 {name=l208 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 50 0 1 {name=l209 sig_type=std_logic lab=EV1}
-C {devices/lab_pin.sym} 1420 20 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {replica sink at the tails' density} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1420 130 0 0 {name=RV1 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l211 sig_type=std_logic lab=EV1}
-C {devices/lab_pin.sym} 1420 160 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {25 mV degeneration} 1460 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 -140 0 0 {name=RSNK w=4u l=19.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1720 -170 0 0 {name=l217 sig_type=std_logic lab=VCB}
-C {devices/lab_pin.sym} 1720 -110 0 0 {name=l218 sig_type=std_logic lab=VSNK}
-T {1.3 k for two units} 1760 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1700 20 0 0 {name=QV2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1720 -10 0 1 {name=l219 sig_type=std_logic lab=VSNK}
-C {devices/lab_pin.sym} 1680 20 0 0 {name=l220 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1720 50 0 1 {name=l221 sig_type=std_logic lab=EV2}
-C {devices/lab_pin.sym} 1720 20 0 1 {name=l222 sig_type=std_logic lab=VSS}
-T {1.5 mA through the replica in all} 1760 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RV2 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1720 100 0 0 {name=l223 sig_type=std_logic lab=EV2}
-C {devices/lab_pin.sym} 1720 160 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1700 220 0 0 {name=QV3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1720 190 0 1 {name=l225 sig_type=std_logic lab=VSNK}
-C {devices/lab_pin.sym} 1680 220 0 0 {name=l226 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1720 250 0 1 {name=l227 sig_type=std_logic lab=EV3}
-C {devices/lab_pin.sym} 1720 220 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1720 330 0 0 {name=RV3 w=10u l=1.655u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l229 sig_type=std_logic lab=EV3}
-C {devices/lab_pin.sym} 1720 360 0 0 {name=l230 sig_type=std_logic lab=VSS}
+T {VCB from a replica of one output at a third of its current} 1400 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=10u l=5.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -490 0 0 {name=l301 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1400 -430 0 0 {name=l302 sig_type=std_logic lab=VCB}
+T {150 ohm, the back-termination at a third of its width, 10 nm longer to set the split} 1440 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -330 0 0 {name=CV model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
+C {devices/lab_pin.sym} 1400 -360 0 0 {name=l303 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1400 -300 0 0 {name=l304 sig_type=std_logic lab=VCC}
+T {1 pF bypass, 1 GHz against the 150 ohm} 1440 -340 0 0 0.2 0.2 {}
+T {Pair branch} 1400 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1400 -120 0 0 {name=QVP model=npn13G2 spiceprefix=X Nx=7}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l305 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1380 -120 0 0 {name=l306 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1420 -90 0 1 {name=l307 sig_type=std_logic lab=CPK}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {replica cascode, 5 mA in Nx 7 at the cascodes' 0.73 mA per Nx} 1460 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 20 0 0 {name=QPK model=npn13G2 spiceprefix=X Nx=6}
+C {devices/lab_pin.sym} 1420 -10 0 1 {name=l309 sig_type=std_logic lab=CPK}
+C {devices/lab_pin.sym} 1380 20 0 0 {name=l310 sig_type=std_logic lab=BPR}
+C {devices/lab_pin.sym} 1420 50 0 1 {name=l311 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1420 20 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {copy's cascode, Nx 6 at the pair's density, holds the copy at the tails' Vce} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 160 0 0 {name=QPS model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l313 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 160 0 0 {name=l314 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l315 sig_type=std_logic lab=EPS}
+C {devices/lab_pin.sym} 1420 160 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {a third of the pair's half tail, 5 mA} 1460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 270 0 0 {name=RPS w=40u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 240 0 0 {name=l317 sig_type=std_logic lab=EPS}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l318 sig_type=std_logic lab=VSS}
+T {5 ohm, 25 mV as the tails} 1460 260 0 0 0.2 0.2 {}
+T {Offset and bleed branch} 2000 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2000 -460 0 0 {name=RVB w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -490 0 0 {name=l319 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 2000 -430 0 0 {name=l320 sig_type=std_logic lab=BVO}
+T {26 k: QVO's base current lowers CPR and lifts the bleed copy, for the cascodes' base current} 2040 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 -120 0 0 {name=QVO model=npn13G2 spiceprefix=X Nx=3}
+C {devices/lab_pin.sym} 2020 -150 0 1 {name=l321 sig_type=std_logic lab=VCB}
+C {devices/lab_pin.sym} 1980 -120 0 0 {name=l322 sig_type=std_logic lab=BVO}
+C {devices/lab_pin.sym} 2020 -90 0 1 {name=l323 sig_type=std_logic lab=CPR}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {replica cascode, 2.3 mA in Nx 3} 2060 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 -120 0 0 {name=RVL w=1.665u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -150 0 0 {name=l325 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 2300 -90 0 0 {name=l326 sig_type=std_logic lab=CPR}
+T {bleed copy at a third of the bleed's width, 1.2 k} 2340 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 20 0 0 {name=QOK model=npn13G2 spiceprefix=X Nx=6}
+C {devices/lab_pin.sym} 2020 -10 0 1 {name=l327 sig_type=std_logic lab=CPR}
+C {devices/lab_pin.sym} 1980 20 0 0 {name=l328 sig_type=std_logic lab=OB}
+C {devices/lab_pin.sym} 2020 50 0 1 {name=l329 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 2020 20 0 1 {name=l330 sig_type=std_logic lab=VSS}
+T {copy's cascode on OB, emitter where OT sits} 2060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 160 0 0 {name=QOS model=npn13G2 spiceprefix=X Nx=8}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l331 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 1980 160 0 0 {name=l332 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 190 0 1 {name=l333 sig_type=std_logic lab=EOS}
+C {devices/lab_pin.sym} 2020 160 0 1 {name=l334 sig_type=std_logic lab=VSS}
+T {a third of the offset tail's half, 4 mA} 2060 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=ROS w=32u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 240 0 0 {name=l335 sig_type=std_logic lab=EOS}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l336 sig_type=std_logic lab=VSS}
+T {6.25 ohm, 25 mV as the offset tail} 2060 260 0 0 0.2 0.2 {}
+T {Input level for the pair copy} 2600 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2600 -120 0 0 {name=RVI w=4u l=2.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2600 -150 0 0 {name=l337 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 2600 -90 0 0 {name=l338 sig_type=std_logic lab=BVI}
+T {206 ohm, 0.1 V as the input terminations} 2640 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 0 0 0 {name=QVE model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l339 sig_type=std_logic lab=BVI}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l340 sig_type=std_logic lab=BVI}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l341 sig_type=std_logic lab=BVE}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l342 sig_type=std_logic lab=VSS}
+T {follower copy at 0.5 mA per Nx} 2660 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 140 0 0 {name=QVD model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2620 110 0 1 {name=l343 sig_type=std_logic lab=BVE}
+C {devices/lab_pin.sym} 2580 140 0 0 {name=l344 sig_type=std_logic lab=BVE}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=l345 sig_type=std_logic lab=BPR}
+C {devices/lab_pin.sym} 2620 140 0 1 {name=l346 sig_type=std_logic lab=VSS}
+T {level-shift diode copy, BPR sits where BP sits} 2660 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2620 250 0 0 {name=RVD w=1u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2620 220 0 0 {name=l347 sig_type=std_logic lab=BPR}
+C {devices/lab_pin.sym} 2620 280 0 0 {name=l348 sig_type=std_logic lab=VSS}
+T {2.9 k, 0.5 mA, holds QPK's base} 2660 240 0 0 0.2 0.2 {}
