@@ -476,8 +476,8 @@ proc draw_bias_mirror {} {
     set xo -63.0                               ;# offset branch, first emitter
     set xp -15.0                               ;# pair branch, first emitter
 
-    # copy sinks: XRPS (5 mA) and XROS (4 mA) from the strap, each emitter
-    # up to its rppd on Metal2 over the whole emitter row
+    # copy sinks XQPS (5 mA) and XQOS (4 mA) under XRPS and XROS from the
+    # strap, each emitter row up to its rppd on Metal2 (18.5 um and 14.8 um)
     foreach {q r x rx} [list XQOS XROS $xo -90.5 XQPS XRPS $xp -47.5] {
         set rname [dev bias_mirror $r]
         set rw [rppd_width $rname]
@@ -532,11 +532,14 @@ proc draw_bias_mirror {} {
     rect metal2 [lindex $span(XQVP) 1] [expr {$yv - 1.46}] $bx2 [expr {$yv - 1.02}]
 
     # VCB line along the bottom, 1.5 um Metal4 with each replica
-    # collector dropped onto it (5 mA and 2.3 mA, 3 mA/um)
+    # collector dropped onto it. XQVP's 5 mA runs from XRVCB on Metal3 and
+    # Metal4 together (6 mA), XQVO's 2.3 mA on Metal4 alone (3 mA).
     set vcb_y1 8.0
     set vcb_y2 9.5
     lassign $fp(trunk_vcb) tx1 ty1 tx2 ty2
     rect metal4 $tx1 $vcb_y1 [expr {$xp + 3.3}] $vcb_y2
+    rect metal3 -48.0 $vcb_y1 [expr {$xp + 3.3}] $vcb_y2
+    stack 3 4 -47.8 [expr {$vcb_y1 + 0.2}] [expr {$xp + 3.1}] [expr {$vcb_y2 - 0.2}]
     foreach q {XQVO XQVP} {
         lassign $span($q) vx1 vx2
         rect metal4 $vx1 $vcb_y1 $vx2 [expr {$yv - 1.02}]

@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1420 130 0 1 {name=l313 sig_type=std_logic lab=EPK}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l314 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l315 sig_type=std_logic lab=EPS}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l316 sig_type=std_logic lab=VSS}
-T {a third of the pair's half tail, 5 mA} 1460 150 0 0 0.2 0.2 {}
+T {a third of the pair's half tail, 5 mA at 0.5 mA per Nx} 1460 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1420 270 0 0 {name=RPS w=40u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1420 240 0 0 {name=l317 sig_type=std_logic lab=EPS}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l318 sig_type=std_logic lab=VSS}
@@ -161,13 +161,13 @@ T {Offset and bleed branch} 2000 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2000 -460 0 0 {name=RVB w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -490 0 0 {name=l319 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 2000 -430 0 0 {name=l320 sig_type=std_logic lab=BVO}
-T {26 k: QVO's base current lowers CPR and lifts the bleed copy, for the cascodes' base current} 2040 -470 0 0 0.2 0.2 {}
+T {26 k, QVO's base current lowers CPR so the bleed copy cancels the cascodes' base current} 2040 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 -120 0 0 {name=QVO model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l321 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1980 -120 0 0 {name=l322 sig_type=std_logic lab=BVO}
 C {devices/lab_pin.sym} 2020 -90 0 1 {name=l323 sig_type=std_logic lab=CPR}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l324 sig_type=std_logic lab=VSS}
-T {replica cascode, 2.3 mA in Nx 3} 2060 -130 0 0 0.2 0.2 {}
+T {replica cascode, 2.3 mA in Nx 3 near the cascodes' density} 2060 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -120 0 0 {name=RVL w=1.665u l=7.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2300 -150 0 0 {name=l325 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 2300 -90 0 0 {name=l326 sig_type=std_logic lab=CPR}
@@ -177,13 +177,13 @@ C {devices/lab_pin.sym} 2020 -10 0 1 {name=l327 sig_type=std_logic lab=CPR}
 C {devices/lab_pin.sym} 1980 20 0 0 {name=l328 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 2020 50 0 1 {name=l329 sig_type=std_logic lab=EOK}
 C {devices/lab_pin.sym} 2020 20 0 1 {name=l330 sig_type=std_logic lab=VSS}
-T {copy's cascode on OB, emitter where OT sits} 2060 10 0 0 0.2 0.2 {}
+T {copy's cascode on OB, Nx 6 near the offset pair's density, emitter where OT sits} 2060 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2000 160 0 0 {name=QOS model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l331 sig_type=std_logic lab=EOK}
 C {devices/lab_pin.sym} 1980 160 0 0 {name=l332 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2020 190 0 1 {name=l333 sig_type=std_logic lab=EOS}
 C {devices/lab_pin.sym} 2020 160 0 1 {name=l334 sig_type=std_logic lab=VSS}
-T {a third of the offset tail's half, 4 mA} 2060 150 0 0 0.2 0.2 {}
+T {a third of the offset tail's half, 4 mA at 0.5 mA per Nx} 2060 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=ROS w=32u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 240 0 0 {name=l335 sig_type=std_logic lab=EOS}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l336 sig_type=std_logic lab=VSS}
