@@ -126,10 +126,10 @@ C {devices/lab_pin.sym} 720 730 0 0 {name=l65 sig_type=std_logic lab=EI}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {80 mV, unit at a fifth of the density} 760 750 0 0 0.2 0.2 {}
 T {VCB from a replica of one output at a third of its current} 1400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=10u l=5.51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=RVCB w=10u l=5.48u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -490 0 0 {name=l301 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1400 -430 0 0 {name=l302 sig_type=std_logic lab=VCB}
-T {150 ohm, the back-termination at a third of its width, 10 nm longer to set the split} 1440 -470 0 0 0.2 0.2 {}
+T {150 ohm, the back-termination at a third of its width, 20 nm shorter to set the split} 1440 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -330 0 0 {name=CV model=cap_cmim spiceprefix=X w=25.8u l=25.8u m=1}
 C {devices/lab_pin.sym} 1400 -360 0 0 {name=l303 sig_type=std_logic lab=VCB}
 C {devices/lab_pin.sym} 1400 -300 0 0 {name=l304 sig_type=std_logic lab=VCC}
