@@ -149,16 +149,16 @@ def number(text):
         return float("nan")
 
 
-def transistors(path, folder=None):
-    """Every npn13G2 instance with its nodes named as in ngspice's output."""
+def npn_cards(path, folder=None):
+    """Every npn13G2 instance as (path, cell, card name, c, b, e, parameters), nodes as in ngspice's output."""
     top, subcircuits = read_deck(path, folder)
-    found = []
     globals_ = set(GROUND)
     for words in top:
         if words[0] == ".global":
             globals_.update(words[1:])
+    found = []
 
-    def walk(cards, prefix, mapping, stack):
+    def walk(cards, prefix, mapping, stack, cell):
         for words in cards:
             if not words[0].startswith("x"):
                 continue
@@ -168,15 +168,21 @@ def transistors(path, folder=None):
             if model == NPN_MODEL:
                 if len(actual) != 4:
                     raise DataError(f"npn13G2 {name} has {len(actual)} nodes where c b e s are expected")
-                # a layout dummy has collector, base and emitter on one net
-                if actual[0] == actual[1] == actual[2]:
-                    continue
-                found.append(Transistor(name, actual[0], actual[1], actual[2],
-                                        number(parameters.get("nx", "1"))))
+                found.append((name, cell, words[0], *actual[:3], parameters))
             elif model in subcircuits:
-                walk(*descend(subcircuits, model, actual, name, stack, globals_))
+                walk(*descend(subcircuits, model, actual, name, stack, globals_), model)
 
-    walk(top, "", lambda node: "0" if node in GROUND else node, frozenset())
+    walk(top, "", lambda node: "0" if node in GROUND else node, frozenset(), "")
+    if not found:
+        raise DataError(f"{path}: no npn13G2 instance found")
+    return found
+
+
+def transistors(path, folder=None):
+    """Every npn13G2 but the layout dummies, whose collector, base and emitter share one net."""
+    found = [Transistor(name, collector, base, emitter, number(parameters.get("nx", "1")))
+             for name, _, _, collector, base, emitter, parameters in npn_cards(path, folder)
+             if not collector == base == emitter]
     if not found:
         raise DataError(f"{path}: no npn13G2 instance found")
     return found

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
-from blodrive.netlist import GROUND, NPN_MODEL, descend, read_deck, split_instance, tokens
+from blodrive.netlist import NPN_MODEL, npn_cards, split_instance, tokens
 from blodrive.readers import DataError, raw_node
 
 # Two instances of one cell line must sit within this of each other, because
@@ -50,31 +50,8 @@ class Tail:
 
 def npn_instances(deck, folder=None):
     """Every npn13G2 of a deck, layout dummies included, with its cell and line name."""
-    top, subcircuits = read_deck(deck, folder)
-    globals_ = set(GROUND)
-    for words in top:
-        if words[0] == ".global":
-            globals_.update(words[1:])
-    found = []
-
-    def walk(cards, prefix, mapping, stack, cell):
-        for words in cards:
-            if not words[0].startswith("x"):
-                continue
-            nodes, model, _ = split_instance(words)
-            name = f"{prefix}{words[0]}"
-            actual = [mapping(node) for node in nodes]
-            if model == NPN_MODEL:
-                if len(actual) != 4:
-                    raise DataError(f"npn13G2 {name} has {len(actual)} nodes where c b e s are expected")
-                found.append(Npn(name, cell, words[0], *actual[:3]))
-            elif model in subcircuits:
-                walk(*descend(subcircuits, model, actual, name, stack, globals_), model)
-
-    walk(top, "", lambda node: "0" if node in GROUND else node, frozenset(), "")
-    if not found:
-        raise DataError(f"{deck}: no npn13G2 instance found")
-    return found
+    return [Npn(name, cell, card, collector, base, emitter)
+            for name, cell, card, collector, base, emitter, _ in npn_cards(deck, folder)]
 
 
 def temperature_rises(vectors, devices, path):

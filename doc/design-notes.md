@@ -338,7 +338,7 @@ the held operating point of the lane matches the self-heating one within
 0.2 uV. A partial hold now uses selft=1e-6, which keeps every device in the
 self-heating code with a rise of about 1e-5 K, and `hold_self_heating`
 refuses a partial hold with selft=0. With that, the group shares add up to
-the whole tail within 0.04 % of gain (section 31).
+the whole tail within 0.04 % of gain (section 33).
 
 ## 30 Held operating point away from 27 C
 
@@ -354,3 +354,408 @@ the self-heating operating points. The bench prints this as
 `held_op_error_mv` and fails above 5 mV. The low-frequency gain of the held
 `.ac` times the doublet still matches the step's settled gain within 0.05 %
 at every corner.
+
+## 31 A replica that tracks the output common mode
+
+The landed replica set VCB to VCC less 698 ohm times the 1.5 mA of its
+three fixed sinks and every cascode's base current, while the output common
+mode falls by 50 ohm times the pair's half tail less the bleed plus half
+the offset tail. Three things moved the two apart. The cascodes' base
+current (0.027 mA at fast_cold to 0.177 mA at slow_hot, beta 1550 to 253 on
+the schematic) flowed through the 698 ohm whole. The bleed follows the rppd
+corner and the fixed sinks do not. The tails run at 0.947 to 1.068 of their
+design current as their Vce moves from 0.37 V to 0.95 V over the corners,
+while the replica sinks, at another Vce, ran at 0.989 to 1.034. On the
+schematic (run H before the change) the output common mode less VCB ran
+from -96 mV (fast HBTs, slow passives, 85 C) to +85 mV (slow HBTs, fast
+passives, 85 C).
+
+VCB now comes from a third of one output. XRVCB is the back-termination at
+a third of its width (150 ohm) and carries two branches.
+
+- The pair branch copies a third of the pair's half tail (XQPS, Nx 10 at
+  0.5 mA per Nx, 5 mA). Its cascode XQPK takes its base from BPR, which
+  copies of the input termination, the follower and the level-shift diode
+  (XRVI, XQVE, XQVD, XRVD) hold where BP sits, so the copy runs at the
+  tails' Vce and its collector current carries the pair's alpha. The branch
+  reaches VCB through a diode-connected replica cascode at the cascodes'
+  density (XQVP, 5 mA in Nx 7).
+- The offset branch copies a third of half the offset tail (XQOS, Nx 8,
+  4 mA) under a cascode on OB (XQOK), whose emitter sits where OT sits. The
+  bleed copy XRVL (1.2 kohm, a third of the bleed's width) feeds its node
+  CPR, the emitter of the replica cascode XQVO.
+
+The cascodes' base current is cancelled rather than carried. XQVO takes
+its base current through XRVB (26 kohm) from VCB, so CPR drops by up to
+0.24 V at slow_hot and 0.03 V at fast_cold (run H). The bleed copy grows by
+that drop over its 1.2 kohm, and the drop reaches VCB scaled by the
+back-termination over the bleed (50 ohm over 400 ohm), which offsets the
+cascodes' base current in XRVCB and the cascodes' own alpha. The two
+branches are kept apart because the pair copy's cascode has the least room
+at slow_hot (0.41 V), and the drop on CPR would saturate it.
+
+The attempts below were run on the schematic with run H at the four locked
+corners and the six crossings.
+
+| Attempt | Change | Output CM less VCB |
+|---|---|---|
+| landed | 698 ohm, three fixed sinks of 0.5 mA | -96 mV to +85 mV |
+| 1 | a sixth of an output, VCB from an sg13_hv_pmos source follower on a PMOS diode in the replica | the diode's node fell to 0.3 V, because the hv PMOS needs 2.1 V of Vsg at 1.8 mA in 100 um by 1 um; abandoned |
+| 2 | a third of an output, copies with cascodes, no base-current correction | -8.7 mV to +26.5 mV, highest where beta is lowest |
+| 3 | as 2, with the replica cascode's base fed through 2.9 kohm to 10.5 kohm, one node for both copies (VOFS 0.6 V and 1.8 V) | spread from 25.5 mV down to 11.5 mV at 8.7 kohm; at 10.5 kohm the pair copy's cascode saturates at slow_hot (CPR 0.76 V) |
+| 4 | branches apart, 26 kohm on the offset branch's 2.3 mA | -13.7 mV to -2.7 mV |
+| 5 | XRVCB 20 nm, then 10 nm longer than a third (the split) | -10.7 mV to +0.9 mV |
+
+A replica at a quarter of an output without a correction would keep about
+plus or minus 17 mV from the base current alone over beta 253 to 1550. A
+PMOS mirror that reads a device's base current leaves that device's base
+held only by a MOS channel, which the `powerup` rows count as open, unless a
+resistor of several hundred kohm holds it.
+
+What remains is mostly the control range. The offset tail's current rises
+by 1.2 % from VOFS 0.6 V to 1.8 V as its Vce rises, and the copy's cascode
+follows OB rather than the conducting base, so the figure falls by about
+7 mV across the range at every corner.
+
+The layout cost is VSS current. The copy sinks return 9 mA through the
+bias band's strap, so the strap is doubled on Metal5 to TopMetal2 under
+them, and their feet sit within 0.35 mV of the spine's foot. The bias star
+now carries 12.4 mA up the spine to the pin (0.26 mV against 0.09 mV), so by
+hand the reference feet sit about 0.2 mV above the tail feet, every source
+on VBN runs about 0.4 % high, and the copies about 0.4 % below the tails,
+which lowers the figure by about 5 mV. The extraction holds no wire
+resistance, so no run shows these, and they belong to the `vss-star` item.
+
+## 32 Room at the crossing with fast HBTs, slow passives and 85 C
+
+Once the replica tracks, the split is a constant, and it was chosen on the
+extracted core at that crossing, where the cascode and the pair limit
+together. With XRVCB 20 nm longer than a third, run E gave the cascode
+0.313 V and the pair 0.310 V at the 1.0 Vppd trough at VOFS 1.8 V, and
+at exactly a third the schematic gave 0.308 V and 0.315 V. The final 10 nm
+gives 0.311 V there (run X, `vce_min_signal`), and the lowest value at a
+locked corner is 0.331 V (fast_cold at 85 C, runs C and V).
+
+The sum of the two came out larger than the 0.584 V that section 26 found.
+Lowering VCB by 77 mV there also lowers CP, and the bleed grows by 0.19 mA
+a side, which lifts the output common mode by 10 mV (room above the pair
+emitter 0.581 V before and 0.592 V after, run H). The crossing therefore
+meets 0.3 V with the landed bleed, offset tail and pair tails, and no other
+lever was tried. The margin is 11 mV.
+
+## 33 Group delay past 7.5 ps at tt and fast_cold
+
+The own row `group_delay_time` gives 7.79 ps at tt and 12.40 ps at fast_cold
+on the extracted core. In scratch decks (build/work/gdelay/groups) the step
+was run with one device group self-heating and every other npn13G2 held at
+its own rise (selft=1e-6, section 29). The table gives each group's own
+tail and its group delay at 0.1 GHz. Groups whose tail stayed below 20 times
+the fit residual are marked as not resolved.
+
+| Group | Devices | tt tail, time constant | tt delay at 0.1 GHz | fast_cold tail, time constant | fast_cold delay at 0.1 GHz |
+|---|---|---|---|---|---|
+| pair | 20 | +5.98 %, 6.44 ns | −19.4 ps | +8.54 %, 6.60 ns | −27.1 ps |
+| input followers | 20 | −0.50 %, 6.21 ns | +1.7 ps | −0.51 %, 6.16 ns | +1.7 ps |
+| follower sources | 20 | −0.66 %, 6.17 ns | +2.2 ps | −0.66 %, 6.28 ns | +2.2 ps |
+| offset pair | 20 | −0.18 %, 7.01 ns | +0.6 ps | −0.17 %, 6.94 ns | +0.5 ps |
+| pair tails | 20 | +0.08 %, 4.17 ns | −0.3 ps | +0.09 %, 4.75 ns | −0.3 ps |
+| cascodes | 6 | +0.04 %, 2.86 ns | −0.2 ps | +0.05 %, 4.04 ns | −0.2 ps |
+| level-shift diodes | 20 | +0.03 %, 1.67 ns | 0.0 ps | not resolved | |
+| offset tail | 12 | not resolved | | not resolved | |
+| bias mirror and buffer follower | 12 | not resolved | | not resolved | |
+| sum of the groups | | +4.80 % | −15.5 ps | +7.34 % | −23.4 ps |
+
+The sums give 7.81 ps and 12.41 ps, against 7.79 ps and 12.40 ps with every
+device self-heating. With the pair held and every other group self-heating
+the tail is −1.14 % (tt) and −1.11 % (fast_cold).
+
+The pair's share comes from the power that each of its twenty Nx=2 devices
+swings with the signal (Vce times the change in collector current) through
+its own thermal resistance of about 6.1 kK/W. It scales with the pair's Vce
+(0.70 V at tt, 0.83 V at fast_cold, 0.46 V at slow_hot) and with the thermal
+resistance over the number of devices, and falls with the side's total
+emitter resistance. The followers pull the other way, because a follower's
+Vce falls as its input rises, so it cools and its Vbe rises. Their share is
+about −0.5 % at every corner, so it can offset the pair's share but cannot
+follow it across the corners.
+
+The levers below were estimated by scaling one group's fitted doublet and
+adding the groups again on the held `.ac` of the same run. They were not
+applied to the circuit, and each moves gain, bandwidth or headroom, which
+must be rechecked.
+
+| Lever | Pair share | tt | fast_cold |
+|---|---|---|---|
+| none (sum of the groups) | ×1 | 7.81 ps | 12.41 ps |
+| pair's side resistance 13 % higher (about 1.1 dB less gain at tt) | ×0.885 | 6.70 ps | 10.86 ps |
+| pair's Vce 25 % lower (0.83 V to 0.62 V at fast_cold) | ×0.75 | 5.40 ps | 9.04 ps |
+| pair's emitter area doubled as 20 Nx=2 per side at the same current | ×0.5 | 2.98 ps | 5.64 ps |
+| pair at Nx=4, ten per side (time constant about 0.86 times) | ×0.54 | 3.79 ps | 6.81 ps |
+| followers' share tripled (same current in a third of the emitter area), pair unchanged | ×1 | 6.18 ps | 10.74 ps |
+| pair's Vce 25 % lower and followers' share tripled | ×0.75 | 3.76 ps | 7.35 ps |
+
+Only a larger pair emitter area brings fast_cold under 7.5 ps by itself.
+Twice the area adds about 40 fF to BP and BN by hand (cje bootstrapped by the
+degeneration, cbc with a Miller factor of about 1.35), which costs about
+0.5 GHz at slow_hot at the plan's 0.4 GHz for 30 fF, and halves the pair's
+extrinsic emitter resistance, so R_EE must be raised to hold the gain. A
+lower pair Vce at fast_cold comes with the replica's split of the room
+(review R51 and R53), and each 0.1 V less takes about 1 % of tail and
+1.7 ps of gd_dev there. The kit's model has no thermal coupling between
+devices, and the interleaved P and N pair devices share heat on the die,
+which would shrink a differential tail. That is not in any figure here.
+
+## 34 Thermal tail of the pair
+
+Section 33 left `group_delay_time` at 7.79 ps (tt) and 12.40 ps (fast_cold)
+on the extracted core, set by the pair's self-heating. Above the thermal
+pole the doublet's delay at 0.1 GHz goes as each device's power swing over
+its thermal capacitance, so the pair's share falls as the total thermal
+capacitance of a side (N x Cth) rises. The card gives Cth = 1.6 pF x
+(Nx/4)^0.95, which ngspice raises to at least 1 pF. Ten Nx=2 devices a side
+give 10 pF in simulation (8.3 pF on the card), and four Nx=10 devices give
+15.4 pF. The followers' tail has the other sign and goes as each follower's
+current over its Cth, so fewer and denser followers offset more of the
+pair's tail. Three attempts were run on the schematic against the schematic
+as it stood (base).
+
+| Attempt | Change |
+|---|---|
+| 1 | pair of four Nx=10 a side (3.75 mA each), R_EE 5.10 ohm (1.43 ohm added for the pair's halved re), MIM 0.74 pF to keep the zero near 40 GHz |
+| 2 | as 1, R_EE 5.48 ohm to hold the gain at tt, MIM 0.69 pF, followers five Nx=2 a side at 2 mA each |
+| 3 | as 2, followers five Nx=3 a side at 2 mA each |
+
+The table gives each attempt against the base at the corners named.
+
+| Figure | Base | 1 | 2 | 3 |
+|---|---|---|---|---|
+| `group_delay_time`, tt | 7.94 ps | 4.69 ps | 3.72 ps | 4.10 ps |
+| `group_delay_time`, fast_cold | 12.56 ps | 7.90 ps | 6.88 ps | 7.21 ps |
+| Tail and time constant, tt | +4.81 %, 6.54 ns | +2.49 %, 5.52 ns | +2.01 %, 5.46 ns | +2.22 %, 5.75 ns |
+| Tail and time constant, fast_cold | +7.37 %, 6.68 ns | +3.97 %, 5.63 ns | +3.43 %, 5.59 ns | +3.64 %, 5.82 ns |
+| Sdd21 at 1 GHz, tt | 13.13 dB | 13.45 dB | 13.14 dB | 13.15 dB |
+| Bandwidth, tt | 26.47 GHz | 26.99 GHz | 26.50 GHz | 27.25 GHz |
+| Sdd21 at 1 GHz, slow_hot | 12.67 dB | 13.14 dB | 12.84 dB | 12.85 dB |
+| Bandwidth, slow_hot | 20.94 GHz | 20.70 GHz | 19.91 GHz | 20.79 GHz |
+| Sdd11 up to 15 GHz, slow_hot | -11.57 dB | -11.16 dB | -13.07 dB | -12.07 dB |
+| P1dB at VOFS 1.2 / 0.6 / 1.8 V, fast_cold | 1.285 / 1.280 / 1.217 Vppd | 1.290 / 1.285 / 1.218 Vppd | 1.293 / 1.288 / 1.225 Vppd | 1.296 / 1.290 / 1.228 Vppd |
+| P1dB at VOFS 1.2 / 0.6 / 1.8 V, slow_hot | 1.405 / 1.403 / 1.381 Vppd | 1.399 / 1.398 / 1.372 Vppd | 1.404 / 1.402 / 1.379 Vppd | 1.407 / 1.405 / 1.383 Vppd |
+| Lowest signal-path Vce, slow_hot, 0 C and 85 C | 0.353 V (offset pair) | 0.334 V (pair) | 0.353 V (offset pair) | 0.347 V (pair) |
+| Lowest signal-path Vce, fast_cold, 0 C and 85 C | 0.340 V (cascode) | 0.338 V (cascode) | 0.340 V (cascode) | 0.338 V (cascode) |
+| Highest Vce at 3.465 V, slow_hot / fast_cold | 1.324 / 1.331 V | 1.324 / 1.331 V | 1.324 / 1.331 V | 1.324 / 1.331 V |
+| Offset at the -0.4 V end, slow_cold, highest of 8 samples | -0.469 V | -0.474 V | -0.463 V | -0.464 V |
+| Offset at the +0.05 V end, slow_cold, lowest of 8 samples | +0.222 V | +0.191 V | +0.236 V | +0.238 V |
+| Emitter-follower peaking, slow_hot | 0 dB | 0 dB | 0 dB | 0 dB |
+| PAM-4 eye ratio, slow_hot | 0.925 | 0.923 | 0.898 | 0.917 |
+
+Attempt 1 halved the pair's tail and shortened its time constant, as the
+card's Cth predicts, but left 7.90 ps at fast_cold. Its gain rose by
+0.32 dB at tt, more than the change in re explains. The likely cause is the
+Nx=2 devices' loss of transconductance to high injection (ikf is 4.5 mA at
+Nx=2 against 1.5 mA of bias), which was not checked on its own. Attempt 2
+raised R_EE to bring the gain back and halved the
+follower count. It met 7.5 ps with 0.6 ps to spare, but lost 1.0 GHz at
+slow_hot and 0.03 of eye ratio there. A diagnostic run of attempt 2's output
+stage with the ten original followers gave 7.60 ps at fast_cold, 21.03 GHz
+at slow_hot and 13.15 dB at tt, so the bandwidth was lost in the followers'
+higher output impedance (five devices carry twice the emitter and base
+resistance) and R_EE alone leaves 0.1 ps too much. Attempt 3 keeps five
+followers but at Nx=3, whose card Cth of 1.21 pF is above ngspice's floor.
+By the card's figures each follower's share rises about 1.6 times instead
+of 2 times, and the
+bandwidth at slow_hot is within 0.15 GHz of the base.
+
+The design takes attempt 3. The table gives its tail and group delay at the
+four corners against the base, both on the schematic.
+
+| Corner | Tail, base / 3 | Time constant, base / 3 | Doublet delay at 0.1 GHz, base / 3 | gd_dev of the held `.ac` alone, base / 3 | `group_delay_time`, base / 3 |
+|---|---|---|---|---|---|
+| tt | +4.81 / +2.22 % | 6.54 / 5.75 ns | -15.5 / -7.8 ps | 0.20 / 0.21 ps | 7.94 / 4.10 ps |
+| slow_cold | +4.00 / +1.83 % | 6.50 / 5.74 ns | -12.9 / -6.4 ps | 0.69 / 0.58 ps | 6.52 / 3.26 ps |
+| slow_hot | +1.91 / +0.49 % | 6.41 / 5.56 ns | -6.3 / -1.7 ps | 1.07 / 1.04 ps | 3.19 / 1.04 ps |
+| fast_cold | +7.37 / +3.64 % | 6.68 / 5.82 ns | -23.3 / -12.6 ps | 0.88 / 0.91 ps | 12.56 / 7.21 ps |
+
+The lower pair density lowers the pair's Vbe, so its emitter sits higher
+and its Vce falls. At slow_hot and 85 C the pair's trough Vce fell from
+0.379 V to 0.347 V, and it is now the lowest signal-path device there (the
+row needs 0.3 V). At fast_cold and 0 C it fell from 0.764 V to 0.741 V,
+which also trims its power swing. The offset spread is about the same on
+eight samples, although the pair has four instances a side instead of ten.
+
+Attempt 3 was also run at the other corners on the schematic. Sdd21 is
+13.45 dB (slow_cold) and 13.16 dB (fast_cold) against 13.21 dB and 13.38 dB,
+the bandwidth 24.78 GHz and 31.87 GHz against 23.67 GHz and 30.80 GHz, and
+Sdd11 -12.67 dB and -14.78 dB against -12.07 dB and -14.02 dB. The offset rows hold on eight samples at tt,
+slow_hot and fast_cold (lowest -0.4 V end -0.474 V, lowest +0.05 V end
++0.153 V at slow_hot, Sdd21 change at most 0.015 dB). `vce_min_signal` is
+0.347 V at tt and at slow_cold, P1dB at least 1.325 Vppd at tt and
+1.416 Vppd at slow_cold, the eye ratio 0.969 (tt), 0.960 (slow_cold) and
+0.955 (fast_cold) against 0.970, 0.964 and 0.960, and the follower peaking
+0 dB at every corner. Power at tt is 279.15 mW (279.06 mW before), the
+buffer's phase margin at fast_cold 52.7 degrees, the common-mode overshoot
+at fast_cold 5.06 % (5.22 % before), no npn13G2 has an open base at power-up
+(tt), and the model bench at slow_cold gives a 1.39 % bandwidth error, a
+model offset of -0.510 V and an RLM of 0.964. The core alone (`core_ac`)
+gives 25.41 GHz at slow_hot against 25.45 GHz. The `mirror_loop` bench stops
+on the schematic view, before and after the change alike, because it probes
+the extracted core's flat names (`q.xdut.xcore.xbias_xqf`).
+
+The kit's model has no thermal coupling between devices. On the die the
+interleaved P and N devices share heat, which shrinks a differential tail,
+so the figures above are pessimistic in that respect. They are optimistic
+in another, because ngspice takes 1 pF for the base's Nx=2 devices where
+the card gives 0.83 pF, while the Nx=10 pair and the Nx=3 followers run at
+the card's own Cth.
+
+Every attempt keeps the same pair row, which can be drawn in the pair band.
+Each half row holds two P and two N devices in the order P N N P from the
+outer end, mirrored about the axis as now. The PCell is 4.85 um + 1.85 um x
+Nx wide (6.7 um at Nx=1, 8.55 um at Nx=2, 10.4 um at Nx=3, 12.25 um at
+Nx=4, 23.35 um at Nx=10, measured in build/layout/devices.gds). Four Nx=10
+devices and an Nx=1 dummy take 100.1 um from the 35 um gap, so the row ends
+at x = +/-117.6 um, inside the band. With Nx=10 dummies it would end at
++/-134.25 um, across the VCB trunk (x -136 to -132). Each device carries
+3.75 mA DC, 2.5 times the former, on a collector and emitter bar 2.7 times
+as wide, so the cut counts scale with the width. R_EE is 36.6 um wide
+instead of 54.43 um and the MIM 21.4 um square instead of 25.8 um, so both
+fit where they are. The other arrangements estimated in section 33 cannot
+be drawn in one row. Ten Nx=4 a side need 134.75 um a half row, and twenty
+Nx=2 a side need 179.55 um, or a second row in the lower part of the band,
+where the collector drops and the MIM are. The followers are in input_ef,
+which is not part of the drawn core.
+
+## 35 Pair row of four Nx=10 a side
+
+The pair row is drawn for the devices of section 34. Each half row holds
+P N N P from its outer end, mirrored about the 35 um gap, so the units next
+to the gap are both P and each inner end (the two units nearest the gap)
+holds one N and one P. An Nx=1 dummy with C, B and E tied to the tap strip
+closes each outer end, and the row ends at x = +/-117.6 um, 14 um clear of
+the VCB trunk. R_EE (36.6 um) lies across the axis above the EN plate and the
+21.4 um MIM sits in the gap, 2.2 um right of the axis so that both EN
+columns from row T1 still land under its bottom plate.
+
+Each device carries 3.75 mA DC (5 mA at the crest). The collector strip
+sits on 45 Via1 cuts (18 mA) and drops onto its bus on an 18.5 um TopMetal2
+strap with 42 TopVia1 and 9 TopVia2 cuts. The emitter bar is stacked to
+Metal5 with 129 cuts a level, then P emitters reach the EP strap on 50
+TopVia1 cuts and N emitters reach the EN strap on 18.5 um of Metal5 and 198
+TopVia1 cuts.
+
+The emitter wiring was solved on a 0.2 um grid of each net's drawn metal
+and counted cuts (sheet and cut resistances of the process specification
+and the kit), from the emitter bars to R_EE's contact strip, as the power-
+equivalent resistance at 1 A. The former drawing was solved the same way.
+The table gives both.
+
+| Part | EP now | EN now | EP before | EN before |
+|---|---|---|---|---|
+| Device stacks | 0.065 ohm | 0.066 ohm | 0.096 ohm | 0.137 ohm |
+| Straps and bridges | 0.060 ohm | 0.047 ohm | 0.045 ohm | 0.063 ohm |
+| R_EE end | 0.041 ohm | 0.071 ohm | 0.018 ohm | 0.031 ohm |
+| Total (limit 0.2 ohm) | 0.166 ohm | 0.184 ohm | 0.158 ohm | 0.231 ohm |
+
+The former script gave 0.148 ohm and 0.179 ohm for the former drawing by a
+simpler estimate, so the grid solve reads higher. With the first redraw EN
+came to 0.277 ohm, because all EN current entered the 4.23 um TopMetal1
+plate under R_EE at its two ends and R_EE's EN end was only 3.8 um of stack
+over a narrower resistor. The EN strap was widened down to y 173.5, the
+plate to 6.95 um, R_EE moved up by 0.8 um for a 4.6 um stack, and Metal5
+was carried down under the plate for seven rows of TopVia1. The two sides
+add 0.35 ohm to R_EE's 5.48 ohm, which is 0.02 ohm more than the schematic
+leaves for the wiring and worth about 0.02 dB, so R_EE keeps its width.
+
+BP and BN now cross on the axis. BP runs on the lower line on the left half
+and the upper on the right, BN the other way round, so every P riser has an
+N riser of the same length. The table gives the route lengths (half the
+perimeter of each net's merged metal) against the former drawing.
+
+| Layer | BP / BN now | BP / BN before | EP / EN now | EP / EN before |
+|---|---|---|---|---|
+| Metal2 | 19.5 / 20.3 um | 27.4 / 50.9 um | 256.9 / 253.3 um | 262.4 / 255.6 um |
+| Metal3 | 231.9 / 232.6 um | 241.1 / 241.1 um | 337.9 / 334.5 um | 343.5 / 336.7 um |
+| Metal4 | none | none | 394.7 / 378.5 um | 402.8 / 380.7 um |
+| Metal5 | none | none | 274.6 / 331.1 um | 283.9 / 386.3 um |
+| TopMetal1 | none | none | 293.1 / 238.4 um | 295.6 / 221.5 um |
+| TopMetal2 | none | none | 265.1 / 184.2 um | 257.9 / 155.3 um |
+
+EP and EN still differ on Metal5, TopMetal1 and TopMetal2. EP crosses the
+EN plate on TopMetal2 at the axis and the N emitters reach over the base
+lines on Metal5, so one row cannot give both nets the same layers there.
+Their extracted capacitances are within 5 %, as are BP and BN and CP and CN.
+The MIM's bottom plate (about 6 fF by its area) still loads EN alone,
+because two antiparallel halves need a second MIM in the schematic.
+
+The extracted capacitances are given in the next table.
+
+| Net | Before | Now |
+|---|---|---|
+| BP | 29.7 fF | 34.3 fF |
+| BN | 32.8 fF | 34.5 fF |
+| EP | 322.7 fF | 340.4 fF |
+| EN | 302.3 fF | 326.4 fF |
+| CP | 198.8 fF | 223.3 fF |
+| CN | 190.1 fF | 220.6 fF |
+| OUTP | 51.4 fF | 51.4 fF |
+| OUTN | 51.4 fF | 51.4 fF |
+
+EP to EN is 127.6 fF (123.7 fF before) and now stands beside a 0.69 pF MIM
+instead of 1 pF. BP and BN miss the 30 fF budget by 4.5 fF. BP to EP rose
+from 6.05 fF to 8.02 fF with the pair's emitter count (40 a side against
+20), and BP to EN from 4.08 fF to 6.80 fF because each base line now
+passes under 74 um of N emitter Metal5 (37 um before). Necking each N riser
+to two 4 um columns over the lines saved 0.8 fF a line and cost EN about
+0.01 ohm, so it was not kept. By the architecture's figure (30 fF cost 0.4 GHz at
+slow_hot) the excess is worth about 0.06 GHz.
+
+Three rule checks failed while the row was drawn. EP's and EN's TopMetal2
+straps ran into the cascodes' TopMetal2 drops at |x| = 112 um (TM2.b), so
+TopMetal2 now stops at +/-110 um. The right outer P device's widened stack
+then reached past the shortened TopMetal1 strap (TV1.d, TM1.a), so the
+TopMetal1 straps keep 3 um past the outermost stacks and only TopMetal2 is
+shortened.
+
+The figures on the extracted core are given in the next table, with the
+schematic figures of section 34 (attempt 3) in brackets.
+
+| Corner | Sdd21 | Bandwidth | Sdd11 | `group_delay` (.ac) | `group_delay_time` | Tail, time constant |
+|---|---|---|---|---|---|---|
+| tt | 13.15 dB (13.15) | 26.79 GHz (27.25) | -13.67 dB | 3.56 ps | 4.03 ps (4.10) | +2.22 %, 5.75 ns |
+| slow_cold | 13.45 dB (13.45) | 24.65 GHz (24.78) | -12.52 dB (-12.67) | 3.34 ps | 3.27 ps (3.26) | +1.83 %, 5.74 ns |
+| slow_hot | 12.85 dB (12.85) | 20.48 GHz (20.79) | -11.91 dB (-12.07) | 1.44 ps | 0.94 ps (1.04) | +0.49 %, 5.55 ns |
+| fast_cold | 13.16 dB (13.16) | 31.05 GHz (31.87) | -14.72 dB (-14.78) | 5.77 ps | 7.19 ps (7.21) | +3.64 %, 5.82 ns |
+
+`core_bandwidth` is 31.43 GHz (tt), 29.82 GHz (slow_cold), 24.82 GHz
+(slow_hot) and 35.52 GHz (fast_cold), against 24.3 GHz at slow_hot before.
+The `vce` bench at slow_hot gives a highest Vce of 1.324 V (0 C, 3.465 V)
+and a lowest signal-path Vce of 0.347 V at 85 C in the pair, as on the
+schematic.
+
+## 36 Benches moved off .ac below 0.5 GHz
+
+The `ef_ac`, `buffer_loop`, `mirror_loop` and `sparam` benches and the
+model's input fit read `.ac` below 0.5 GHz, where ngspice 45 inverts the
+npn13G2 self-heating (section 25). They now take DC sweeps and small sines
+settled in transients there (`signoff sim signoff/blodrive.toml sparam
+ef_ac buffer_loop mirror_loop offset model --corner
+tt,slow_cold,slow_hot,fast_cold`, extracted core). Three things were met
+on the way.
+
+A DC sweep that followed a transient at another VOFS came to rest on a
+bias point with OB 17 mV and VBN 1.8 mV higher than the operating point
+of the same circuit (tt, VOFS 1.2 V, `buffer_loop`), while `op` and every
+transient agreed with each other. The benches now run their DC sweeps
+before any transient. Whether the second point is a true solution of the
+bias mirror was not found out.
+
+The mirror loop's `.ac` at 1 kHz gave 50 dB to 69 dB at a phase of
+-180 deg at tt, slow_cold and fast_cold, which is positive feedback. DC
+sweeps give 35 dB to 43 dB of negative feedback at every corner. The
+inverted thermal loop of `.ac` caused it, and the crossover above 1 GHz is
+not affected.
+
+The buffer loop's return ratio at its break is -484 at DC (tt, VOFS
+1.2 V), negative in the DC sweeps as in `.ac`, and its phase rises from
+-180 deg towards -90 deg before it falls to the crossover. With XR2 taken
+out, FB floats at DC, so the return ratio can hold a pole in the right
+half plane. The margin is read at the crossover as before.
