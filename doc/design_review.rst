@@ -441,3 +441,92 @@ parts are built.
        the own Vce row holds the offset pair with the rest of the signal
        path.
      - Bench ``headroom`` at both control ends, row ``vce_min_signal``.
+
+======================================================
+Review of the room at the offset ends and the tracking
+======================================================
+
+The landed lane with the bleed, the replica VCB and the drawn core was run
+again at three locked corners and two crossings, and one npn13G2 was
+simulated alone with and without self-heating in DC, transient and
+``.ac``. The findings are fixed in the lane as below. Figures named
+"extracted" come from ``make corners`` and ``make crossed`` with the drawn
+core in the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R51
+     - The replica set VCB from fixed sinks and the cascodes' base
+       current, which the cascode current does not follow. The output
+       common mode less VCB ran from -96 mV (fast HBTs, slow passives,
+       85 C) to +85 mV (slow HBTs, fast passives, 85 C) on the schematic,
+       and the P cascode kept 0.241 V at the hot fast crossing.
+     - high
+     - VCB comes from a replica of a third of one output: copies of the
+       pair's half tail and of half the offset tail at the tails' own Vce,
+       less a copy of the bleed, into the back-termination at a third of
+       its width. The offset branch's replica cascode takes its base
+       through 26 kohm, so its base current moves the bleed copy and
+       cancels the cascodes' base current in the replica's drop. Each copy
+       is built from separate units, because a single instance carries the
+       kit's 10 % area mismatch into VCB. Design notes sections 31 and 37.
+     - ``cm_less_vcb_v`` of the ``headroom`` bench at every corner,
+       crossing and VOFS 0.6 V, 1.2 V and 1.8 V, and
+       ``cm_less_vcb_low_v`` and ``cm_less_vcb_high_v`` of the ``vce``
+       bench on the extracted core (datasheet section 6); the offset rows
+       over 8 and 60 samples.
+   * - R52
+     - ngspice 45's ``.ac`` inverts the npn13G2 self-heating (one Nx=2
+       device at 1.5 mA: 29.8 mS in DC and transient, 27.9 mS
+       isothermal, 25.9 mS in ``.ac`` below its 26 MHz thermal pole). The
+       group-delay row was read from it, and so were the follower
+       peaking's 10 MHz reference, the whole buffer loop (crossover near
+       20 MHz), the model's input resistance and the datasheet curves.
+     - high
+     - The pending row ``group_delay`` gives a reason that starts with
+       'tool:'. Bench ``thermal_delay`` takes the group delay from an
+       ``.ac`` with every npn13G2 held at its operating temperature, times
+       the thermal doublet fitted to a 100 ns step on the transistors.
+       Below 0.5 GHz every other bench reads DC sweeps and settled sines.
+       The true figure missed 7.5 ps at tt (7.79 ps) and fast_cold
+       (12.40 ps), set by the pair's self-heating. Three attempts on the
+       pair and the followers were recorded, and the lane takes four
+       Nx=10 pair devices a side, five Nx=3 followers a side and R_EE at
+       6.0 ohm (design notes sections 33 and 34).
+     - Own stretch row ``group_delay_time`` at every corner (7.29 ps at
+       fast_cold), the tail table of datasheet section 4.2, rows
+       ``ef_peaking``, ``buffer_phase_margin``, ``mirror_phase_margin``
+       and ``input_match`` on their moved readings (datasheet section
+       4.1), and ``tests/test_thermal.py``.
+   * - R53
+     - Tracking adds no room, and more bleed no longer helps the cascode.
+       With the larger pair of R52 the crossing with fast HBTs, slow
+       passives and 85 C came to 0.282 V in the pair on the schematic.
+     - high
+     - Seven level-shift diodes a side at 1.43 mA lower the pair's emitter
+       by about 9 mV, and the replica's constant (XRVCB 20 nm short of a
+       third) was set where the cascode and the pair limit together at
+       that crossing. No other lever was needed. Design notes section 32.
+     - Own row ``vce_min_signal`` at the locked corners (0.325 V at
+       fast_cold, 85 C) and at the six crossings (datasheet section 7).
+   * - R54
+     - A group delay differentiated from one long step is noisy at the
+       high end, and sines at a few spread frequencies halve the doublet's
+       peak delay.
+     - medium
+     - Neither is used. The electrical part comes from the held ``.ac``,
+       and the thermal part is a pole and a zero fitted to the step's slow
+       tail and added analytically. The sum differs from the full ``.ac``
+       above 1 GHz by 0.31 ps or less, which is the ``.ac``'s own inverted
+       doublet, and matches the step's settled gain within 0.04 %. A
+       corner costs 21 s to 33 s of CPU.
+     - Bench ``thermal_delay`` at every corner, its printed agreement
+       figures ``gd_vs_ac_ps`` and ``lf_gain_error_pct``, and the fit's
+       cases in ``tests/test_thermal.py``.

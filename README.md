@@ -11,8 +11,9 @@ supply. Its offset stage steers a fixed current between the two output
 back-terminations, so it sets the DC voltage across the EAM while the output
 common mode stays put, and the modulator needs no bias-T and no second supply.
 A 5 mA bleed from VCC into each cascode emitter lifts the output common mode,
-and the cascode bases come from a replica of the back-termination, so the
-stack keeps its room at both ends of the offset range. The macro has no
+and the cascode bases come from a replica of a third of one output, fed by
+copies of the currents that set the cascode current, so the stack keeps its
+room at both ends of the offset range and at every corner. The macro has no
 logic, so it has no logic bench, flow script or logic fault.
 
 ```
@@ -21,8 +22,8 @@ logic, so it has no logic bench, flow script or logic fault.
             2 x 50 ohm                          2 x 50 ohm rppd
                  |                                     |
  INP, INN -------+-- EF -- diode -- BP, BN -- pair -- CP, CN -- cascode -- OUTP, OUTN -- 100 ohm || EAM
-                     (VBN sources)           4 ohm   |  |       (VCB, replica)
-                                             || 1 pF |  400 ohm bleed to VCC
+                     (VBN sources)           6 ohm   |  |       (VCB, replica)
+                                             || 0.69 pF  400 ohm bleed to VCC
                                                      offset pair -- 24 mA tail
                                                        |      |
  VOFS -- offset_buffer (OA = OB + k (VOFS - V0)) ---- OA     OB
@@ -48,44 +49,48 @@ check` holds the same rows in CI.
 
 | Row | Limit | Figure | Run and source |
 |---|---|---|---|
-| gain_typ, Sdd21 at tt | at least 12 dB | 13.13 dB | `make corners`, extracted core |
-| gain, Sdd21 | at least 10 dB | 12.67 dB (slow_hot) | `make corners`, extracted core |
-| bandwidth | at least 18 GHz | 20.1 GHz (slow_hot) | `make corners`, extracted core |
-| core_bandwidth, core alone | at least 18 GHz | 24.3 GHz (slow_hot) | `signoff sim signoff/core.toml core_ac`, extracted core |
-| input_match, Sdd11 to 15 GHz | at most -10 dB | -11.4 dB (slow_hot) | `make corners`, extracted core, schematic input stage |
-| compression, 1 dB at 5 GHz | at least 1.0 Vppd | 1.28 Vppd (fast_cold) | `make corners`, extracted core |
-| compression_vofs_low (own row), VOFS 0.6 V | at least 1.0 Vppd | 1.27 Vppd (fast_cold) | `make corners`, extracted core |
-| compression_vofs_high (own row), VOFS 1.8 V | at least 1.0 Vppd | 1.21 Vppd (fast_cold) | `make corners`, extracted core |
-| offset_high | at least +0.05 V | +0.152 V (slow_hot sample) | `make corners`, extracted core |
-| offset_low | at most -0.4 V | -0.470 V (slow_cold sample) | `make corners`, extracted core |
-| offset_gain_change | at most 0.3 dB | 0.018 dB (slow_hot sample) | `make corners`, extracted core |
-| vce_max at 3.465 V, 0 C and 85 C | at most 1.6 V | 1.33 V (fast_cold, 85 C) | `make corners`, extracted core |
-| vce_min_signal (own row), own supply, 0 C and 85 C | at least 0.3 V | 0.339 V (fast_cold, 85 C) | `make corners`, extracted core |
-| power at tt | at most 440 mW | 279 mW | `make corners`, extracted core |
+| gain_typ, Sdd21 at tt | at least 12 dB | 12.73 dB | `make corners`, extracted core |
+| gain, Sdd21 | at least 10 dB | 12.46 dB (slow_hot) | `make corners`, extracted core |
+| bandwidth | at least 18 GHz | 21.4 GHz (slow_hot) | `make corners`, extracted core |
+| core_bandwidth, core alone | at least 18 GHz | 26.5 GHz (slow_hot) | `signoff run signoff/core.toml`, extracted core |
+| input_match, Sdd11 to 15 GHz | at most -10 dB | -12.0 dB (slow_hot) | `make corners`, extracted core, schematic input stage, `.ac` above 0.5 GHz with DC and sines below |
+| compression, 1 dB at 5 GHz | at least 1.0 Vppd | 1.30 Vppd (fast_cold) | `make corners`, extracted core |
+| compression_vofs_low (own row), VOFS 0.6 V | at least 1.0 Vppd | 1.29 Vppd (fast_cold) | `make corners`, extracted core |
+| compression_vofs_high (own row), VOFS 1.8 V | at least 1.0 Vppd | 1.22 Vppd (fast_cold) | `make corners`, extracted core |
+| offset_high | at least +0.05 V | @OFFSET_HIGH@ | `make corners`, extracted core |
+| offset_low | at most -0.4 V | @OFFSET_LOW@ | `make corners`, extracted core |
+| offset_gain_change | at most 0.3 dB | @OFFSET_GAIN@ | `make corners`, extracted core |
+| vce_max at 3.465 V, 0 C and 85 C | at most 1.6 V | 1.35 V (fast_cold, 0 C) | `make corners`, extracted core |
+| vce_min_signal (own row), own supply, 0 C and 85 C | at least 0.3 V | 0.325 V (fast_cold, 85 C) | `make corners`, extracted core |
+| power at tt | at most 440 mW | 305 mW | `make corners`, extracted core |
 | pam4_typ, eye ratio at tt | at least 0.7 | 0.97 | `make corners`, extracted core |
-| pam4, eye ratio | at least 0.5 | 0.90 (slow_hot) | `make corners`, extracted core |
-| ef_peaking | at most 2 dB | 0 dB | `make corners`, schematic input stage, extracted core as its load |
-| buffer_phase_margin | at least 45 deg | 52.7 deg (fast_cold) | `make corners`, in the lane, schematic buffer |
-| mirror_phase_margin (own row) | at least 45 deg | 75.9 deg (fast_cold) | `make corners`, in the lane, extracted core |
-| cm_overshoot (own row) | at most 10 % | 3.7 % (fast_cold) | `make corners`, extracted core |
+| pam4, eye ratio | at least 0.5 | 0.92 (slow_hot) | `make corners`, extracted core |
+| ef_peaking, over the DC level | at most 2 dB | 0.11 dB (tt) | `make corners`, schematic input stage, extracted core as its load, DC sweeps and sines below 0.5 GHz |
+| buffer_phase_margin | at least 45 deg | 53.2 deg (fast_cold) | `make corners`, in the lane, schematic buffer, sines from 8 MHz to 40 MHz |
+| mirror_phase_margin (own row) | at least 45 deg | 75.2 deg (fast_cold) | `make corners`, in the lane, extracted core, `.ac` above 0.5 GHz |
+| cm_overshoot (own row) | at most 10 % | 4.4 % (fast_cold) | `make corners`, extracted core |
 | open_base_late, open_base_noiref (own rows), npn13G2 with no resistive base hold | at most 0 | 0 at every corner | `make corners`, bench `powerup`, extracted core |
-| model_bandwidth | at most 10 % | 1.69 % (slow_cold) | `model` bench of `make corners`, model against the extracted core |
+| model_bandwidth | at most 10 % | 1.93 % (slow_hot) | `model` bench of `make corners`, model against the extracted core |
 | model_offset_low (own row) | at most -0.4 V | -0.510 V (slow_cold) | `model` bench of `make corners`, model fitted to the extracted core |
-| rlm (stretch) | at least 0.95 | 0.951 (fast_cold) | `model` bench of `make corners`, model, PRBS13Q at 28 GBaud |
-| group_delay (stretch) | at most 7.5 ps | 10.95 ps (fast_cold), missed | `make corners`, extracted core, read from `.ac` |
+| rlm (stretch) | at least 0.95 | 0.955 (fast_cold) | `model` bench of `make corners`, model, PRBS13Q at 28 GBaud |
+| group_delay (stretch) | at most 7.5 ps | 5.79 ps (fast_cold), read from `.ac`, which inverts the self-heating | `make corners`, extracted core |
+| group_delay_time (own, stretch), thermal tail from a step | at most 7.5 ps | 7.29 ps (fast_cold) | `thermal_delay` bench of `make corners`, extracted core |
 
-Over 60 mismatch samples at every corner both offset ends keep at least
-4.1 sigma of margin (`make corners`, extracted core, datasheet section 5).
-On the transistors, a 512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd
-gives an RLM of 0.920 or more at the four corners and VOFS 0.6 V, 1.2 V and
-1.8 V (`make rlm`, extracted core, datasheet section 9). The core is 280 um
-by 244.5 um. DRC, LVS and the planted layout fault are judged by `signoff
-run signoff/core.toml`, and the two planted circuit faults by `signoff run
+The output common mode less VCB stays between @CMVCB@ at the four corners
+and the six crossings of `make crossed`, at both control ends (`vce` bench,
+extracted core, datasheet section 6). Over 60 mismatch samples at every
+corner both offset ends keep at least @SIGMA@ sigma of margin (`make
+corners`, extracted core, datasheet section 5). On the transistors, a
+512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd gives an RLM of @TRLM@ or
+more at the four corners and VOFS 0.6 V, 1.2 V and 1.8 V (`make rlm`,
+extracted core, datasheet section 9). The core is 280 um by 244.5 um. DRC,
+LVS and the planted layout fault are judged by `signoff run
+signoff/core.toml`, and the two planted circuit faults by `signoff run
 signoff/blodrive.toml`, both in `make check`. Open items, each with its
 reason, are listed in `signoff/pending`, which `make check` prints. The
 datasheet (`doc/datasheet.md`) has the per-corner tables, the headroom,
-crossed-corner and power-up tables, the model and its fitted parameters, and
-the layout budgets.
+crossed-corner and power-up tables, the thermal tail, the model and its
+fitted parameters, and the layout budgets.
 
 ## Use
 
@@ -137,8 +142,8 @@ curves from the last `make corners`.
 | `spice/` | core, lane, top level, coil and the EAM load |
 | `model/` | Verilog-A model, its fit, the model bench and its deck bodies |
 | `layout/` | device generator, Magic scripts of the core and its leaves, layout picture |
-| `benches/` | ngspice decks, one for each bench |
-| `blodrive/` | measurement code (Sdd21, Sdd11, group delay, compression, eye, RLM) and PAM-4 patterns |
+| `benches/` | ngspice decks, one for each bench, and the deck bodies of the `thermal_delay` command bench |
+| `blodrive/` | measurement code (Sdd21, Sdd11, group delay, thermal tail, compression, eye, RLM), PAM-4 patterns and the `thermal_delay` bench |
 | `signoff/` | configurations, locked limits and `pending` |
 | `sweeps/` | configurations of the long runs outside CI (crossed corners, transistor PRBS13Q records) |
 | `tests/` | pytest cases, `cases/`, `faults/` |

@@ -20,9 +20,11 @@ collectors feed 50 ohm rppd back-terminations to VCC through lumped 250 pH
 shunt-peaking coils. A 400 ohm bleed from VCC into each cascode emitter
 carries 5 mA past the back-termination, which lifts the output common mode
 by about 0.25 V. A mirror with emitter degeneration biases every stage from
-the 1 mA reference current, and drives the cascode bases from a replica of
-the back-termination, so the cascode emitters follow the outputs over the
-supply, temperature and the resistor corner. A two-stage buffer with an
+the 1 mA reference current. It drives the cascode bases from a replica of
+a third of one output, fed by copies of the pair's half tail and half the
+offset tail less a copy of the bleed, so the output common mode less VCB
+stays within a few mV over the supply, temperature and every device
+corner. A two-stage buffer with an
 output follower maps the offset control onto the offset stage. The macro
 has no logic, so it has no logic bench, flow script or logic fault.
 
@@ -86,31 +88,32 @@ every corner, and the lowest signal-path Vce at each corner's own supply, at
 
 | Parameter | Limit | Worst value | At |
 |---|---|---|---|
-| Sdd21 at 1 GHz, typical | at least 12 dB | 13.13 dB | tt |
-| Sdd21 at 1 GHz | at least 10 dB | 12.67 dB | slow_hot |
-| 3 dB bandwidth | at least 18 GHz | 20.1 GHz | slow_hot |
-| Sdd11 up to 15 GHz | at most -10 dB | -11.4 dB | slow_hot |
-| Output 1 dB compression, 5 GHz, VOFS 1.2 V | at least 1.0 Vppd | 1.28 Vppd | fast_cold |
-| Output 1 dB compression, VOFS 0.6 V (own row) | at least 1.0 Vppd | 1.27 Vppd | fast_cold |
-| Output 1 dB compression, VOFS 1.8 V (own row) | at least 1.0 Vppd | 1.21 Vppd | fast_cold |
-| Highest DC offset | at least +0.05 V | +0.152 V | slow_hot, sample 5 |
-| Lowest DC offset | at most -0.4 V | -0.470 V | slow_cold, sample 1 |
-| Sdd21 change over the offset range | at most 0.3 dB | 0.018 dB | slow_hot, sample 7 |
-| npn13G2 collector-emitter voltage | at most 1.6 V | 1.33 V | fast_cold, 85 C |
-| Lowest signal-path Vce at the 1.0 Vppd trough (own row) | at least 0.3 V | 0.339 V | fast_cold, 85 C |
-| Supply power | at most 440 mW | 279 mW | tt |
+| Sdd21 at 1 GHz, typical | at least 12 dB | 12.73 dB | tt |
+| Sdd21 at 1 GHz | at least 10 dB | 12.46 dB | slow_hot |
+| 3 dB bandwidth | at least 18 GHz | 21.4 GHz | slow_hot |
+| Sdd11 up to 15 GHz | at most -10 dB | -12.0 dB | slow_hot |
+| Output 1 dB compression, 5 GHz, VOFS 1.2 V | at least 1.0 Vppd | 1.30 Vppd | fast_cold |
+| Output 1 dB compression, VOFS 0.6 V (own row) | at least 1.0 Vppd | 1.29 Vppd | fast_cold |
+| Output 1 dB compression, VOFS 1.8 V (own row) | at least 1.0 Vppd | 1.22 Vppd | fast_cold |
+| Highest DC offset | at least +0.05 V | @OFFSET_HIGH@ |
+| Lowest DC offset | at most -0.4 V | @OFFSET_LOW@ |
+| Sdd21 change over the offset range | at most 0.3 dB | @OFFSET_GAIN@ |
+| npn13G2 collector-emitter voltage | at most 1.6 V | 1.35 V | fast_cold, 0 C |
+| Lowest signal-path Vce at the 1.0 Vppd trough (own row) | at least 0.3 V | 0.325 V | fast_cold, 85 C |
+| Supply power | at most 440 mW | 305 mW | tt |
 | PAM-4 eye ratio, 28 GBaud, typical | at least 0.7 | 0.97 | tt |
-| PAM-4 eye ratio, 28 GBaud | at least 0.5 | 0.90 | slow_hot |
-| Emitter-follower peaking | at most 2 dB | 0 dB | every corner |
-| Offset buffer phase margin | at least 45 degrees | 52.7 degrees | fast_cold |
-| Mirror beta-helper phase margin (own row) | at least 45 degrees | 75.9 degrees | fast_cold |
-| Output common-mode overshoot, 2 mA step (own row) | at most 10 % | 3.7 % | fast_cold |
+| PAM-4 eye ratio, 28 GBaud | at least 0.5 | 0.92 | slow_hot |
+| Emitter-follower peaking over the DC level | at most 2 dB | 0.11 dB | tt |
+| Offset buffer phase margin | at least 45 degrees | 53.2 degrees | fast_cold |
+| Mirror beta-helper phase margin (own row) | at least 45 degrees | 75.2 degrees | fast_cold |
+| Output common-mode overshoot, 2 mA step (own row) | at most 10 % | 4.4 % | fast_cold |
 | npn13G2 with an open base, IREF late or absent (own rows) | none | none | every corner |
-| Core bandwidth alone into the EAM load | at least 18 GHz | 24.3 GHz | slow_hot |
-| Group delay deviation to 18 GHz (stretch) | at most 7.5 ps | 10.95 ps, missed | fast_cold |
-| Model bandwidth against the transistors (model) | at most 10 % | 1.69 % | slow_cold |
+| Core bandwidth alone into the EAM load | at least 18 GHz | 26.5 GHz | slow_hot |
+| Group delay deviation to 18 GHz, read from `.ac` (stretch) | at most 7.5 ps | 5.79 ps, see below | fast_cold |
+| Group delay deviation to 18 GHz, thermal tail from a step (own, stretch) | at most 7.5 ps | 7.29 ps | fast_cold |
+| Model bandwidth against the transistors (model) | at most 10 % | 1.93 % | slow_hot |
 | Model's lowest DC offset (model, own row) | at most -0.4 V | -0.510 V | slow_cold |
-| RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.951 | fast_cold |
+| RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.955 | fast_cold |
 
 The three model rows come from the `model` bench of the same run, and
 section 9 gives the model. The core's own bandwidth is the `core_ac` bench
@@ -118,34 +121,32 @@ of `signoff/core.toml` (`signoff sim signoff/core.toml core_ac --corner
 tt,slow_cold,slow_hot,fast_cold`), driven through two diode-connected
 npn13G2 per side that stand for the followers' 5 ohm source impedance.
 
-The lane's bandwidth at slow_hot fell from 21.3 GHz to 20.1 GHz against the
-last landing. The estimated wire loads inside the input stage and the buffer
-and the doubled loads between blocks (review R32) add to the input chain,
-and the buffer's output follower removes the droop between 0.2 GHz and
-1 GHz that had lowered the 1 GHz reference of the 3 dB point.
+The pair runs in four Nx=10 devices a side and R_EE is 6.0 ohm, which cut
+the pair's thermal tail (design notes section 34). The gain at tt fell from
+13.13 dB to 12.73 dB with the larger R_EE, and the bandwidth at slow_hot rose
+from 20.1 GHz to 21.4 GHz against the last landing. The replica at a third
+of one output (section 6) raised the supply power from 279 mW to 305 mW.
 
 The next table gives each corner, from the same run.
 
-| Corner | Sdd21 | Bandwidth | Sdd11 | Group delay | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Power | Eye | Buffer / mirror margin | CM overshoot |
+| Corner | Sdd21 | Bandwidth | Sdd11 | Group delay, `.ac` / step | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Power | Eye | Buffer / mirror margin | CM overshoot |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.13 dB | 25.3 GHz | -13.0 dB | 7.42 ps | 1.35 / 1.35 / 1.31 Vppd | 279 mW | 0.97 | 56.1 / 80.1 deg | 1.8 % |
-| slow_cold | 13.21 dB | 22.8 GHz | -11.9 dB | 6.80 ps | 1.43 / 1.43 / 1.41 Vppd | 263 mW | 0.94 | 58.3 / 81.2 deg | 0.3 % |
-| slow_hot | 12.67 dB | 20.1 GHz | -11.4 dB | 3.89 ps | 1.39 / 1.39 / 1.36 Vppd | 268 mW | 0.90 | 59.2 / 86.8 deg | 0.0 % |
-| fast_cold | 13.38 dB | 29.2 GHz | -14.0 dB | 10.95 ps | 1.28 / 1.27 / 1.21 Vppd | 291 mW | 0.96 | 52.7 / 75.9 deg | 3.7 % |
+| tt | 12.73 dB | 27.6 GHz | -13.7 dB | 3.40 / 4.02 ps | 1.37 / 1.37 / 1.32 Vppd | 305 mW | 0.97 | 56.7 / 79.5 deg | 2.5 % |
+| slow_cold | 13.03 dB | 25.5 GHz | -12.6 dB | 3.15 / 3.11 ps | 1.44 / 1.43 / 1.41 Vppd | 288 mW | 0.96 | 59.0 / 80.6 deg | 0.8 % |
+| slow_hot | 12.46 dB | 21.4 GHz | -12.0 dB | 1.59 / 1.16 ps | 1.40 / 1.40 / 1.36 Vppd | 293 mW | 0.92 | 60.0 / 86.2 deg | 0.4 % |
+| fast_cold | 12.73 dB | 32.0 GHz | -14.7 dB | 5.79 / 7.29 ps | 1.30 / 1.29 / 1.22 Vppd | 318 mW | 0.95 | 53.2 / 75.2 deg | 4.4 % |
 
 The collector-emitter voltages of the `vce` bench of the same run are given
 below, over 1.0 Vppd at 5 GHz and both VOFS ends. The highest is taken at
-3.465 V, and it is a cascode at the output crest or the buffer's output
-follower. The lowest signal-path Vce (followers, pair, cascodes and offset
-pair) is taken at each corner's own supply. Hot, it is the P cascode at the
-VOFS 1.8 V trough at tt and fast_cold, and the conducting offset device at
-the slow corners.
+3.465 V, and it is a cascode at the output crest. The lowest signal-path Vce
+(followers, pair, cascodes and offset pair) is taken at each corner's own
+supply.
 
 | Corner | Highest at 3.465 V, 0 C / 85 C | Lowest signal-path, 0 C / 85 C |
 |---|---|---|
-| tt | 1.30 / 1.23 V | 0.416 / 0.348 V |
-| slow_cold, slow_hot | 1.32 / 1.28 V | 0.392 / 0.354 V |
-| fast_cold | 1.33 / 1.33 V | 0.429 / 0.339 V |
+| tt | 1.29 / 1.22 V | 0.404 / 0.340 V |
+| slow_cold, slow_hot | 1.32 / 1.26 V | 0.397 / 0.365 V |
+| fast_cold | 1.35 / 1.34 V | 0.390 / 0.325 V |
 
 The output common mode hardly moves over the offset range, because the
 offset stage steers a fixed current between the sides. The table gives it at
@@ -155,17 +156,78 @@ current at VOFS 1.2 V.
 
 | Corner | Output CM at VOFS 0.6 / 1.2 / 1.8 V | Offset at VOFS 0.6 / 1.2 / 1.8 V | Supply current |
 |---|---|---|---|
-| tt | 2.204 / 2.201 / 2.197 V | +0.224 / -0.194 / -0.525 V | 84.6 mA |
-| slow_cold | 1.937 / 1.934 / 1.930 V | +0.255 / -0.150 / -0.507 V | 83.9 mA |
-| slow_hot | 1.896 / 1.892 / 1.889 V | +0.173 / -0.208 / -0.525 V | 85.5 mA |
-| fast_cold | 2.508 / 2.505 / 2.501 V | +0.251 / -0.197 / -0.515 V | 83.9 mA |
+| tt | 2.203 / 2.200 / 2.196 V | +0.224 / -0.194 / -0.526 V | 92.5 mA |
+| slow_cold | 1.936 / 1.933 / 1.929 V | +0.255 / -0.149 / -0.508 V | 91.7 mA |
+| slow_hot | 1.892 / 1.888 / 1.884 V | +0.174 / -0.208 / -0.526 V | 93.5 mA |
+| fast_cold | 2.504 / 2.501 / 2.496 V | +0.252 / -0.197 / -0.516 V | 91.7 mA |
 
 The bleed does not add to the supply current, because the tails fix the
-total. It only moves 10 mA from the back-terminations to the bleed resistors,
-which lifts the output common mode by about 0.3 V against the last landing.
+total. It only moves 10 mA from the back-terminations to the bleed
+resistors, which lifts the output common mode by about 0.25 V.
 
-The curves below come from the `make corners` run of the final design on the
-extracted core, drawn by `make plots` (`doc/plots.py`).
+### 4.1 Below 0.5 GHz
+
+No figure is read from `.ac` below 0.5 GHz, because ngspice 45's `.ac`
+takes the npn13G2 self-heating with the wrong sign there (design notes
+section 25). On one Nx=2 device at 1.5 mA, DC and transient give 29.8 mS,
+the isothermal device 27.9 mS and `.ac` below the thermal pole 25.9 mS.
+Below 0.5 GHz the benches take DC sweeps of each source and small sines
+settled in transients and projected over whole periods (design notes
+section 36). The follower peaking is taken over the follower's DC level.
+The offset buffer's loop crosses 0 dB at 15.5 MHz to 22.2 MHz, so its margin
+comes from 10 uA sines at six frequencies from 8 MHz to 40 MHz. The mirror
+loop crosses at 1.2 GHz to 2.4 GHz and is read from `.ac` above 0.5 GHz, and
+its loop gain is 35 dB to 43 dB at DC. The table gives the lane's Sdd21
+below 0.5 GHz from the `sparam` bench of the same run.
+
+| Corner | Sdd21 at DC / 20 / 60 / 200 MHz | Sdd11 at DC |
+|---|---|---|
+| tt | 12.92 / 12.86 / 12.77 / 12.74 dB | -56.3 dB |
+| slow_cold | 13.18 / 13.13 / 13.06 / 13.04 dB | -28.1 dB |
+| slow_hot | 12.52 / 12.50 / 12.48 / 12.47 dB | -27.8 dB |
+| fast_cold | 13.05 / 12.94 / 12.79 / 12.74 dB | -26.7 dB |
+
+### 4.2 Group delay
+
+The group delay deviation is set below about 0.3 GHz by the npn13G2
+self-heating, not by the upper end of the band. The specification's stretch
+row `group_delay` reads the `sparam` bench's `.ac` from 0.1 GHz as the row
+defines it, so it carries the inverted thermal doublet and reads low (5.79 ps
+against 7.29 ps at fast_cold). The `thermal_delay` bench takes the figure in
+two parts instead. An `.ac` with every npn13G2 held at its own operating
+temperature (selft=0 and dtemp set to the device's rise at the operating
+point) gives the electrical response, which `.ac` handles correctly. A 5 mV
+step on each source EMF, run for 100 ns on the self-heating transistors,
+gives the thermal tail, which is fitted from 2 ns after the edge as
+D(s) = 1 + a / (1 + s tau) and multiplied onto the held response. The own
+stretch row `group_delay_time` holds the result to the specification's
+7.5 ps.
+
+The table gives the tail and the group delay at each corner from the same
+run. The time constant is the simulator's, whose thermal capacitance is at
+least 1 pF. The last two columns check the sum. Above 1 GHz it differs from
+the full `.ac` by the `.ac`'s own inverted doublet, and its low-frequency
+gain matches the step's settled gain.
+
+| Corner | Tail | Time constant | Doublet delay at 0.1 GHz | gd_dev, held `.ac` alone | gd_dev, held `.ac` with tail | Difference from full `.ac`, 1 GHz to 18 GHz | Low-frequency gain against the step |
+|---|---|---|---|---|---|---|---|
+| tt | +2.16 % | 5.78 ns | -7.5 ps | 0.26 ps | 4.02 ps | 0.19 ps | 0.008 % |
+| slow_cold | +1.75 % | 5.77 ns | -6.1 ps | 0.51 ps | 3.11 ps | 0.15 ps | 0.009 % |
+| slow_hot | +0.61 % | 5.67 ns | -2.2 ps | 0.87 ps | 1.16 ps | 0.05 ps | 0.037 % |
+| fast_cold | +3.67 % | 5.84 ns | -12.7 ps | 0.95 ps | 7.29 ps | 0.31 ps | 0.003 % |
+
+On the last landing the same bench gave 7.79 ps (tt) and 12.40 ps
+(fast_cold) on the extracted core, with tails of +4.81 % and +7.37 %. Almost
+all of the tail comes from the pair, whose share goes as each device's power
+swing over its thermal capacitance, and the followers pull the other way
+(design notes sections 33 and 34). The tail is positive, so the true gain at
+DC lies above the gain at 1 GHz. The kit's model has no thermal coupling
+between devices, and the interleaved P and N devices share heat on the die,
+which would shrink a differential tail. That is in no figure here.
+
+The curves below come from the `make corners` run of the final design on
+the extracted core, drawn by `make plots` (`doc/plots.py`). The `.ac`
+curves start at 0.5 GHz, with DC and the sines as markers.
 
 ![Sdd21 at the four corners](plots/sdd21.png)
 
@@ -178,20 +240,6 @@ extracted core, drawn by `make plots` (`doc/plots.py`).
 ![Output against source amplitude at 5 GHz, tt, three offset settings](plots/compression.png)
 
 ![28 GBaud PAM-4 eye at tt, 0.18 Vppd at the input pins](plots/eye.png)
-
-The group delay deviation is set below about 0.3 GHz, not by the upper end
-of the band. Two effects meet there. The offset buffer's output impedance
-let CP couple back into OA through the offset pair's collector-base
-capacitance, which drooped Sdd21 by 0.11 dB from 0.2 GHz to 1 GHz at tt.
-The buffer's output follower removes it (+0.005 dB on the schematic at tt).
-The pair's self-heating lifts the true response by about 0.2 dB below
-0.1 GHz (a thermal time constant near 5 ns), and ngspice 45's `.ac` shows it
-with the wrong sign (design notes section 25). The `sparam` figures, the
-curves above and the stretch row are read from `.ac` and carry that error.
-A step response of the last landing's extracted lane, which has the right
-sign, gave 3.9 ps at tt and 6.3 ps at fast_cold against the `.ac` figures
-of 7.1 ps and 8.3 ps. That comparison was not rerun on this lane, whose pair
-runs at a higher Vce and so heats more with the signal.
 
 ## 5 Offset control
 

@@ -357,6 +357,14 @@ at every corner.
 
 ## 31 A replica that tracks the output common mode
 
+The runs named in this section are these. H is the `headroom` bench on the
+schematic at the four corners and the six crossings of
+`sweeps/crossed.toml`, at VOFS 0.6 V, 1.2 V and 1.8 V. C is the lane's
+benches at the four corners, and X at the six crossings, on the extracted
+core. V is the `vce` bench at the four corners on the extracted core after
+the last layout change. They were run on the replica before the pair of
+section 34 and the copy units of section 37.
+
 The landed replica set VCB to VCC less 698 ohm times the 1.5 mA of its
 three fixed sinks and every cascode's base current, while the output common
 mode falls by 50 ohm times the pair's half tail less the bleed plus half
@@ -428,20 +436,33 @@ resistance, so no run shows these, and they belong to the `vss-star` item.
 
 ## 32 Room at the crossing with fast HBTs, slow passives and 85 C
 
-Once the replica tracks, the split is a constant, and it was chosen on the
-extracted core at that crossing, where the cascode and the pair limit
-together. With XRVCB 20 nm longer than a third, run E gave the cascode
-0.313 V and the pair 0.310 V at the 1.0 Vppd trough at VOFS 1.8 V, and
-at exactly a third the schematic gave 0.308 V and 0.315 V. The final 10 nm
-gives 0.311 V there (run X, `vce_min_signal`), and the lowest value at a
-locked corner is 0.331 V (fast_cold at 85 C, runs C and V).
+Once the replica tracks, the split is a constant, and it was chosen at that
+crossing, where the cascode and the pair limit together. On the replica
+alone (XRVCB 10 nm longer than a third) run X gave the cascode 0.311 V and
+the pair 0.310 V at the 1.0 Vppd trough at VOFS 1.8 V, and the lowest value
+at a locked corner was 0.331 V (fast_cold at 85 C, runs C and V). The sum of
+the two came out larger than the 0.584 V that section 26 found. Lowering VCB
+by 77 mV there also lowers CP, and the bleed grows by 0.19 mA a side, which
+lifts the output common mode by 10 mV (room above the pair emitter 0.581 V
+before and 0.592 V after, run H).
 
-The sum of the two came out larger than the 0.584 V that section 26 found.
-Lowering VCB by 77 mV there also lowers CP, and the bleed grows by 0.19 mA
-a side, which lifts the output common mode by 10 mV (room above the pair
-emitter 0.581 V before and 0.592 V after, run H). The crossing therefore
-meets 0.3 V with the landed bleed, offset tail and pair tails, and no other
-lever was tried. The margin is 11 mV.
+The larger pair of section 34 runs at half the current density, so its Vbe
+is lower, its emitter higher, and the crossing fell to 0.282 V in the pair
+with the cascode at 0.311 V (`signoff sim sweeps/crossed.toml vce
+--schematic --corner fast_slowpass_hot`). Three changes were run there on
+the schematic.
+
+| Change | Pair | Cascode | Bandwidth at slow_hot, schematic |
+|---|---|---|---|
+| none | 0.282 V | 0.311 V | 21.06 GHz |
+| level-shift diodes at Nx=1, ten a side | 0.316 V | 0.311 V | 19.67 GHz |
+| seven level-shift diodes a side at Nx=2 (1.43 mA each) | 0.299 V | 0.310 V | 20.48 GHz |
+| seven diodes, XRVCB 30 nm shorter (5.48 um) | 0.302 V | 0.303 V | as above |
+
+The Nx=1 diodes cost 1.4 GHz through their base resistance, so the lane
+takes seven Nx=2 diodes a side, which lower the pair's emitter by about
+9 mV, and sets XRVCB 20 nm short of a third, where the pair and the cascode
+meet. @CROSSING@
 
 ## 33 Group delay past 7.5 ps at tt and fast_cold
 
@@ -624,6 +645,19 @@ Nx=2 a side need 179.55 um, or a second row in the lower part of the band,
 where the collector drops and the MIM are. The followers are in input_ef,
 which is not part of the drawn core.
 
+Merged with the replica of section 31, attempt 3 gave 7.53 ps at fast_cold
+on the schematic (`signoff sim signoff/blodrive.toml thermal_delay
+--schematic --corner fast_cold`), because the replica holds the cascode's
+share of the room constant and fast_cold's spare room goes to the pair. The
+seven level-shift diodes of section 32 add about 9 mV more to the pair's
+Vce. R_EE was then raised from 5.48 ohm to 6.0 ohm (36.6 um to 33.4 um
+wide), which lowers the pair's share as the side's emitter resistance
+rises. On the schematic that gave 7.15 ps at fast_cold and 3.86 ps at tt,
+with Sdd21 at 12.73 dB at tt (13.14 dB before) and the bandwidth at slow_hot
+20.93 GHz (20.48 GHz). The MIM stays at 21.4 um, which puts its zero near
+38 GHz. On the extracted core `make corners` gives 7.29 ps at fast_cold
+(datasheet section 4.2).
+
 ## 35 Pair row of four Nx=10 a side
 
 The pair row is drawn for the devices of section 34. Each half row holds
@@ -633,7 +667,10 @@ holds one N and one P. An Nx=1 dummy with C, B and E tied to the tap strip
 closes each outer end, and the row ends at x = +/-117.6 um, 14 um clear of
 the VCB trunk. R_EE (36.6 um) lies across the axis above the EN plate and the
 21.4 um MIM sits in the gap, 2.2 um right of the axis so that both EN
-columns from row T1 still land under its bottom plate.
+columns from row T1 still land under its bottom plate. R_EE was later
+narrowed to 33.4 um (section 34). The script takes its size from the device
+entry, `signoff run signoff/core.toml` passes on it, and the wiring figures
+below were solved on the 36.6 um drawing.
 
 Each device carries 3.75 mA DC (5 mA at the crest). The collector strip
 sits on 45 Via1 cuts (18 mA) and drops onto its bus on an 18.5 um TopMetal2
@@ -663,7 +700,7 @@ over a narrower resistor. The EN strap was widened down to y 173.5, the
 plate to 6.95 um, R_EE moved up by 0.8 um for a 4.6 um stack, and Metal5
 was carried down under the plate for seven rows of TopVia1. The two sides
 add 0.35 ohm to R_EE's 5.48 ohm, which is 0.02 ohm more than the schematic
-leaves for the wiring and worth about 0.02 dB, so R_EE keeps its width.
+leaves for the wiring and worth about 0.02 dB.
 
 BP and BN now cross on the axis. BP runs on the lower line on the left half
 and the upper on the right, BN the other way round, so every P riser has an
