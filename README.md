@@ -23,7 +23,7 @@ logic, so it has no logic bench, flow script or logic fault.
                  |                                     |
  INP, INN -------+-- EF -- diode -- BP, BN -- pair -- CP, CN -- cascode -- OUTP, OUTN -- 100 ohm || EAM
                      (VBN sources)           6 ohm   |  |       (VCB, replica)
-                                             || 0.69 pF  400 ohm bleed to VCC
+                                             ||0.69 pF|  400 ohm bleed to VCC
                                                      offset pair -- 24 mA tail
                                                        |      |
  VOFS -- offset_buffer (OA = OB + k (VOFS - V0)) ---- OA     OB
