@@ -397,10 +397,10 @@ emitter, MOS channels not counted.
 
 | Corner | VBN | VCB | Output CM | Offset | IREF absent: VCB, CM | Open bases, late / absent | Highest Vce in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt | 0.870 V | 2.202 V | 2.201 V | -0.194 V | 3.300 V, 3.300 V | 0 / 0 | 3.30 V |
-| slow_cold | 0.906 V | 1.940 V | 1.934 V | -0.150 V | 3.135 V, 3.135 V | 0 / 0 | 3.14 V |
-| slow_hot | 0.837 V | 1.867 V | 1.892 V | -0.208 V | 3.135 V, 3.135 V | 0 / 0 | 3.14 V |
-| fast_cold | 0.880 V | 2.477 V | 2.505 V | -0.197 V | 3.465 V, 3.465 V | 0 / 0 | 3.47 V |
+| tt | 0.870 V | 2.211 V | 2.200 V | -0.194 V | 3.300 V, 3.300 V | 0 / 0 | 3.04 V |
+| slow_cold | 0.906 V | 1.944 V | 1.933 V | -0.149 V | 3.135 V, 3.135 V | 0 / 0 | 2.92 V |
+| slow_hot | 0.837 V | 1.898 V | 1.888 V | -0.209 V | 3.135 V, 3.135 V | 0 / 0 | 2.83 V |
+| fast_cold | 0.880 V | 2.511 V | 2.501 V | -0.197 V | 3.465 V, 3.465 V | 0 / 0 | 3.22 V |
 
 With IREF late every level settles to its operating point. With IREF absent
 VBN stays at 0 V, every source is off, VCB and the outputs sit at VCC, and
@@ -425,7 +425,7 @@ and y the output of the pole pair.
 
 | Part | Equation | Fitted from |
 |---|---|---|
-| Input | r_in from INP and from INN to VCC, c_in from each to VSS | Sdd11, 10 MHz to 15 GHz |
+| Input | r_in from INP and from INN to VCC, c_in from each to VSS | DC sweeps of each source (r_in), Sdd11 from 0.5 GHz to 15 GHz (c_in) |
 | Core | y'' + (w0/Q) y' + w0^2 y = w0^2 x, w0 = 2 pi f0, Q from 0.3 to 2 | Sdd21 magnitude and phase, 0.5 GHz to 40 GHz |
 | Compression | i_sig = i_sat tanh(gm y / i_sat), steered from OUTP to OUTN | 5 GHz steps at VOFS 1.2 V, up to the first step compressed by 1 dB |
 | Offset | i_off = i_os tanh((V(VOFS) - v_0) / v_s) + i_0, steered like i_sig | DC sweep of VOFS from 0.6 V to 1.8 V |
@@ -436,7 +436,7 @@ and y the output of the pole pair.
 Sdd21 is fitted with 1 dB of magnitude weighted like 33 degrees of phase. The
 core's response would fit two equal real poles just as well, so it is one
 pole pair. c_out is a fitted value that also absorbs the emitter MIM's zero,
-which is why it falls to 41 fF at fast_cold. The tanh is fitted only up to
+which is why it falls to 29 fF at fast_cold. The tanh is fitted only up to
 1 dB of compression, because the degenerated pair stays linear longer and
 then compresses harder than a tanh.
 
@@ -445,34 +445,34 @@ bench of `make corners` at the four corners.
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| r_in (ohm) | 50.1 | 54.4 | 54.6 | 45.7 |
-| c_in (fF) | 61.8 | 65.8 | 69.5 | 56.7 |
-| gm (S) | 0.180 | 0.174 | 0.163 | 0.195 |
-| f0 (GHz) | 54.4 | 49.5 | 42.7 | 66.2 |
-| Q | 0.83 | 0.95 | 0.94 | 0.62 |
-| c_out (fF) | 131 | 186 | 235 | 41 |
-| i_sat (mA) | 41.9 | 42.8 | 43.2 | 37.8 |
-| i_os (mA) | -30.5 | -38.6 | -33.2 | -26.1 |
-| v_0 (V) | 0.970 | 0.999 | 0.934 | 0.981 |
-| v_s (V) | 1.058 | 1.398 | 1.276 | 0.829 |
-| i_0 (mA) | -1.20 | -0.41 | -1.47 | -1.16 |
-| i_cm (mA) | 43.5 | 47.6 | 49.2 | 38.0 |
+| r_in (ohm) | 49.8 | 54.1 | 54.3 | 45.6 |
+| c_in (fF) | 53.1 | 56.7 | 60.6 | 48.6 |
+| gm (S) | 0.172 | 0.170 | 0.160 | 0.181 |
+| f0 (GHz) | 46.7 | 42.7 | 38.3 | 55.1 |
+| Q | 0.89 | 0.98 | 0.97 | 0.71 |
+| c_out (fF) | 119 | 171 | 234 | 29 |
+| i_sat (mA) | 43.1 | 43.2 | 43.8 | 39.6 |
+| i_os (mA) | -30.5 | -38.6 | -33.3 | -26.1 |
+| v_0 (V) | 0.970 | 0.999 | 0.935 | 0.981 |
+| v_s (V) | 1.058 | 1.398 | 1.276 | 0.826 |
+| i_0 (mA) | -1.20 | -0.40 | -1.47 | -1.16 |
+| i_cm (mA) | 43.6 | 47.6 | 49.4 | 38.2 |
 | r_ofs (kohm) | 89.5 | 98.0 | 99.6 | 80.3 |
-| v_ofs (V) | 1.378 | 1.455 | 1.404 | 1.338 |
+| v_ofs (V) | 1.378 | 1.455 | 1.405 | 1.338 |
 | r_ref (kohm) | 2.12 | 2.23 | 2.10 | 2.11 |
-| i_q (mA) | 36.0 | 31.5 | 31.4 | 40.7 |
+| i_q (mA) | 43.9 | 39.3 | 39.3 | 48.3 |
 
 The fit's residuals in the same run are given next. The Sdd21 figures are
 the largest errors from 0.5 GHz to 40 GHz.
 
 | Residual | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Sdd11, largest difference | 0.025 | 0.029 | 0.036 | 0.018 |
-| Sdd21 magnitude | 0.13 dB | 0.23 dB | 0.17 dB | 0.05 dB |
-| Sdd21 phase | 1.0 deg | 2.4 deg | 4.7 deg | 1.0 deg |
-| Compression steps (steps fitted) | 0.6 % (6) | 1.3 % (7) | 0.8 % (7) | 0.9 % (6) |
-| Offset | 4.6 mV | 2.4 mV | 2.5 mV | 8.1 mV |
-| Output common mode | 3.6 mV | 3.4 mV | 3.4 mV | 3.7 mV |
+| Sdd11 from 0.5 GHz, largest difference | 0.030 | 0.035 | 0.042 | 0.021 |
+| Sdd21 magnitude | 0.12 dB | 0.18 dB | 0.17 dB | 0.05 dB |
+| Sdd21 phase | 2.0 deg | 4.4 deg | 5.3 deg | 1.2 deg |
+| Compression steps (steps fitted) | 0.5 % (6) | 1.2 % (7) | 0.7 % (7) | 0.7 % (6) |
+| Offset | 4.6 mV | 2.4 mV | 2.5 mV | 8.2 mV |
+| Output common mode | 3.7 mV | 3.5 mV | 3.6 mV | 3.8 mV |
 
 The model's figures are compared with the transistors' below, from the same
 run. The transistor columns are the lane with the extracted core and nominal
@@ -481,10 +481,10 @@ devices. The model's figures are the row figures `bw_error_pct`, `rlm`,
 
 | Corner | Bandwidth, transistors / model | Error | P1dB, transistors / model | Lowest offset, model | Highest offset, model | Eye ratio, model | RLM, model |
 |---|---|---|---|---|---|---|---|
-| tt | 25.34 / 25.07 GHz | 1.08 % | 1.353 / 1.349 Vppd | -0.530 V | +0.221 V | 0.975 | 0.958 |
-| slow_cold | 22.84 / 22.45 GHz | 1.69 % | 1.435 / 1.366 Vppd | -0.510 V | +0.254 V | 0.968 | 0.960 |
-| slow_hot | 20.11 / 19.83 GHz | 1.39 % | 1.391 / 1.364 Vppd | -0.527 V | +0.172 V | 0.920 | 0.960 |
-| fast_cold | 29.22 / 29.31 GHz | 0.32 % | 1.280 / 1.236 Vppd | -0.523 V | +0.247 V | 0.968 | 0.951 |
+| tt | 27.61 / 27.38 GHz | 0.85 % | 1.372 / 1.387 Vppd | -0.531 V | +0.222 V | 0.972 | 0.959 |
+| slow_cold | 25.46 / 25.03 GHz | 1.67 % | 1.435 / 1.381 Vppd | -0.510 V | +0.254 V | 0.972 | 0.959 |
+| slow_hot | 21.35 / 20.94 GHz | 1.93 % | 1.397 / 1.383 Vppd | -0.528 V | +0.173 V | 0.943 | 0.961 |
+| fast_cold | 31.99 / 32.10 GHz | 0.34 % | 1.300 / 1.291 Vppd | -0.524 V | +0.248 V | 0.967 | 0.955 |
 
 The transistors were also driven with 512 symbols of PRBS13Q at 28 GBaud and
 0.8 Vppd, after 16 settling symbols, at every corner and at both control
