@@ -534,13 +534,13 @@ The bands are listed from the bottom up.
 
 | Band | y (um) | Contents |
 |---|---|---|
-| Bias | 0 to 45 | reference helper, OB follower, VCB replica and its sinks, IBUF sink, the two MIMs, VCC rail |
+| Bias | 0 to 45 | reference helper, OB follower, VCB replica (copy units, copy cascodes, replica cascodes, bleed copy), IBUF sink, XCV at the left end and XCR at the right end, VCC rail |
 | Hold | about 47 | the 96 um hold resistor from REF to VSS |
 | Row T2 | 50 to 72 | offset tail, twelve Nx=4 with dummies, reference unit XQR2 on the axis |
 | Row T1 | 76 to 98 | split tails, ten Nx=3 per side interleaved, reference unit XQR1 on the axis at the tails' height |
 | Offset | 102 to 127 | offset pair, ten Nx=2 per side interleaved, degeneration, OT straps |
 | Buses | 129 to 137 | CP and CN on TopMetal1, 3 um each |
-| Pair | 140 to 182 | pair, ten Nx=2 per side interleaved, R_EE and its 1 pF MIM on the axis, the bleeds at the outer edges |
+| Pair | 140 to 182 | pair, four Nx=10 per side interleaved (P N N P from each outer end) with Nx=1 dummies, R_EE and its 0.69 pF MIM on the axis, the bleeds at the outer edges |
 | Cascode | 182 to 202 | three Nx=10 per side |
 | Output | 206 to 245 | back-terminations, LP, OUTP, OUTN and LN on TopMetal2 to the top edge |
 
@@ -562,19 +562,21 @@ counts, because the extraction holds capacitance only. Capacitances come from
 | Back-termination current density | 1.2 mA/um | 1.17 mA/um at 35 mA (30 um wide) |
 | Bleed current density | 1.2 mA/um | 1.07 mA/um at 5.35 mA (fast_cold) |
 | Output path rating | 35 mA DC | 40 mA or more (the OUTP line pad, 40 mA, is under the 44 mA crest) |
-| Emitter wiring to R_EE | 0.2 ohm per side | 0.148 ohm (EP), 0.179 ohm (EN), R_EE shortened to 3.674 ohm |
-| EP and EN lengths | equal within 10 % | EP 6 % longer |
-| Tail and reference feet to the VSS pin | within 0.3 mV | strap spread 0.22 mV (T1), 0.17 mV (T2), 0.09 mV (bias star), spine 0.17 mV and 0.21 mV, so about 0.34 mV between the far T1 foot and the bias star, missed by estimate (listed) |
+| Emitter wiring to R_EE | 0.2 ohm per side | 0.166 ohm (EP), 0.184 ohm (EN), solved on a 0.2 um grid of the drawn metal (design notes section 35) |
+| EP and EN lengths | equal within 10 % | Metal1 to Metal4 within 5 %, Metal5, TopMetal1 and TopMetal2 17 % to 31 % apart, missed (listed) |
+| Tail and reference feet to the VSS pin | within 0.3 mV | strap spread 0.22 mV (T1), 0.17 mV (T2), bias star 0.26 mV with the replica's 9 mA of copies (0.09 mV before), spine 0.17 mV and 0.21 mV, so about 0.5 mV across the feet, missed by estimate (listed) |
 | VSS strap width | under 30 um | 20 um to 22 um |
 | OUTP, OUTN wiring | 25 fF | 51.4 fF each, missed (listed) |
-| BP, BN | 30 fF | 29.7 fF and 32.8 fF, BN missed (listed) |
-| CP, CN | none | 198.9 fF and 190.2 fF, of which the bleeds add 4.9 fF each |
+| BP, BN | 30 fF | 34.2 fF and 34.4 fF, missed (listed) |
+| CP, CN | none | 223.3 fF and 220.6 fF, of which the bleeds add 4.9 fF each |
 
 The output nets' capacitance is mostly the three cascodes' own collector
 straps (about 10 fF each, strapped for 12 mA per device). The emitter MIM's
-bottom plate, about 8 fF to the substrate, loads EN alone. The output band,
-the P and N twins and the inner row ends (review R34 to R36) are redrawn
-with the whole lane, and are listed until then.
+bottom plate, about 6 fF to the substrate, loads EN alone. BP and BN carry
+7 fF to 8 fF of their own devices' base to emitter metal and about 7 fF to
+the N emitters' Metal5 where it crosses the base lines. The output band, the
+P and N twins and the inner row ends (review R34 to R36) are redrawn with
+the whole lane, and are listed until then.
 
 ## 11 Blocks
 
@@ -584,10 +586,10 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 
 | Cell | Contents | Current |
 |---|---|---|
-| input_ef | 50 ohm terminations, followers and level-shift diodes of ten Nx=2 each, ten 1 mA sources per side | 2 x 10 mA |
-| output_stage | pair of ten Nx=2 per side, 3.67 ohm and 1 pF between the emitters, split tails of ten Nx=3, cascodes of three Nx=10, 50 ohm back-terminations 30 um wide, 400 ohm bleeds from VCC into CP and CN | 2 x 15 mA, and 2 x 5 mA of bleed |
+| input_ef | 50 ohm terminations, followers of five Nx=3 at 2 mA, level-shift diodes of seven Nx=2 at 1.43 mA, ten 1 mA sources per side | 2 x 10 mA |
+| output_stage | pair of four Nx=10 per side, 6.0 ohm and 0.69 pF between the emitters, split tails of ten Nx=3, cascodes of three Nx=10, 50 ohm back-terminations 30 um wide, 400 ohm bleeds from VCC into CP and CN | 2 x 15 mA, and 2 x 5 mA of bleed |
 | offset_stage | pair of ten Nx=2 per side, each with 40 ohm (4 ohm per side), tail of twelve Nx=4 at 0.5 mA per Nx | 24 mA |
-| bias_mirror | degenerated reference with beta helper and a 50 kohm hold resistor on REF, VCB replica (698 ohm with 1.5 mA) and its 1 pF bypass, OB follower, IBUF sink | about 4.5 mA |
+| bias_mirror | degenerated reference with beta helper and a 50 kohm hold resistor on REF, VCB replica of a third of one output (150 ohm, copies of 5 mA and 4 mA less a 1.2 kohm bleed copy, 26 kohm on the offset branch's replica cascode) and its 1 pF bypass, OB follower, IBUF sink | about 13 mA |
 | offset_buffer | two-stage Miller op-amp in sg13_hv MOS with an rppd attenuator (k = 2/9) and an npn13G2 output follower | about 1.75 mA |
 
 ## 12 Verification status
