@@ -476,20 +476,43 @@ proc draw_bias_mirror {} {
     set xo -63.0                               ;# offset branch, first emitter
     set xp -15.0                               ;# pair branch, first emitter
 
-    # copy sinks XQPS (5 mA) and XQOS (4 mA) under XRPS and XROS from the
-    # strap, each emitter row up to its rppd on Metal2 (18.5 um and 14.8 um)
-    foreach {q r x rx} [list XQOS XROS $xo -90.5 XQPS XRPS $xp -47.5] {
-        set rname [dev bias_mirror $r]
-        set rw [rppd_width $rname]
-        set yr [expr {$feet - 0.63}]
-        place $rname $rx $yr $r
-        lassign [bias_npn_turned $q $x $ys 3 4] ex1 ex2
-        set span($q) [list $ex1 $ex2]
-        stack 1 2 $ex1 [expr {$yr - 0.43}] $ex2 [expr {$yr - 0.13}]
-        rect metal2 $ex1 [expr {$ys + 0.5}] $ex2 [expr {$yr - 0.13}]
-        netlabel 2 $ex1 [expr {$ys + 2.0}] [expr {$ex1 + 1.0}] [expr {$ys + 2.5}] E[string range $q 2 end]
-        rect metal1 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
-        stack 1 4 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
+    # copy sinks, four Nx=2 units in the offset branch and five in the pair
+    # branch, boxes abutting at 8.55 um, each under its own rppd from the
+    # strap. Units of Nx=1 would match better, but eighteen of them take
+    # 121 um of row against the 85 um between the offset branch's tie and
+    # XMI's tie. The rppd sit 0.85 um apart to keep SalBlock spacing, so
+    # each row of them is slightly wider than its devices.
+    set pitch  8.55
+    set rgap   0.85
+    set yr     [expr {$feet - 0.63}]
+    foreach {branch count left} {O 4 -90.0 P 5 -49.75} {
+        set centre [expr {$left + $count * $pitch / 2.0}]
+        set rw     [rppd_width [dev bias_mirror XR${branch}S1]]
+        set rleft  [expr {$centre - ($count * $rw + ($count - 1) * $rgap) / 2.0}]
+        for {set k 1} {$k <= $count} {incr k} {
+            set q  XQ${branch}S$k
+            set r  XR${branch}S$k
+            set x  [expr {$left + 5.2 + ($k - 1) * $pitch}]
+            set rx [expr {$rleft + ($k - 1) * ($rw + $rgap)}]
+            place [dev bias_mirror $r] $rx $yr $r
+            lassign [bias_npn_turned $q $x $ys 3 4] ex1 ex2
+            lappend span(XQ${branch}S) $ex1 $ex2
+
+            # emitter up to its rppd, 1 mA on 3.7 um of Metal2
+            stack 1 2 $ex1 [expr {$yr - 0.43}] $ex2 [expr {$yr - 0.13}]
+            rect metal2 $ex1 [expr {$ys + 0.5}] $ex2 [expr {$yr - 0.13}]
+            netlabel 2 $ex1 [expr {$ys + 2.0}] [expr {$ex1 + 1.0}] [expr {$ys + 2.5}] E[string range $q 2 end]
+
+            # foot onto the strap through a Metal1 plate
+            rect metal1 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
+            stack 1 4 [expr {$rx + 0.02}] $feet [expr {$rx + $rw - 0.02}] [expr {$feet + 2.3}]
+        }
+    }
+
+    # collector bus of each branch, Metal3 1.64 um under the units' straps:
+    # at most 3 mA where the pair units left of XQPK's drop join it (3.3 mA)
+    foreach q {XQOS XQPS} {
+        rect metal3 [lindex $span($q) 0] [expr {$ys - 2.66}] [lindex $span($q) end] [expr {$ys - 1.02}]
     }
 
     # cascodes: XQOK (base OB) and XQPK (base BPR), each collector strap of
@@ -498,7 +521,7 @@ proc draw_bias_mirror {} {
     set span(XQPK) [bias_npn_turned XQPK $xp $yk 3 4]
     set tabok [list [expr {$xo + 1.3}] [expr {$yk + 1.02}] [expr {$xo + 2.3}] [expr {$yk + 1.8}]]
     set tabpk [list [expr {$xp + 1.3}] [expr {$yk + 1.02}] [expr {$xp + 2.3}] [expr {$yk + 1.8}]]
-    foreach {sink cascode} {XQOS XQOK XQPS XQPK} {
+    foreach cascode {XQOK XQPK} {
         lassign $span($cascode) kx1 kx2
         set x1 [expr {$kx1 + 0.3}]
         set x2 [expr {$kx2 - 0.3}]
@@ -743,7 +766,7 @@ proc draw_bias_mirror {} {
     }
 
     # the replica's ties reach the strap on Metal2, clear of its rppd ends
-    foreach {x y name} {-91.8 26.0 tap_ofs -39.5 25.6 tap_pair} {
+    foreach {x y name} {-91.8 26.0 tap_ofs -52.3 25.6 tap_pair} {
         place ptap1_w1_l4 $x $y $name
         set top [expr {$y + [lindex $::devbox(ptap1_w1_l4) 3] - 0.25}]
         stack 1 2 [expr {$x + 0.08}] [expr {$top - 0.5}] [expr {$x + 0.92}] $top

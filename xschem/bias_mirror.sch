@@ -147,16 +147,56 @@ C {devices/lab_pin.sym} 1380 20 0 0 {name=l310 sig_type=std_logic lab=BPR}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l311 sig_type=std_logic lab=EPK}
 C {devices/lab_pin.sym} 1420 20 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {copy's cascode, Nx 6 at the pair's density, holds the copy at the tails' Vce} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 160 0 0 {name=QPS model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l313 sig_type=std_logic lab=EPK}
-C {devices/lab_pin.sym} 1380 160 0 0 {name=l314 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1420 190 0 1 {name=l315 sig_type=std_logic lab=EPS}
-C {devices/lab_pin.sym} 1420 160 0 1 {name=l316 sig_type=std_logic lab=VSS}
-T {a third of the pair's half tail, 5 mA at 0.5 mA per Nx} 1460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1420 270 0 0 {name=RPS w=40u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1420 240 0 0 {name=l317 sig_type=std_logic lab=EPS}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l318 sig_type=std_logic lab=VSS}
-T {5 ohm, 25 mV as the tails} 1460 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 160 0 0 {name=QPS1 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l410 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 160 0 0 {name=l411 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l412 sig_type=std_logic lab=EPS1}
+C {devices/lab_pin.sym} 1420 160 0 1 {name=l413 sig_type=std_logic lab=VSS}
+T {a fifth of the pair copy, 1 mA at the tails' 0.5 mA per Nx, so each unit draws its own mismatch} 1460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 270 0 0 {name=RPS1 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 240 0 0 {name=l414 sig_type=std_logic lab=EPS1}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l415 sig_type=std_logic lab=VSS}
+T {24.6 ohm, 25 mV, 8.14 um wide so the five units sum to what one Nx 10 carried} 1460 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 360 0 0 {name=QPS2 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=l420 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 360 0 0 {name=l421 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l422 sig_type=std_logic lab=EPS2}
+C {devices/lab_pin.sym} 1420 360 0 1 {name=l423 sig_type=std_logic lab=VSS}
+T {as QPS1, its own mismatch draw} 1460 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 470 0 0 {name=RPS2 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 440 0 0 {name=l424 sig_type=std_logic lab=EPS2}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=l425 sig_type=std_logic lab=VSS}
+T {24.6 ohm as RPS1} 1460 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 560 0 0 {name=QPS3 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=l430 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 560 0 0 {name=l431 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l432 sig_type=std_logic lab=EPS3}
+C {devices/lab_pin.sym} 1420 560 0 1 {name=l433 sig_type=std_logic lab=VSS}
+T {as QPS1, its own mismatch draw} 1460 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 670 0 0 {name=RPS3 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=l434 sig_type=std_logic lab=EPS3}
+C {devices/lab_pin.sym} 1420 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
+T {24.6 ohm as RPS1} 1460 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 760 0 0 {name=QPS4 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l440 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 760 0 0 {name=l441 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 790 0 1 {name=l442 sig_type=std_logic lab=EPS4}
+C {devices/lab_pin.sym} 1420 760 0 1 {name=l443 sig_type=std_logic lab=VSS}
+T {as QPS1, its own mismatch draw} 1460 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 870 0 0 {name=RPS4 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 840 0 0 {name=l444 sig_type=std_logic lab=EPS4}
+C {devices/lab_pin.sym} 1420 900 0 0 {name=l445 sig_type=std_logic lab=VSS}
+T {24.6 ohm as RPS1} 1460 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 960 0 0 {name=QPS5 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l450 sig_type=std_logic lab=EPK}
+C {devices/lab_pin.sym} 1380 960 0 0 {name=l451 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1420 990 0 1 {name=l452 sig_type=std_logic lab=EPS5}
+C {devices/lab_pin.sym} 1420 960 0 1 {name=l453 sig_type=std_logic lab=VSS}
+T {as QPS1, its own mismatch draw} 1460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 1070 0 0 {name=RPS5 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1420 1040 0 0 {name=l454 sig_type=std_logic lab=EPS5}
+C {devices/lab_pin.sym} 1420 1100 0 0 {name=l455 sig_type=std_logic lab=VSS}
+T {24.6 ohm as RPS1} 1460 1060 0 0 0.2 0.2 {}
 T {Offset and bleed branch} 2000 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2000 -460 0 0 {name=RVB w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -490 0 0 {name=l319 sig_type=std_logic lab=VCB}
@@ -178,16 +218,46 @@ C {devices/lab_pin.sym} 1980 20 0 0 {name=l328 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 2020 50 0 1 {name=l329 sig_type=std_logic lab=EOK}
 C {devices/lab_pin.sym} 2020 20 0 1 {name=l330 sig_type=std_logic lab=VSS}
 T {copy's cascode on OB, Nx 6 near the offset pair's density, emitter where OT sits} 2060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 160 0 0 {name=QOS model=npn13G2 spiceprefix=X Nx=8}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l331 sig_type=std_logic lab=EOK}
-C {devices/lab_pin.sym} 1980 160 0 0 {name=l332 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2020 190 0 1 {name=l333 sig_type=std_logic lab=EOS}
-C {devices/lab_pin.sym} 2020 160 0 1 {name=l334 sig_type=std_logic lab=VSS}
-T {a third of the offset tail's half, 4 mA at 0.5 mA per Nx} 2060 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=ROS w=32u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2020 240 0 0 {name=l335 sig_type=std_logic lab=EOS}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l336 sig_type=std_logic lab=VSS}
-T {6.25 ohm, 25 mV as the offset tail} 2060 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 160 0 0 {name=QOS1 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l510 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 1980 160 0 0 {name=l511 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 190 0 1 {name=l512 sig_type=std_logic lab=EOS1}
+C {devices/lab_pin.sym} 2020 160 0 1 {name=l513 sig_type=std_logic lab=VSS}
+T {a quarter of the offset copy, 1 mA at 0.5 mA per Nx, so each unit draws its own mismatch} 2060 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=ROS1 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 240 0 0 {name=l514 sig_type=std_logic lab=EOS1}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l515 sig_type=std_logic lab=VSS}
+T {24.6 ohm as RPS1, the four units sum to what one Nx 8 carried} 2060 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 360 0 0 {name=QOS2 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l520 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 1980 360 0 0 {name=l521 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 390 0 1 {name=l522 sig_type=std_logic lab=EOS2}
+C {devices/lab_pin.sym} 2020 360 0 1 {name=l523 sig_type=std_logic lab=VSS}
+T {as QOS1, its own mismatch draw} 2060 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 470 0 0 {name=ROS2 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 440 0 0 {name=l524 sig_type=std_logic lab=EOS2}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l525 sig_type=std_logic lab=VSS}
+T {24.6 ohm as ROS1} 2060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 560 0 0 {name=QOS3 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l530 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 1980 560 0 0 {name=l531 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 590 0 1 {name=l532 sig_type=std_logic lab=EOS3}
+C {devices/lab_pin.sym} 2020 560 0 1 {name=l533 sig_type=std_logic lab=VSS}
+T {as QOS1, its own mismatch draw} 2060 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 670 0 0 {name=ROS3 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 640 0 0 {name=l534 sig_type=std_logic lab=EOS3}
+C {devices/lab_pin.sym} 2020 700 0 0 {name=l535 sig_type=std_logic lab=VSS}
+T {24.6 ohm as ROS1} 2060 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 760 0 0 {name=QOS4 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l540 sig_type=std_logic lab=EOK}
+C {devices/lab_pin.sym} 1980 760 0 0 {name=l541 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 790 0 1 {name=l542 sig_type=std_logic lab=EOS4}
+C {devices/lab_pin.sym} 2020 760 0 1 {name=l543 sig_type=std_logic lab=VSS}
+T {as QOS1, its own mismatch draw} 2060 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 870 0 0 {name=ROS4 w=8.14u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 840 0 0 {name=l544 sig_type=std_logic lab=EOS4}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l545 sig_type=std_logic lab=VSS}
+T {24.6 ohm as ROS1} 2060 860 0 0 0.2 0.2 {}
 T {Input level for the pair copy} 2600 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2600 -120 0 0 {name=RVI w=4u l=2.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 -150 0 0 {name=l337 sig_type=std_logic lab=VCC}
