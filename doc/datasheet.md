@@ -534,7 +534,7 @@ The bands are listed from the bottom up.
 
 | Band | y (um) | Contents |
 |---|---|---|
-| Bias | 0 to 45 | reference helper, OB follower, VCB replica (copy units, copy cascodes, replica cascodes, bleed copy), IBUF sink, XCV at the left end and XCR at the right end, VCC rail |
+| Bias | 0 to 45 | reference helper, OB follower, VCB replica (copy sinks as nine Nx=2 units in one row, copy cascodes, replica cascodes, bleed copy), IBUF sink, XCV at the left end and XCR at the right end, VCC rail |
 | Hold | about 47 | the 96 um hold resistor from REF to VSS |
 | Row T2 | 50 to 72 | offset tail, twelve Nx=4 with dummies, reference unit XQR2 on the axis |
 | Row T1 | 76 to 98 | split tails, ten Nx=3 per side interleaved, reference unit XQR1 on the axis at the tails' height |
@@ -589,7 +589,7 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 | input_ef | 50 ohm terminations, followers of five Nx=3 at 2 mA, level-shift diodes of seven Nx=2 at 1.43 mA, ten 1 mA sources per side | 2 x 10 mA |
 | output_stage | pair of four Nx=10 per side, 6.0 ohm and 0.69 pF between the emitters, split tails of ten Nx=3, cascodes of three Nx=10, 50 ohm back-terminations 30 um wide, 400 ohm bleeds from VCC into CP and CN | 2 x 15 mA, and 2 x 5 mA of bleed |
 | offset_stage | pair of ten Nx=2 per side, each with 40 ohm (4 ohm per side), tail of twelve Nx=4 at 0.5 mA per Nx | 24 mA |
-| bias_mirror | degenerated reference with beta helper and a 50 kohm hold resistor on REF, VCB replica of a third of one output (150 ohm, copies of 5 mA and 4 mA less a 1.2 kohm bleed copy, 26 kohm on the offset branch's replica cascode) and its 1 pF bypass, OB follower, IBUF sink | about 13 mA |
+| bias_mirror | degenerated reference with beta helper and a 50 kohm hold resistor on REF, VCB replica of a third of one output (150 ohm, copies of 5 mA and 4 mA in five and four Nx=2 units less a 1.2 kohm bleed copy, 26 kohm on the offset branch's replica cascode) and its 1 pF bypass, OB follower, IBUF sink | about 12 mA by design currents |
 | offset_buffer | two-stage Miller op-amp in sg13_hv MOS with an rppd attenuator (k = 2/9) and an npn13G2 output follower | about 1.75 mA |
 
 ## 12 Verification status

@@ -796,3 +796,97 @@ The buffer loop's return ratio at its break is -484 at DC (tt, VOFS
 -180 deg towards -90 deg before it falls to the crossover. With XR2 taken
 out, FB floats at DC, so the return ratio can hold a pole in the right
 half plane. The margin is read at the crossover as before.
+
+## 37 Copy sinks of the replica in units
+
+The runs named in this section are these, on the extracted core unless
+stated: O8, the `offset` bench with 8 samples at the four corners; O60, the
+same with 60 samples at slow_cold and slow_hot, printed by `python3 -m
+blodrive.spread`; V, the `vce` bench at the four corners; H, the `headroom`
+bench on the schematic at the four corners; U, one npn13G2 and its rppd on
+the kit's models at one operating point each, for the current per Nx of
+each size.
+
+The replica of section 31 drew each copy sink as one device, XQPS (Nx 10,
+5 mA) and XQOS (Nx 8, 4 mA). The kit draws one area mismatch of 10 % for
+every npn13G2 instance whatever its Nx. That is about 2.6 mV of Vbe, which
+against 26 mV of thermal voltage and 25 mV of degeneration moves each
+copy's current by about 5 %. Through the 150 ohm of XRVCB, VCB then had a
+sigma of about 45 mV by hand, where the landed replica's three 0.5 mA sinks
+through 698 ohm had about 30 mV. In `make corners` (offset bench, 8
+samples, extracted core) sample 7 at slow_cold set VCB about 120 mV low
+(output common mode less VCB +0.122 V, where the design value is about -5 mV).
+CP fell to 0.91 V at VOFS 1.8 V and the conducting offset devices
+saturated (Vce 0.28 V, Vbc +0.64 V). offset_gain_change reached 0.457 dB
+(limit 0.3 dB) and offset_low only -0.413 V, and the same sample gave
+0.429 dB at slow_hot.
+
+Each copy is now made of Nx=2 units, each with its own emitter rppd. The
+pair copy has five (XQPS1 to XQPS5) and the offset copy four (XQOS1 to
+XQOS4), all at 1 mA. Each unit draws its own mismatch, so by hand the pair
+copy's sigma falls to 0.11 mA and the offset copy's to 0.10 mA, and VCB's
+to about 22 mV. Units of Nx=1 (ten and eight) would give about 16 mV, but
+eighteen boxes of 6.7 um need 121 um of row, and the copy row has 85 um
+between the offset branch's substrate tie and XMI's tie. Nine Nx=2 boxes
+abut in 77 um.
+
+A small npn13G2 carries less current per Nx than a large one at the same
+Vbe and degeneration. At 0.5 mA per Nx on the model (run U, typical, 27 C)
+an Nx=10 device runs 1.2 % and an Nx=8 device 1.0 % above the Nx=3 tail
+units, and an Nx=2 device 0.4 % below them. With 8 um rppd (25 ohm) the
+units moved the output common mode less VCB from -10.9 mV to -18.9 mV at
+tt (run H, VOFS 1.2 V), and the `vce` bench on the extracted core reached
+-26.7 mV at fast_cold, 85 C. The units' rppd are therefore 8.14 um wide
+(24.6 ohm), so the copies carry what the single devices carried, and the
+split of section 32 holds with XRVCB and XRVB unchanged. The next table
+compares the two on the schematic (run H, VOFS 1.2 V).
+
+| Corner | Single copy devices | Nx=2 units, 8 um rppd | Nx=2 units, 8.14 um rppd |
+|---|---|---|---|
+| tt | -10.9 mV | -18.9 mV | -10.6 mV |
+| slow_cold | -10.9 mV | -16.5 mV | -7.5 mV |
+| slow_hot | -10.1 mV | -17.3 mV | -8.9 mV |
+| fast_cold | -10.6 mV | -19.8 mV | -12.0 mV |
+
+The units follow the HBT corner slightly more than the single devices did,
+so the spread over the corners grew from 0.8 mV to 4.5 mV.
+
+The offset rows were run on the extracted core with the units in place.
+Every row holds over 8 samples at the four corners (run O8).
+
+| Corner | offset_high, lowest | offset_low, highest | offset_gain_change, highest |
+|---|---|---|---|
+| tt | +0.208 V | -0.511 V | 0.004 dB |
+| slow_cold | +0.238 V | -0.488 V | 0.003 dB |
+| slow_hot | +0.156 V | -0.507 V | 0.003 dB |
+| fast_cold | +0.239 V | -0.505 V | 0.004 dB |
+
+Over 60 samples (run O60) the margins are as follows. The sigma is that of
+the offset end itself, which holds every mismatch of the lane and not only
+VCB's.
+
+| Corner | End | Mean | Sigma | Worst | Margin in sigma |
+|---|---|---|---|---|---|
+| slow_cold | high | +0.251 V | 0.022 V | +0.176 V | 9.3 |
+| slow_cold | low | -0.507 V | 0.023 V | -0.442 V | 4.6 |
+| slow_hot | high | +0.170 V | 0.024 V | +0.088 V | 5.1 |
+| slow_hot | low | -0.525 V | 0.026 V | -0.452 V | 4.8 |
+
+offset_gain_change stays at or below 0.024 dB over the 120 samples (slow_hot, sample 56). The
+sample that failed in `make corners` cannot be compared one to one, because the drawn units
+take new draws. VCB's own sigma was not simulated, and the 22 mV is a hand figure.
+
+At nominal the output common mode less VCB stays within the 20 mV window
+on the extracted core (run V). It runs from -4.3 mV (slow_cold, 0 C, VOFS
+0.6 V) to -19.5 mV (fast_cold, 85 C, 3.465 V, VOFS 1.8 V), which leaves
+0.5 mV at that end. vce_min_signal is 0.322 V at fast_cold, 85 C.
+
+In the layout the nine units sit in one row under the strap, with boxes
+abutting at 8.55 um and each rppd's foot on the strap through its own
+Metal1 plate. The rppd are 0.85 um apart for SalBlock spacing, so each
+branch's rppd spread about 0.5 um past its devices at each end. Each
+branch's collectors join on a 1.64 um Metal3 bus under the units, which
+meets its cascode's emitter drop and carries at most 3 mA (pair units left
+of XQPK). The pair branch's substrate tie moved into the gap between the
+branches. The copies' feet return the same 9 mA over the same stretch of
+the strap, so the strap's doubling on Metal5 to TopMetal2 is unchanged.
