@@ -18,6 +18,9 @@ VOFS    vofsrc 0    pwl(0 0 20n {vofs})
 
 .control
 save v(vcc) i(vcc) v(outp) v(outn)
+* Gear integration, because the trapezoidal rule stalled at slow_hot while
+* the supply ramped (timestep too small at 15.8 ns).
+option method=gear
 tran 0.1n 300n 0 1n uic
 meas tran supply_a avg i(vcc) from=200n to=300n
 meas tran supply_v avg v(vcc) from=200n to=300n
