@@ -500,7 +500,7 @@ core in the lane.
        pair and the followers were recorded, and the lane takes four
        Nx=10 pair devices a side, five Nx=3 followers a side and R_EE at
        6.0 ohm (design notes sections 33 and 34).
-     - Own stretch row ``group_delay_time`` at every corner (7.29 ps at
+     - Own stretch row ``group_delay_time`` at every corner (7.31 ps at
        fast_cold), the tail table of datasheet section 4.2, rows
        ``ef_peaking``, ``buffer_phase_margin``, ``mirror_phase_margin``
        and ``input_match`` on their moved readings (datasheet section
@@ -514,7 +514,7 @@ core in the lane.
        by about 9 mV, and the replica's constant (XRVCB 20 nm short of a
        third) was set where the cascode and the pair limit together at
        that crossing. No other lever was needed. Design notes section 32.
-     - Own row ``vce_min_signal`` at the locked corners (0.325 V at
+     - Own row ``vce_min_signal`` at the locked corners (0.322 V at
        fast_cold, 85 C) and at the six crossings (datasheet section 7).
    * - R54
      - A group delay differentiated from one long step is noisy at the

@@ -51,17 +51,17 @@ check` holds the same rows in CI.
 |---|---|---|---|
 | gain_typ, Sdd21 at tt | at least 12 dB | 12.73 dB | `make corners`, extracted core |
 | gain, Sdd21 | at least 10 dB | 12.46 dB (slow_hot) | `make corners`, extracted core |
-| bandwidth | at least 18 GHz | 21.4 GHz (slow_hot) | `make corners`, extracted core |
+| bandwidth | at least 18 GHz | 21.3 GHz (slow_hot) | `make corners`, extracted core |
 | core_bandwidth, core alone | at least 18 GHz | 26.5 GHz (slow_hot) | `signoff run signoff/core.toml`, extracted core |
 | input_match, Sdd11 to 15 GHz | at most -10 dB | -12.0 dB (slow_hot) | `make corners`, extracted core, schematic input stage, `.ac` above 0.5 GHz with DC and sines below |
 | compression, 1 dB at 5 GHz | at least 1.0 Vppd | 1.30 Vppd (fast_cold) | `make corners`, extracted core |
 | compression_vofs_low (own row), VOFS 0.6 V | at least 1.0 Vppd | 1.29 Vppd (fast_cold) | `make corners`, extracted core |
 | compression_vofs_high (own row), VOFS 1.8 V | at least 1.0 Vppd | 1.22 Vppd (fast_cold) | `make corners`, extracted core |
-| offset_high | at least +0.05 V | @OFFSET_HIGH@ | `make corners`, extracted core |
-| offset_low | at most -0.4 V | @OFFSET_LOW@ | `make corners`, extracted core |
-| offset_gain_change | at most 0.3 dB | @OFFSET_GAIN@ | `make corners`, extracted core |
+| offset_high | at least +0.05 V | +0.156 V (slow_hot sample) | `make corners`, extracted core |
+| offset_low | at most -0.4 V | -0.488 V (slow_cold sample) | `make corners`, extracted core |
+| offset_gain_change | at most 0.3 dB | 0.004 dB (fast_cold sample) | `make corners`, extracted core |
 | vce_max at 3.465 V, 0 C and 85 C | at most 1.6 V | 1.35 V (fast_cold, 0 C) | `make corners`, extracted core |
-| vce_min_signal (own row), own supply, 0 C and 85 C | at least 0.3 V | 0.325 V (fast_cold, 85 C) | `make corners`, extracted core |
+| vce_min_signal (own row), own supply, 0 C and 85 C | at least 0.3 V | 0.322 V (fast_cold, 85 C) | `make corners`, extracted core |
 | power at tt | at most 440 mW | 305 mW | `make corners`, extracted core |
 | pam4_typ, eye ratio at tt | at least 0.7 | 0.97 | `make corners`, extracted core |
 | pam4, eye ratio | at least 0.5 | 0.92 (slow_hot) | `make corners`, extracted core |
@@ -70,11 +70,11 @@ check` holds the same rows in CI.
 | mirror_phase_margin (own row) | at least 45 deg | 75.2 deg (fast_cold) | `make corners`, in the lane, extracted core, `.ac` above 0.5 GHz |
 | cm_overshoot (own row) | at most 10 % | 4.4 % (fast_cold) | `make corners`, extracted core |
 | open_base_late, open_base_noiref (own rows), npn13G2 with no resistive base hold | at most 0 | 0 at every corner | `make corners`, bench `powerup`, extracted core |
-| model_bandwidth | at most 10 % | 1.93 % (slow_hot) | `model` bench of `make corners`, model against the extracted core |
+| model_bandwidth | at most 10 % | 1.94 % (slow_hot) | `model` bench of `make corners`, model against the extracted core |
 | model_offset_low (own row) | at most -0.4 V | -0.510 V (slow_cold) | `model` bench of `make corners`, model fitted to the extracted core |
 | rlm (stretch) | at least 0.95 | 0.955 (fast_cold) | `model` bench of `make corners`, model, PRBS13Q at 28 GBaud |
-| group_delay (stretch) | at most 7.5 ps | 5.79 ps (fast_cold), read from `.ac`, which inverts the self-heating | `make corners`, extracted core |
-| group_delay_time (own, stretch), thermal tail from a step | at most 7.5 ps | 7.29 ps (fast_cold) | `thermal_delay` bench of `make corners`, extracted core |
+| group_delay (stretch) | at most 7.5 ps | 5.80 ps (fast_cold), read from `.ac`, which inverts the self-heating | `make corners`, extracted core |
+| group_delay_time (own, stretch), thermal tail from a step | at most 7.5 ps | 7.31 ps (fast_cold) | `thermal_delay` bench of `make corners`, extracted core |
 
 The output common mode less VCB stays between @CMVCB@ at the four corners
 and the six crossings of `make crossed`, at both control ends (`vce` bench,

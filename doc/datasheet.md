@@ -90,16 +90,16 @@ every corner, and the lowest signal-path Vce at each corner's own supply, at
 |---|---|---|---|
 | Sdd21 at 1 GHz, typical | at least 12 dB | 12.73 dB | tt |
 | Sdd21 at 1 GHz | at least 10 dB | 12.46 dB | slow_hot |
-| 3 dB bandwidth | at least 18 GHz | 21.4 GHz | slow_hot |
+| 3 dB bandwidth | at least 18 GHz | 21.3 GHz | slow_hot |
 | Sdd11 up to 15 GHz | at most -10 dB | -12.0 dB | slow_hot |
 | Output 1 dB compression, 5 GHz, VOFS 1.2 V | at least 1.0 Vppd | 1.30 Vppd | fast_cold |
 | Output 1 dB compression, VOFS 0.6 V (own row) | at least 1.0 Vppd | 1.29 Vppd | fast_cold |
 | Output 1 dB compression, VOFS 1.8 V (own row) | at least 1.0 Vppd | 1.22 Vppd | fast_cold |
-| Highest DC offset | at least +0.05 V | @OFFSET_HIGH@ |
-| Lowest DC offset | at most -0.4 V | @OFFSET_LOW@ |
-| Sdd21 change over the offset range | at most 0.3 dB | @OFFSET_GAIN@ |
+| Highest DC offset | at least +0.05 V | +0.156 V | slow_hot, sample 5 |
+| Lowest DC offset | at most -0.4 V | -0.488 V | slow_cold, sample 7 |
+| Sdd21 change over the offset range | at most 0.3 dB | 0.004 dB | fast_cold, sample 7 |
 | npn13G2 collector-emitter voltage | at most 1.6 V | 1.35 V | fast_cold, 0 C |
-| Lowest signal-path Vce at the 1.0 Vppd trough (own row) | at least 0.3 V | 0.325 V | fast_cold, 85 C |
+| Lowest signal-path Vce at the 1.0 Vppd trough (own row) | at least 0.3 V | 0.322 V | fast_cold, 85 C |
 | Supply power | at most 440 mW | 305 mW | tt |
 | PAM-4 eye ratio, 28 GBaud, typical | at least 0.7 | 0.97 | tt |
 | PAM-4 eye ratio, 28 GBaud | at least 0.5 | 0.92 | slow_hot |
@@ -109,9 +109,9 @@ every corner, and the lowest signal-path Vce at each corner's own supply, at
 | Output common-mode overshoot, 2 mA step (own row) | at most 10 % | 4.4 % | fast_cold |
 | npn13G2 with an open base, IREF late or absent (own rows) | none | none | every corner |
 | Core bandwidth alone into the EAM load | at least 18 GHz | 26.5 GHz | slow_hot |
-| Group delay deviation to 18 GHz, read from `.ac` (stretch) | at most 7.5 ps | 5.79 ps, see below | fast_cold |
-| Group delay deviation to 18 GHz, thermal tail from a step (own, stretch) | at most 7.5 ps | 7.29 ps | fast_cold |
-| Model bandwidth against the transistors (model) | at most 10 % | 1.93 % | slow_hot |
+| Group delay deviation to 18 GHz, read from `.ac` (stretch) | at most 7.5 ps | 5.80 ps, see section 4.2 | fast_cold |
+| Group delay deviation to 18 GHz, thermal tail from a step (own, stretch) | at most 7.5 ps | 7.31 ps | fast_cold |
+| Model bandwidth against the transistors (model) | at most 10 % | 1.94 % | slow_hot |
 | Model's lowest DC offset (model, own row) | at most -0.4 V | -0.510 V | slow_cold |
 | RLM, 28 GBaud PAM-4, 0.8 Vppd (model, stretch) | at least 0.95 | 0.955 | fast_cold |
 
@@ -124,17 +124,17 @@ npn13G2 per side that stand for the followers' 5 ohm source impedance.
 The pair runs in four Nx=10 devices a side and R_EE is 6.0 ohm, which cut
 the pair's thermal tail (design notes section 34). The gain at tt fell from
 13.13 dB to 12.73 dB with the larger R_EE, and the bandwidth at slow_hot rose
-from 20.1 GHz to 21.4 GHz against the last landing. The replica at a third
+from 20.1 GHz to 21.3 GHz against the last landing. The replica at a third
 of one output (section 6) raised the supply power from 279 mW to 305 mW.
 
 The next table gives each corner, from the same run.
 
 | Corner | Sdd21 | Bandwidth | Sdd11 | Group delay, `.ac` / step | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Power | Eye | Buffer / mirror margin | CM overshoot |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.73 dB | 27.6 GHz | -13.7 dB | 3.40 / 4.02 ps | 1.37 / 1.37 / 1.32 Vppd | 305 mW | 0.97 | 56.7 / 79.5 deg | 2.5 % |
-| slow_cold | 13.03 dB | 25.5 GHz | -12.6 dB | 3.15 / 3.11 ps | 1.44 / 1.43 / 1.41 Vppd | 288 mW | 0.96 | 59.0 / 80.6 deg | 0.8 % |
-| slow_hot | 12.46 dB | 21.4 GHz | -12.0 dB | 1.59 / 1.16 ps | 1.40 / 1.40 / 1.36 Vppd | 293 mW | 0.92 | 60.0 / 86.2 deg | 0.4 % |
-| fast_cold | 12.73 dB | 32.0 GHz | -14.7 dB | 5.79 / 7.29 ps | 1.30 / 1.29 / 1.22 Vppd | 318 mW | 0.95 | 53.2 / 75.2 deg | 4.4 % |
+| tt | 12.73 dB | 27.6 GHz | -13.7 dB | 3.40 / 4.01 ps | 1.37 / 1.37 / 1.32 Vppd | 305 mW | 0.97 | 56.7 / 79.5 deg | 2.4 % |
+| slow_cold | 13.03 dB | 25.5 GHz | -12.6 dB | 3.12 / 3.09 ps | 1.44 / 1.43 / 1.41 Vppd | 288 mW | 0.96 | 59.0 / 80.6 deg | 0.8 % |
+| slow_hot | 12.46 dB | 21.3 GHz | -12.0 dB | 1.58 / 1.15 ps | 1.40 / 1.40 / 1.36 Vppd | 293 mW | 0.92 | 60.0 / 86.2 deg | 0.4 % |
+| fast_cold | 12.73 dB | 32.0 GHz | -14.7 dB | 5.80 / 7.31 ps | 1.30 / 1.29 / 1.22 Vppd | 318 mW | 0.95 | 53.2 / 75.2 deg | 4.4 % |
 
 The collector-emitter voltages of the `vce` bench of the same run are given
 below, over 1.0 Vppd at 5 GHz and both VOFS ends. The highest is taken at
@@ -144,9 +144,9 @@ supply.
 
 | Corner | Highest at 3.465 V, 0 C / 85 C | Lowest signal-path, 0 C / 85 C |
 |---|---|---|
-| tt | 1.29 / 1.22 V | 0.404 / 0.340 V |
-| slow_cold, slow_hot | 1.32 / 1.26 V | 0.397 / 0.365 V |
-| fast_cold | 1.35 / 1.34 V | 0.390 / 0.325 V |
+| tt | 1.28 / 1.21 V | 0.405 / 0.338 V |
+| slow_cold, slow_hot | 1.32 / 1.26 V | 0.394 / 0.367 V |
+| fast_cold | 1.35 / 1.35 V | 0.389 / 0.322 V |
 
 The output common mode hardly moves over the offset range, because the
 offset stage steers a fixed current between the sides. The table gives it at
@@ -192,8 +192,8 @@ below 0.5 GHz from the `sparam` bench of the same run.
 The group delay deviation is set below about 0.3 GHz by the npn13G2
 self-heating, not by the upper end of the band. The specification's stretch
 row `group_delay` reads the `sparam` bench's `.ac` from 0.1 GHz as the row
-defines it, so it carries the inverted thermal doublet and reads low (5.79 ps
-against 7.29 ps at fast_cold). The `thermal_delay` bench takes the figure in
+defines it, so it carries the inverted thermal doublet and reads low (5.80 ps
+against 7.31 ps at fast_cold). The `thermal_delay` bench takes the figure in
 two parts instead. An `.ac` with every npn13G2 held at its own operating
 temperature (selft=0 and dtemp set to the device's rise at the operating
 point) gives the electrical response, which `.ac` handles correctly. A 5 mV
@@ -211,10 +211,10 @@ gain matches the step's settled gain.
 
 | Corner | Tail | Time constant | Doublet delay at 0.1 GHz | gd_dev, held `.ac` alone | gd_dev, held `.ac` with tail | Difference from full `.ac`, 1 GHz to 18 GHz | Low-frequency gain against the step |
 |---|---|---|---|---|---|---|---|
-| tt | +2.16 % | 5.78 ns | -7.5 ps | 0.26 ps | 4.02 ps | 0.19 ps | 0.008 % |
-| slow_cold | +1.75 % | 5.77 ns | -6.1 ps | 0.51 ps | 3.11 ps | 0.15 ps | 0.009 % |
-| slow_hot | +0.61 % | 5.67 ns | -2.2 ps | 0.87 ps | 1.16 ps | 0.05 ps | 0.037 % |
-| fast_cold | +3.67 % | 5.84 ns | -12.7 ps | 0.95 ps | 7.29 ps | 0.31 ps | 0.003 % |
+| tt | +2.15 % | 5.78 ns | -7.5 ps | 0.26 ps | 4.01 ps | 0.19 ps | 0.008 % |
+| slow_cold | +1.73 % | 5.77 ns | -6.0 ps | 0.51 ps | 3.09 ps | 0.15 ps | 0.009 % |
+| slow_hot | +0.61 % | 5.67 ns | -2.1 ps | 0.87 ps | 1.15 ps | 0.05 ps | 0.037 % |
+| fast_cold | +3.68 % | 5.84 ns | -12.7 ps | 0.95 ps | 7.31 ps | 0.31 ps | 0.003 % |
 
 On the last landing the same bench gave 7.79 ps (tt) and 12.40 ps
 (fast_cold) on the extracted core, with tails of +4.81 % and +7.37 %. Almost

@@ -655,7 +655,7 @@ wide), which lowers the pair's share as the side's emitter resistance
 rises. On the schematic that gave 7.15 ps at fast_cold and 3.86 ps at tt,
 with Sdd21 at 12.73 dB at tt (13.14 dB before) and the bandwidth at slow_hot
 20.93 GHz (20.48 GHz). The MIM stays at 21.4 um, which puts its zero near
-38 GHz. On the extracted core `make corners` gives 7.29 ps at fast_cold
+38 GHz. On the extracted core `make corners` gives 7.31 ps at fast_cold
 (datasheet section 4.2).
 
 ## 35 Pair row of four Nx=10 a side
@@ -890,3 +890,13 @@ meets its cascode's emitter drop and carries at most 3 mA (pair units left
 of XQPK). The pair branch's substrate tie moved into the gap between the
 branches. The copies' feet return the same 9 mA over the same stretch of
 the strap, so the strap's doubling on Metal5 to TopMetal2 is unchanged.
+
+## 38 Power bench at slow_hot
+
+With the replica's copy units in place, the `power` bench stopped at
+slow_hot with "timestep too small" at 15.8 ns, while VCC and IREF ramped
+together over 20 ns (`make corners`). The trapezoidal rule could not follow
+the replica's branches as they turned on. The bench now integrates with
+gear and gives 293 mW at slow_hot, with tt unchanged at 305 mW
+(`signoff sim signoff/blodrive.toml power --corner
+tt,slow_cold,slow_hot,fast_cold` in a scratch copy).
