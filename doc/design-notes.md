@@ -895,8 +895,8 @@ the strap, so the strap's doubling on Metal5 to TopMetal2 is unchanged.
 
 With the replica's copy units in place, the `power` bench stopped at
 slow_hot with "timestep too small" at 15.8 ns, while VCC and IREF ramped
-together over 20 ns (`make corners`). The trapezoidal rule could not follow
-the replica's branches as they turned on. The bench now integrates with
-gear and gives 293 mW at slow_hot, with tt unchanged at 305 mW
+together over 20 ns (`make corners`). The run before the copies were split
+had converged there, and the cause was not traced further. The bench now
+integrates with gear and gives 293 mW at slow_hot, with tt unchanged at 305 mW
 (`signoff sim signoff/blodrive.toml power --corner
 tt,slow_cold,slow_hot,fast_cold` in a scratch copy).
