@@ -298,49 +298,86 @@ unchanged because their bases and OT hold still). At VOFS 1.8 V (about
 -0.52 V of offset) the P side is heavy, so the table gives the P cascode and
 the conducting offset device QOA.
 
-| Corner | Output CM | CP | OT | P cascode, DC / trough | Pair, DC / trough | QOA | Offset tail |
-|---|---|---|---|---|---|---|---|
-| tt | 2.197 V | 1.318 V | 0.496 V | 0.617 / 0.367 V | 0.671 / 0.626 V | 0.732 V | 0.471 V |
-| slow_cold | 1.930 V | 1.020 V | 0.514 V | 0.656 / 0.406 V | 0.643 / 0.598 V | 0.413 V | 0.488 V |
-| slow_hot | 1.889 V | 1.008 V | 0.537 V | 0.618 / 0.368 V | 0.429 / 0.384 V | 0.377 V | 0.511 V |
-| fast_cold | 2.501 V | 1.588 V | 0.467 V | 0.656 / 0.406 V | 0.804 / 0.759 V | 1.036 V | 0.445 V |
+| Corner | Output CM | VCB | CP | OT | P cascode, DC / trough | Pair, DC / trough | QOA | Offset tail |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.196 V | 2.210 V | 1.327 V | 0.496 V | 0.606 / 0.356 V | 0.677 / 0.632 V | 0.741 V | 0.472 V |
+| slow_cold | 1.930 V | 1.940 V | 1.023 V | 0.515 V | 0.653 / 0.403 V | 0.642 / 0.597 V | 0.415 V | 0.488 V |
+| slow_hot | 1.884 V | 1.896 V | 1.041 V | 0.538 V | 0.581 / 0.331 V | 0.458 / 0.413 V | 0.409 V | 0.512 V |
+| fast_cold | 2.496 V | 2.512 V | 1.624 V | 0.468 V | 0.614 / 0.364 V | 0.837 / 0.792 V | 1.072 V | 0.445 V |
 
 At VOFS 0.6 V (about +0.22 V) the N side is heavy, and the offset tail has
 its lowest Vce.
 
-| Corner | Output CM | CN | OT | N cascode, DC / trough | Pair, DC / trough | QOB | Offset tail |
-|---|---|---|---|---|---|---|---|
-| tt | 2.204 V | 1.333 V | 0.346 V | 0.760 / 0.510 V | 0.686 / 0.641 V | 0.922 V | 0.322 V |
-| slow_cold | 1.937 V | 1.034 V | 0.372 V | 0.776 / 0.526 V | 0.656 / 0.611 V | 0.590 V | 0.346 V |
-| slow_hot | 1.896 V | 1.031 V | 0.388 V | 0.779 / 0.529 V | 0.451 / 0.406 V | 0.578 V | 0.361 V |
-| fast_cold | 2.508 V | 1.599 V | 0.313 V | 0.784 / 0.534 V | 0.815 / 0.770 V | 1.223 V | 0.291 V |
+| Corner | Output CM | VCB | CN | OT | N cascode, DC / trough | Pair, DC / trough | QOB | Offset tail |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.203 V | 2.211 V | 1.341 V | 0.347 V | 0.750 / 0.500 V | 0.691 / 0.646 V | 0.929 V | 0.322 V |
+| slow_cold | 1.937 V | 1.941 V | 1.035 V | 0.372 V | 0.774 / 0.524 V | 0.654 / 0.609 V | 0.591 V | 0.346 V |
+| slow_hot | 1.892 V | 1.898 V | 1.060 V | 0.388 V | 0.745 / 0.495 V | 0.477 / 0.432 V | 0.607 V | 0.362 V |
+| fast_cold | 2.503 V | 2.512 V | 1.634 V | 0.314 V | 0.743 / 0.493 V | 0.848 / 0.803 V | 1.257 V | 0.291 V |
 
-At VOFS 1.2 V the P cascode has 0.770 V (tt), 0.820 V (slow_cold), 0.760 V
-(slow_hot) and 0.806 V (fast_cold) of DC Vce, and the pair as above. The
-trough estimates agree with the transient `vce` bench of section 4 to
-within about 0.03 V. The bleed lifts the output common mode, and the replica of the
-back-termination on VCB holds the output common mode less CP between 0.86 V
-and 0.91 V at the four corners, so the rest of the room goes to the pair and
-the offset device under CP.
+The trough estimates agree with the transient `vce` bench of section 4 to
+within about 0.03 V.
+
+VCB comes from a replica of a third of one output (section 11), so the
+output common mode less VCB is a designed constant. It must stay within
+plus or minus 20 mV at the four corners and the six crossings of section 7,
+at both control ends. Its constant was set where the cascode and the pair
+limit together at the crossing with fast HBTs, slow passives and 85 C, to
+give the lowest signal-path Vce over the corners and crossings its largest
+value (design notes section 32). The `headroom` bench prints it as
+`cm_less_vcb_v` on the schematic, and the `vce` bench prints it at both
+control ends on the extracted core at 0 C and 85 C. The next table gives it
+in mV on the schematic at VOFS 0.6 V, 1.2 V and 1.8 V (`make corners`).
+
+| Corner | VOFS 0.6 / 1.2 / 1.8 V |
+|---|---|
+| tt | -7.5 / -10.6 / -14.4 |
+| slow_cold | -4.3 / -7.5 / -10.8 |
+| slow_hot | -5.9 / -8.9 / -11.7 |
+| fast_cold | -9.0 / -12.0 / -16.3 |
+
+The next table gives it on the extracted core at VOFS 0.6 V and 1.8 V, over
+0 C and 85 C, in mV (the `vce` bench of `make corners` and `make crossed`).
+A cold and a hot corner of one process and supply share a row's values.
+
+| Corner or crossing | VOFS 0.6 V | VOFS 1.8 V |
+|---|---|---|
+| tt | -9.3 to -6.7 | -16.1 to -13.6 |
+| slow_cold | -5.9 to -4.3 | -11.7 to -10.8 |
+| slow_hot | -5.9 to -4.3 | -11.7 to -10.8 |
+| fast_cold | -12.0 to -9.0 | -19.5 to -16.3 |
+| fast_slowpass_cold | -10.4 to -6.6 | -18.9 to -15.1 |
+| fast_slowpass_hot | -10.4 to -6.6 | -18.9 to -15.1 |
+| slow_fastpass_cold | -6.7 to -5.9 | -11.8 to -11.4 |
+| slow_fastpass_hot | -6.7 to -5.9 | -11.8 to -11.4 |
+| fast_hot_lowvdd | -9.3 to -6.4 | -16.8 to -13.7 |
+| slow_cold_highvdd | -8.0 to -6.6 | -13.8 to -13.0 |
+
+It falls by about 7 mV from VOFS 0.6 V to 1.8 V at every corner, because
+the offset tail's current rises with its Vce while the copy's cascode
+follows OB. The copy sinks are drawn as nine separate units, so VCB's own
+mismatch sigma is about 22 mV by hand (design notes section 37), and the
+output common mode less VCB of a mismatch sample moves by as much. No run
+gives that sigma alone. The offset rows, which it moves, are met over 8 and
+60 samples (section 5).
 
 Every current source is compared with its design current in the next table,
-from the same bench at VOFS 0.6 V, 1.2 V and 1.8 V. Only the offset tail
-moves with VOFS, and its lowest Vce is at VOFS 0.6 V. The ratio is the
-collector current over 0.5 mA per Nx (0.1 mA for the IBUF sink).
+from the `headroom` bench of `make corners` at VOFS 0.6 V, 1.2 V and 1.8 V.
+Only the offset tail moves with VOFS, and its lowest Vce is at VOFS 0.6 V.
+The ratio is the collector current over 0.5 mA per Nx.
 
-| Source | Lowest Vce | Ratio to design | Current at lowest Vce over idle |
-|---|---|---|---|
-| Output tails | 0.35 V (slow_cold) | 0.987 to 1.013 | 1.000 |
-| Follower sources | 0.47 V (slow_cold) | 0.995 to 1.014 | 1.000 |
-| Offset tail | 0.29 V (fast_cold) | 0.948 to 1.005 | 0.995 |
-| VCB replica sinks | 0.41 V (slow_hot) | 0.989 to 1.034 | 1.000 |
-| Reference units | 0.40 V (slow_hot) | 0.959 to 0.961 | 1.000 |
+| Source | Lowest Vce | Ratio to design |
+|---|---|---|
+| Output tails | 0.35 V (slow_cold) | 0.987 to 1.013 |
+| Follower sources | 0.44 V (slow_cold) | 0.993 to 1.012 |
+| Offset tail | 0.29 V (fast_cold) | 0.948 to 1.011 |
+| VCB replica, pair copy | 0.37 V (slow_cold) | 0.989 to 1.018 |
+| VCB replica, offset copy | 0.36 V (fast_cold) | 0.958 to 1.009 |
+| Reference units | 0.40 V (slow_hot) | 0.959 to 0.961 |
 
 The reference units carry 0.96 mA because the 50 kohm hold resistor on REF
 takes 4 % of IREF. Their emitter resistors are 54 ohm against the sources'
-50 ohm per Nx, so every source on VBN still runs at its design current. The
-offset tail runs 5 % low at fast_cold, where its Vce is lowest, and that
-costs only reach at the -0.4 V end, where fast_cold is fully steered.
+50 ohm per Nx, so every source on VBN still runs at its design current.
 
 ## 7 Crossed corners
 
@@ -362,29 +399,25 @@ are the worst of eight samples.
 | slow_cold_highvdd | ss, wcs, wcs | 3.465 V, 0 C |
 
 The figures at each crossing are given below. Every row of the lane holds
-except the lowest signal-path Vce with fast HBTs and slow passives at 85 C.
-The rows of a single corner (gain_typ, power, pam4_typ) mean nothing at a
-crossing and are left out.
+at every crossing. The rows of a single corner (gain_typ, power, pam4_typ)
+mean nothing at a crossing and are left out. The model's RLM (stretch) falls
+to 0.945 at slow_fastpass_cold, as on the last landing (0.947).
 
-| Crossing | Sdd21 | Bandwidth | Sdd11 | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Offset, highest / lowest | Sdd21 change | Vce highest / lowest signal-path | Eye | Buffer / mirror margin | CM overshoot |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fast_slowpass_cold | 14.69 dB | 27.8 GHz | -13.0 dB | 1.48 / 1.47 / 1.44 Vppd | +0.268 / -0.518 V | 0.003 dB | 1.30 / 0.241 V, missed | 0.97 | 57.2 / 75.2 deg | 1.3 % |
-| fast_slowpass_hot | 14.04 dB | 25.0 GHz | -12.6 dB | 1.46 / 1.46 / 1.39 Vppd | +0.162 / -0.530 V | 0.004 dB | 1.30 / 0.241 V, missed | 0.97 | 58.1 / 81.2 deg | 0.9 % |
-| slow_fastpass_cold | 11.86 dB | 25.0 GHz | -13.0 dB | 1.25 / 1.24 / 1.18 Vppd | +0.209 / -0.444 V | 0.006 dB | 1.34 / 0.473 V | 0.97 | 53.9 / 80.3 deg | 2.7 % |
-| slow_fastpass_hot | 11.28 dB | 22.8 GHz | -12.6 dB | 1.22 / 1.22 / 1.18 Vppd | +0.129 / -0.450 V | 0.007 dB | 1.34 / 0.473 V | 0.98 | 54.9 / 84.6 deg | 2.3 % |
-| fast_hot_lowvdd | 12.58 dB | 26.7 GHz | -13.7 dB | 1.23 / 1.23 / 1.19 Vppd | +0.134 / -0.480 V | 0.008 dB | 1.33 / 0.335 V | 0.96 | 53.7 / 80.4 deg | 3.3 % |
-| slow_cold_highvdd | 13.27 dB | 23.2 GHz | -12.0 dB | 1.47 / 1.47 / 1.45 Vppd | +0.241 / -0.475 V | 0.003 dB | 1.32 / 0.360 V | 0.95 | 58.4 / 81.6 deg | 0.3 % |
+| Crossing | Sdd21 | Bandwidth | Sdd11 | P1dB at VOFS 1.2 / 0.6 / 1.8 V | Offset, highest / lowest | Sdd21 change | Vce highest / lowest signal-path | Eye | Buffer / mirror margin | CM overshoot | Group delay, step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_slowpass_cold | 13.82 dB | 32.8 GHz | -13.6 dB | 1.51 / 1.51 / 1.46 Vppd | +0.269 / -0.541 V | 0.003 dB | 1.31 / 0.300 V | 0.96 | 57.8 / 74.6 deg | 1.9 % | 3.36 ps |
+| fast_slowpass_hot | 13.25 dB | 27.8 GHz | -13.2 dB | 1.50 / 1.50 / 1.45 Vppd | +0.165 / -0.560 V | 0.003 dB | 1.31 / 0.300 V | 0.97 | 58.9 / 80.7 deg | 1.5 % | 0.60 ps |
+| slow_fastpass_cold | 11.90 dB | 25.8 GHz | -13.7 dB | 1.25 / 1.24 / 1.18 Vppd | +0.212 / -0.467 V | 0.005 dB | 1.35 / 0.383 V | 0.97 | 54.5 / 79.3 deg | 3.4 % | 6.22 ps |
+| slow_fastpass_hot | 11.29 dB | 22.7 GHz | -13.2 dB | 1.22 / 1.22 / 1.17 Vppd | +0.135 / -0.477 V | 0.005 dB | 1.35 / 0.383 V | 0.98 | 55.7 / 83.6 deg | 3.0 % | 3.75 ps |
+| fast_hot_lowvdd | 12.02 dB | 28.0 GHz | -14.4 dB | 1.26 / 1.25 / 1.20 Vppd | +0.138 / -0.512 V | 0.005 dB | 1.35 / 0.325 V | 0.96 | 54.5 / 79.6 deg | 4.1 % | 4.35 ps |
+| slow_cold_highvdd | 13.08 dB | 25.8 GHz | -12.6 dB | 1.48 / 1.47 / 1.44 Vppd | +0.242 / -0.495 V | 0.002 dB | 1.32 / 0.363 V | 0.98 | 59.0 / 81.1 deg | 0.9 % | 2.92 ps |
 
-With fast HBTs, slow passives, 3.465 V and 85 C the P cascode keeps 0.241 V
-at the 1.0 Vppd trough at VOFS 1.8 V, where the offset pair is fully steered
-(-0.53 V). The fast HBTs have the lowest Vbe, so the replica leaves the
-cascode the smallest share of the room, and the slow passives add 10 % to
-every drop. P1dB at that end is still 1.39 Vppd, and the Sdd21 change over
-the offset range is 0.004 dB, against the 0.41 dB that the last landing lost
-there. Three attempts are recorded in design notes section 26, and the case
-is listed in `signoff/pending`. The model's RLM (stretch) falls to 0.947 at
-slow_fastpass_cold. The power-up bench settled at every crossing with no
-open base.
+With fast HBTs, slow passives, 3.465 V and 85 C the pair and the P cascode
+meet at the 1.0 Vppd trough at VOFS 1.8 V, where the offset pair is fully
+steered, with 0.300 V for the lowest of them. The split of the room between
+them is the replica's designed constant, and seven level-shift diodes a side
+lift the pair (design notes section 32). The power-up bench settled at every
+crossing with no open base.
 
 ## 8 Power-up
 

@@ -462,7 +462,13 @@ the schematic.
 The Nx=1 diodes cost 1.4 GHz through their base resistance, so the lane
 takes seven Nx=2 diodes a side, which lower the pair's emitter by about
 9 mV, and sets XRVCB 20 nm short of a third, where the pair and the cascode
-meet. @CROSSING@
+meet. On the final design, with the copy units of section 37, `make crossed`
+gives 0.300 V there (the pair, `vce_min_signal` at 85 C on the extracted
+core), and the output common mode less VCB runs from -19.5 mV (fast_cold,
+85 C, VOFS 1.8 V) to -4.3 mV over the corners and crossings. Both sit at
+their limits, because the one constant trades them: a VCB higher by 1 mV
+gives the pair about 0.4 mV at the crossing and takes 1 mV from the
+window. The crossing is outside the locked corners and has no margin left.
 
 ## 33 Group delay past 7.5 ps at tt and fast_cold
 
