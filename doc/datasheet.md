@@ -527,18 +527,24 @@ gives the transistors' RLM and eye ratio.
 
 | Corner | RLM at VOFS 0.6 / 1.2 / 1.8 V | Eye ratio at VOFS 0.6 / 1.2 / 1.8 V |
 |---|---|---|
-| tt | 0.960 / 0.966 / 0.955 | 0.971 / 0.975 / 0.964 |
-| slow_cold | 0.969 / 0.972 / 0.969 | 0.930 / 0.929 / 0.931 |
-| slow_hot | 0.965 / 0.966 / 0.956 | 0.893 / 0.886 / 0.886 |
-| fast_cold | 0.947 / 0.958 / 0.920 | 0.955 / 0.962 / 0.933 |
+| tt | 0.953 / 0.961 / 0.932 | 0.959 / 0.966 / 0.940 |
+| slow_cold | 0.968 / 0.972 / 0.967 | 0.957 / 0.958 / 0.964 |
+| slow_hot | 0.963 / 0.965 / 0.951 | 0.910 / 0.908 / 0.904 |
+| fast_cold | 0.937 / 0.947 / 0.894 | 0.941 / 0.951 / 0.904 |
 
-At slow_hot and VOFS 1.8 V the last landing gave an RLM of 0.81 on
-transistors, because its P cascode saturated there. The lowest figure is now
-0.920 at fast_cold and VOFS 1.8 V, where the light side's cascode carries
-10.4 mA of DC (headroom bench, schematic) and so runs down to about 0.4 mA
-at the crest of a 10 mA swing. The model does not see the
-offset's effect on compression (review R41), so its RLM at VOFS 1.2 V
-(0.951 at fast_cold) is the only figure it gives.
+The lowest figure is 0.894 at fast_cold and VOFS 1.8 V, against 0.920 on
+the last landing. There the light side's cascode carries 10.4 mA of DC
+(`headroom` bench of `make corners`, schematic) and runs down to a few mA
+at the crest of the swing. On the schematic at
+that point the replica alone gave 0.943, the larger pair, the denser
+followers, the seven level-shift diodes and the 6.0 ohm R_EE 0.930, and the
+final split of the replica 0.925 (`signoff sim sweeps/rlm.toml prbs
+--schematic --corner fast_cold --at vofs=1.8`). The extraction then takes
+0.031 where it took 0.022 from the replica alone. Which part of the new
+input stage and pair costs the most was not traced further (design notes
+section 39). The model does not see the offset's effect on compression
+(review R41), so its RLM at VOFS 1.2 V (0.955 at fast_cold) is the only
+figure it gives.
 
 The eye and RLM come from 8191 symbols of PRBS13Q (IEEE 802.3 clause
 120.5.11.2.1, the register started from all ones) at 28 GBaud on the model,

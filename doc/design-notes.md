@@ -906,3 +906,25 @@ had converged there, and the cause was not traced further. The bench now
 integrates with gear and gives 293 mW at slow_hot, with tt unchanged at 305 mW
 (`signoff sim signoff/blodrive.toml power --corner
 tt,slow_cold,slow_hot,fast_cold` in a scratch copy).
+
+## 39 Transistor RLM at fast_cold and VOFS 1.8 V
+
+The 512-symbol PRBS13Q record on the transistors (`make rlm`, extracted
+core) gives 0.894 at fast_cold and VOFS 1.8 V, against 0.920 on the last
+landing, and 0.932 at tt against 0.955 at the same end. The model's RLM,
+which the stretch row reads, is 0.955 at fast_cold. Single records at that
+point (`signoff sim sweeps/rlm.toml prbs --corner fast_cold --at vofs=1.8`)
+were run on each stage of the work.
+
+| Design | Schematic core | Extracted core |
+|---|---|---|
+| replica of section 31 alone | 0.943 | 0.921 |
+| with the pair and followers of section 34, seven diodes and R_EE 6.0 ohm | 0.930 | not run |
+| final, with the split of section 32 | 0.925 | 0.894 |
+
+The new pair and input stage take about 0.013, the split about 0.005, and
+the extraction 0.031 against 0.022 before. Which part of the pair, the
+followers or the diodes costs the most, and why the extraction costs more
+now, was not traced. The loss is listed here and in datasheet section 9.
+It trades against the group delay of section 34, which the same changes
+brought from 12.40 ps to 7.31 ps at fast_cold.
