@@ -922,6 +922,8 @@ were run on each stage of the work.
 | with the pair and followers of section 34, seven diodes and R_EE 6.0 ohm | 0.930 | not run |
 | final, with the split of section 32 | 0.925 | 0.894 |
 
+The schematic figure of the last line was run before the copy units of
+section 37, which left the extracted figure at 0.894 (both `make rlm` runs).
 The new pair and input stage take about 0.013, the split about 0.005, and
 the extraction 0.031 against 0.022 before. Which part of the pair, the
 followers or the diodes costs the most, and why the extraction costs more
