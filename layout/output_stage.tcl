@@ -65,8 +65,8 @@ proc output_tap {cell x y name} {
 #     device stacks                EP 0.065, EN 0.066 ohm
 #     straps and bridges           EP 0.060, EN 0.047 ohm
 #     R_EE ends                    EP 0.041, EN 0.071 ohm
-#   R_EE                           36.6 um wide, 5.48 ohm, 5.83 ohm with
-#                                  the wiring
+#   R_EE                           33.4 um wide, 6.0 ohm, 6.35 ohm with
+#                                  the wiring (solved at 36.6 um)
 #   BP and BN route length         within 5 % on every layer, limit 10 %
 #   EP and EN route length         Metal1 to Metal4 within 5 %, Metal5 EN
 #                                  17 % longer, TopMetal1 EP 19 % and
@@ -91,7 +91,7 @@ proc output_tap {cell x y name} {
 # The EN end of R_EE costs more than the EP end because its stack reaches
 # only 4.6 um below the strip before the upper base line. The wiring adds
 # 0.02 ohm to the 0.33 ohm that the schematic leaves for it (about 0.02 dB
-# of gain), so R_EE keeps its width.
+# of gain). R_EE was narrowed to 33.4 um after this solve (not redone).
 #
 # Route length is half the perimeter of each net's merged metal, layer by
 # layer. EP crosses the EN plate on TopMetal2 at the axis and EN reaches
