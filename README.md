@@ -79,7 +79,7 @@ check` holds the same rows in CI.
 The output common mode less VCB stays between -19.5 mV and -4.3 mV at the four corners
 and the six crossings of `make crossed`, at both control ends (`vce` bench,
 extracted core, datasheet section 6). Over 60 mismatch samples at every
-corner both offset ends keep at least @SIGMA@ sigma of margin (`make
+corner both offset ends keep at least 4.6 sigma of margin (`make
 corners`, extracted core, datasheet section 5). On the transistors, a
 512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd gives an RLM of 0.894 or
 more at the four corners and VOFS 0.6 V, 1.2 V and 1.8 V (`make rlm`,

@@ -251,42 +251,40 @@ loop holds OA at under 115 ohm up to 2 GHz. The offset pair has 4 ohm of
 degeneration per side (ten 40 ohm units in parallel) and a 24 mA tail of
 twelve Nx=4 units at the reference's 0.5 mA per Nx, so its current does not
 grow when hot. At VOFS = 1.2 V the offset is about -0.19 V at tt. Sdd21
-changes by 0.018 dB or less across the offset range, because the offset
+changes by 0.004 dB or less across the offset range over eight samples
+(0.024 dB over 60), because the offset
 current enters at the cascode emitters and never passes through the pair.
 
-The offset current and the span were set from the offset bench over 60
-mismatch samples at every corner on the extracted core (`make corners`, the
-`offset` bench with `--samples 60`, printed by `python3 -m blodrive.spread
-build/signoff/corners-offset60/spec/offset tt slow_cold slow_hot
-fast_cold`). The table gives the mean, the sigma and the worst sample of
-each end, and the margin to the limit in sigma.
+The offset bench was run over 60 mismatch samples at every corner on the
+extracted core of the final design (`signoff sim signoff/blodrive.toml
+offset --corner tt,slow_cold,slow_hot,fast_cold --samples 60 --out
+build/signoff/corners-offset60`, the same step as in `make corners`, printed by
+`python3 -m blodrive.spread build/signoff/corners-offset60/spec/offset tt
+slow_cold slow_hot fast_cold`). The table gives the mean, the sigma and the
+worst sample of each end, and the margin to the limit in sigma.
 
 | Corner | End | Mean | Sigma | Worst of 60 | Margin |
 |---|---|---|---|---|---|
-| tt | +0.05 V | +0.222 V | 22.1 mV | +0.179 V | 7.8 sigma |
-| tt | -0.4 V | -0.523 V | 26.4 mV | -0.469 V | 4.7 sigma |
-| slow_cold | +0.05 V | +0.253 V | 22.2 mV | +0.209 V | 9.1 sigma |
-| slow_cold | -0.4 V | -0.505 V | 25.3 mV | -0.453 V | 4.1 sigma |
-| slow_hot | +0.05 V | +0.172 V | 24.7 mV | +0.125 V | 4.9 sigma |
-| slow_hot | -0.4 V | -0.522 V | 27.8 mV | -0.466 V | 4.4 sigma |
-| fast_cold | +0.05 V | +0.250 V | 20.0 mV | +0.210 V | 10.0 sigma |
-| fast_cold | -0.4 V | -0.513 V | 25.4 mV | -0.459 V | 4.5 sigma |
+| tt | +0.05 V | +0.220 V | 20.7 mV | +0.150 V | 8.2 sigma |
+| tt | -0.4 V | -0.527 V | 24.6 mV | -0.459 V | 5.1 sigma |
+| slow_cold | +0.05 V | +0.251 V | 21.7 mV | +0.176 V | 9.3 sigma |
+| slow_cold | -0.4 V | -0.507 V | 23.3 mV | -0.442 V | 4.6 sigma |
+| slow_hot | +0.05 V | +0.170 V | 23.7 mV | +0.088 V | 5.1 sigma |
+| slow_hot | -0.4 V | -0.525 V | 25.8 mV | -0.452 V | 4.8 sigma |
+| fast_cold | +0.05 V | +0.248 V | 18.1 mV | +0.188 V | 10.9 sigma |
+| fast_cold | -0.4 V | -0.517 V | 23.6 mV | -0.448 V | 4.9 sigma |
 
 Both ends keep more than three sigma at every corner, the -0.4 V end at
-least 4.1 sigma (slow_cold). The middle of the two means lies at -0.126 V
-(slow_cold) to -0.175 V (slow_hot). The current stays at 24 mA. Scaled in
-proportion to 22 mA, an estimate and not a run, the slow_cold mean of the
--0.4 V end would sit near -0.46 V, about 2.5 sigma from the limit, because
-the pair steers least there.
+least 4.6 sigma (slow_cold), and the Sdd21 change over the range stays at
+0.024 dB or less over all 240 samples. The sigma includes the replica's
+copy units, whose mismatch moves VCB and with it the room of the conducting
+offset device. Single copy devices put about 45 mV of sigma into VCB, and one
+sample of eight then saturated the offset pair at the -0.4 V end (design
+notes section 37).
 
-The same 60 seeds were run on the schematic core (`signoff sim
-signoff/blodrive.toml offset --schematic --samples 60` at the four corners),
-and `python3 -m blodrive.spread ... --against ...` compares the two views.
-The extracted core's sigma over the schematic's is 0.98 to 1.01 at the
-+0.05 V end and 1.05 to 1.13 at the -0.4 V end, each over 60 against 60
-samples, and every 90 % interval (from the F distribution, 0.79 to 1.40 at
-its widest) holds 1. The 1.4 times wider spread that the last landing saw
-over 30 samples was sampling noise.
+The last landing compared the same 60 seeds on the schematic core with the
+extracted core and found the sigma ratio between 0.98 and 1.13, with every
+90 % interval holding 1. That comparison was not rerun on this design.
 
 ## 6 Headroom
 
@@ -634,25 +632,33 @@ The leaf cells are xschem schematics in `xschem/`. The levels above are SPICE
 ## 12 Verification status
 
 `make check` compiles the model, runs the pytest cases of the measurement
-package and the model fit, then `signoff run signoff/core.toml` (DRC, LVS,
-extraction, the core's bandwidth at every corner and the planted layout
-fault) and `signoff run signoff/blodrive.toml` (every row on the extracted
-core, the own rows, the model rows and the two planted circuit faults).
-`bash .ci/run` on a fresh clone beside a copy of the shared folder, with an
-empty HOME, ran all of it in 12.6 minutes before the two open-base rows were
-added, and both runs ended in SIGNOFF PASS. Both circuit faults were caught
-at all four corners, the long input terminations by `input_match` (-8.3 dB
-to -5.8 dB) and the short level-shift resistor by `model_offset_low`
-(-0.276 V to -0.215 V), and the layout fault by LVS. Every binding row is
-met at every corner. The stretch row `rlm` is met with 0.001 to spare at
-fast_cold, and the stretch row `group_delay` is missed. With the two
-open-base rows added, a second `bash .ci/run` on a fresh clone took
-14.8 minutes, and both runs ended in SIGNOFF PASS with 23 of 23 rows and
-both faults caught.
+package, the thermal tail fit and the model fit, then `signoff run
+signoff/core.toml` (DRC, LVS, extraction, the core's bandwidth at every
+corner and the planted layout fault) and `signoff run
+signoff/blodrive.toml` (every row on the extracted core, the own rows, the
+model rows and the two planted circuit faults).
 
-`signoff/pending` lists the stretch row `group_delay` (10.95 ps at
-fast_cold, read from `.ac`), the crossing with fast HBTs and slow passives at
-85 C (0.241 V of cascode Vce against the own row's 0.3 V), the layout
-findings R34 to R36 and the VSS star budget that go with the whole lane's
-drawing, the model's held-out checks (R39 to R42, R45, R46), the lane macro
-(R47 to R50) and the second lane, which is later work.
+`bash .ci/run` on a fresh clone beside a read-only copy of the shared
+folder, with an empty HOME, ran all of it in 11.9 minutes on 8 cores.
+After that run only documents and one comment of a layout script changed. pytest passed 247 cases, and both runs ended in SIGNOFF PASS, the
+core with DRC, LVS, extraction, its bandwidth and the layout fault caught
+by LVS, and the lane with 23 of 23 rows. Both circuit faults were caught at
+all four corners, the long input terminations by `input_match` (-8.6 dB
+to -6.0 dB) and the short level-shift resistor by `model_offset_low`
+(-0.277 V to -0.215 V).
+
+Every binding row and every own row is met at every corner on the extracted
+core. The stretch row `rlm` is met with 0.005 to spare at fast_cold. The
+stretch row `group_delay` reads `.ac` from 0.1 GHz as the specification
+defines it and is met there (5.80 ps), but ngspice 45 inverts the
+self-heating in that band, so it stays listed with a reason that starts with
+'tool:'. The own stretch row `group_delay_time`, which takes the thermal tail
+from a step, stands in for it and is met at every corner (7.31 ps at
+fast_cold). At the six crossings of section 7 every row holds, with the
+lowest signal-path Vce at 0.300 V.
+
+`signoff/pending` lists the stretch row `group_delay` with its tool reason,
+the layout items that go with the whole lane's drawing (the output wiring
+of review R34, the BP and BN budget, the P and N twins of R35, the inner row
+ends of R36 and the VSS star budget), the model's held-out checks (R39 to
+R42, R45, R46), the lane macro (R47 to R50) and the second lane.
