@@ -76,14 +76,17 @@ check` holds the same rows in CI.
 | group_delay (stretch) | at most 7.5 ps | 5.80 ps (fast_cold), read from `.ac`, which inverts the self-heating | `make corners`, extracted core |
 | group_delay_time (own, stretch), thermal tail from a step | at most 7.5 ps | 7.31 ps (fast_cold) | `thermal_delay` bench of `make corners`, extracted core |
 
-The output common mode less VCB stays between -19.5 mV and -4.3 mV at the four corners
-and the six crossings of `make crossed`, at both control ends (`vce` bench,
-extracted core, datasheet section 6). Over 60 mismatch samples at every
+The output common mode less VCB stays between -19.5 mV and -4.3 mV at the
+four corners and the six crossings of `make crossed`, at both control ends
+(`vce` bench, extracted core, datasheet section 6), and every signal-path
+npn13G2 keeps 0.300 V or more at the crossings (`make crossed`, extracted
+core, datasheet section 7). Over 60 mismatch samples at every
 corner both offset ends keep at least 4.6 sigma of margin (`make
 corners`, extracted core, datasheet section 5). On the transistors, a
 512-symbol PRBS13Q record at 28 GBaud and 0.8 Vppd gives an RLM of 0.894 or
 more at the four corners and VOFS 0.6 V, 1.2 V and 1.8 V (`make rlm`,
-extracted core, datasheet section 9). The core is 280 um by 244.5 um. DRC,
+extracted core, datasheet section 9), against 0.920 on the last landing
+(design notes section 39). The core is 280 um by 244.5 um. DRC,
 LVS and the planted layout fault are judged by `signoff run
 signoff/core.toml`, and the two planted circuit faults by `signoff run
 signoff/blodrive.toml`, both in `make check`. Open items, each with its
