@@ -638,9 +638,11 @@ corner and the planted layout fault) and `signoff run
 signoff/blodrive.toml` (every row on the extracted core, the own rows, the
 model rows and the two planted circuit faults).
 
-`bash .ci/run` on a fresh clone beside a read-only copy of the shared
-folder, with an empty HOME, ran all of it in 11.9 minutes on 8 cores.
-After that run only documents and one comment of a layout script changed. pytest passed 247 cases, and both runs ended in SIGNOFF PASS, the
+`bash .ci/run` on a fresh clone of the final design beside a read-only
+copy of the shared folder, with an empty HOME, ran all of it in 8.2
+minutes on 8 cores (11.9 minutes on an earlier commit, while other runs
+shared the machine). After that run only the wording of this section and of
+one pending row changed. pytest passed 247 cases, and both runs ended in SIGNOFF PASS, the
 core with DRC, LVS, extraction, its bandwidth and the layout fault caught
 by LVS, and the lane with 23 of 23 rows. Both circuit faults were caught at
 all four corners, the long input terminations by `input_match` (-8.6 dB
