@@ -8,7 +8,7 @@ import numpy as np
 
 from blodrive import measure, thermal
 from blodrive.readers import DataError, read_raw, read_text, read_wrdata, vector
-from model.bench import BenchError, environment, simulate
+from model.bench import BenchError, environment, run_set
 
 ROOT     = Path(__file__).resolve().parent.parent
 DECKS    = ROOT / "benches" / "thermal_delay"
@@ -35,29 +35,14 @@ OP_TOLERANCE     = 5e-3
 # The step's record before its edge sits within this of the operating point,
 # about 1 % of its thermal tail, or the transient did not start from it.
 REST_TOLERANCE   = 10e-6
-SUPPLY_TOLERANCE = 1e-6
 
 
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
-def write_deck(folder, name, includes, vdd, corner):
-    """Includes in order, the body, then the corner's supply as the last .param."""
-    body = read_text(DECKS / f"{name}.sp")
-    lines = [f"blodrive lane at {corner}, thermal delay {name}"]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [body.rstrip(), f".param vdd={vdd!r}", ".end", ""]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
-
-
 def run(folder, name, includes, vdd, corner):
-    supply = simulate(write_deck(folder, name, includes, vdd, corner))
-    if abs(supply - vdd) > SUPPLY_TOLERANCE:
-        raise BenchError(f"{folder / name}.sp ran at {supply} V, not at the corner's {vdd} V")
-    return supply
+    return run_set(folder, (name,), f"blodrive lane at {corner}, thermal delay", includes, vdd, DECKS)
 
 
 def node_voltages(path):

@@ -133,6 +133,26 @@ proc bias_rppd_top_at {name x top instance} {
     return $y
 }
 
+# rppd of this leaf placed at {x y} with its bottom strip stacked to metal
+# `to`. Returns {w l}.
+proc bias_rppd {instance x y to} {
+    set name [dev bias_mirror $instance]
+    place $name $x $y $instance
+    rppd_bottom $x $y [rppd_width $name] $to
+    return [list [rppd_width $name] [rppd_length $name]]
+}
+
+# rppd of this leaf fed from the VCC rail: its bottom strip stacked to
+# Metal5 and a Metal5 riser down to the rail, as wide as the strip unless
+# `riser` gives the riser's right edge. Returns {w l}.
+proc bias_rppd_from_vcc {instance x y {riser ""}} {
+    lassign [bias_rppd $instance $x $y 5] w l
+    if {$riser eq ""} { set riser [expr {$x + $w - 0.02}] }
+    rect metal5 [expr {$x + 0.02}] 0.5 $riser [expr {$y - 0.13}]
+    rppd_top $x $y $w $l 2
+    return [list $w $l]
+}
+
 # ---------------------------------------------------------------------------
 # Bias mirror
 # ---------------------------------------------------------------------------
@@ -324,13 +344,9 @@ proc draw_bias_mirror {} {
 
     # XRB pull-down, VBN at the bottom, foot back to the star point on
     # its own Metal3 line (1 mA on 1.6 um) so its current stays off the strap
-    set name [dev bias_mirror XRB]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xb 40.8
     set yb 31.8
-    place $name $xb $yb XRB
-    rppd_bottom $xb $yb $w 4
+    lassign [bias_rppd XRB $xb $yb 4] w l
     rect metal4 $xb $vbn_y1 [expr {$xb + $w}] [expr {$yb - 0.13}]
     rppd_top $xb $yb $w $l 3
     rect metal3 [expr {$xb + 0.02}] [expr {$yb + $l + 0.13}] [expr {$xb + $w - 0.02}] 42.6
@@ -354,13 +370,9 @@ proc draw_bias_mirror {} {
     netlabel 3 57.9 26.0 58.7 26.5 HCOL
 
     # XRZ and the CZ riser to the TopMetal1 line
-    set name [dev bias_mirror XRZ]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xz 55.8
     set yz 22.0
-    place $name $xz $yz XRZ
-    rppd_bottom $xz $yz $w 2
+    lassign [bias_rppd XRZ $xz $yz 2] w l
     rect metal2 [expr {$xz + 0.02}] $ref_y1 [expr {$xz + $w - 0.02}] [expr {$yz - 0.13}]
     rppd_top $xz $yz $w $l 4
     set cz_y1 43.0                           ;# 0.6 um over XCR's MIM edge
@@ -574,28 +586,18 @@ proc draw_bias_mirror {} {
     # XRVCB, VCB at the bottom onto the line and VCC at the top: 7.3 mA
     # on 10 um of rppd (0.73 mA/um), with a 6 um Metal5 riser from the
     # rail (12 mA) that keeps clear of BVI
-    set name [dev bias_mirror XRVCB]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xr -48.0
     set yr 8.6
-    place $name $xr $yr XRVCB
-    rppd_bottom $xr $yr $w 4
+    lassign [bias_rppd XRVCB $xr $yr 4] w l
     rect metal1 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + $w - 0.02}] [expr {$yr + $l + 0.43}]
     stack 1 5 [expr {$xr + 0.02}] [expr {$yr + $l + 0.13}] [expr {$xr + 3.0}] [expr {$yr + $l + 0.43}]
     rect metal5 [expr {$xr - 3.0}] 0.5 [expr {$xr + 3.0}] [expr {$yr + $l + 0.43}]
 
     # XRVL, the bleed copy: VCC at the bottom from a Metal5 riser, CPR at
     # the top across to XQOK's collector strap on Metal2 (0.8 mA)
-    set name [dev bias_mirror XRVL]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xl -80.0
     set yl 10.5
-    place $name $xl $yl XRVL
-    stack 1 5 [expr {$xl + 0.02}] [expr {$yl - 0.43}] [expr {$xl + $w - 0.02}] [expr {$yl - 0.13}]
-    rect metal5 [expr {$xl + 0.02}] 0.5 [expr {$xl + $w - 0.02}] [expr {$yl - 0.13}]
-    rppd_top $xl $yl $w $l 2
+    lassign [bias_rppd_from_vcc XRVL $xl $yl] w l
     lassign $span(XQOK) kx1 kx2
     rect metal2 [expr {$xl + 0.02}] [expr {$yl + $l + 0.13}] [expr {$kx1 + 1.0}] [expr {$yl + $l + 0.73}]
     rect metal2 $kx1 [expr {$yl + $l + 0.13}] [expr {$kx1 + 1.0}] [expr {$yk - 1.02}]
@@ -645,15 +647,9 @@ proc draw_bias_mirror {} {
     }
 
     # XRVI: VCC at the bottom from a Metal5 riser, BVI at the top
-    set name [dev bias_mirror XRVI]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xi2 -36.0
     set yi2 10.6
-    place $name $xi2 $yi2 XRVI
-    stack 1 5 [expr {$xi2 + 0.02}] [expr {$yi2 - 0.43}] [expr {$xi2 + $w - 0.02}] [expr {$yi2 - 0.13}]
-    rect metal5 [expr {$xi2 + 0.02}] 0.5 [expr {$xi2 + 3.0}] [expr {$yi2 - 0.13}]
-    rppd_top $xi2 $yi2 $w $l 2
+    lassign [bias_rppd_from_vcc XRVI $xi2 $yi2 [expr {$xi2 + 3.0}]] w l
 
     # BVI: XRVI's top over to XQVE's collector strap and base tab (diode)
     set top [expr {$yi2 + $l + 0.13}]
@@ -682,13 +678,9 @@ proc draw_bias_mirror {} {
     stack 2 4 [expr {$xd - 0.3}] [expr {$yk - 0.6}] [expr {$xd + 0.925}] [expr {$yk + 0.6}]
     rect metal4 [expr {$xd - 0.3}] $ylo [expr {$xd + 0.925}] [expr {$yk + 0.6}]
     lassign $tabpk px1 py1 px2 py2
-    set name [dev bias_mirror XRVD]
-    set w [rppd_width $name]
-    set l [rppd_length $name]
     set xdr -54.5
     set ydr 19.6
-    place $name $xdr $ydr XRVD
-    rppd_bottom $xdr $ydr $w 4
+    lassign [bias_rppd XRVD $xdr $ydr 4] w l
     rect metal4 $xdr $ylo $px2 $yhi
     rect metal4 $xdr $ylo [expr {$xdr + $w}] [expr {$ydr - 0.13}]
     rect metal4 $px1 $ylo $px2 $py2

@@ -51,9 +51,9 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"])
 
 
-def write_deck(folder, name, title, includes, vdd):
+def write_deck(folder, name, title, includes, vdd, decks=DECKS):
     """Includes in order, the body, then the corner's supply as the last .param."""
-    body = read_text(DECKS / f"{name}.sp")
+    body = read_text(decks / f"{name}.sp")
     lines = [title] + [f".include {Path(path).resolve()}" for path in includes]
     lines += [body.rstrip(), f".param vdd={vdd!r}", ".end", ""]
     path = folder / f"{name}.sp"
@@ -91,9 +91,10 @@ def simulate(deck):
     return read_supply(folder / f"supply_{deck.stem}.txt")
 
 
-def run_set(folder, names, title, includes, vdd):
+def run_set(folder, names, title, includes, vdd, decks=DECKS):
+    """Each deck body of names run in turn, every one at the corner's supply."""
     folder.mkdir(parents=True, exist_ok=True)
-    supplies = [simulate(write_deck(folder, name, f"{title} {name}", includes, vdd)) for name in names]
+    supplies = [simulate(write_deck(folder, name, f"{title} {name}", includes, vdd, decks)) for name in names]
     for name, supply in zip(names, supplies):
         if abs(supply - vdd) > SUPPLY_TOLERANCE:
             raise BenchError(f"{folder / name}.sp ran at {supply} V, not at the corner's {vdd} V")
