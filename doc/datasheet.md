@@ -603,6 +603,7 @@ counts, because the extraction holds capacitance only. Capacitances come from
 | EP and EN lengths | equal within 10 % | Metal1 to Metal4 within 5 %, Metal5, TopMetal1 and TopMetal2 17 % to 31 % apart, missed (listed) |
 | Tail and reference feet to the VSS pin | within 0.3 mV | strap spread 0.22 mV (T1), 0.17 mV (T2), bias star 0.26 mV with the replica's 9 mA of copies (0.09 mV before), spine 0.17 mV and 0.21 mV, so about 0.5 mV across the feet, missed by estimate (listed) |
 | VSS strap width | under 30 um | 20 um to 22 um |
+| TopMetal2 space beside a line wider than 5 um over a run of more than 50 um (the kit's TM2.bR) | at least 5 um | 5.0 um between the two tail rows' VSS straps, over 108 um each side of the spine |
 | OUTP, OUTN wiring | 25 fF | 51.4 fF each, missed (listed) |
 | BP, BN | 30 fF | 34.2 fF and 34.4 fF, missed (listed) |
 | CP, CN | none | 223.3 fF and 220.6 fF, of which the bleeds add 4.9 fF each |
