@@ -45,7 +45,11 @@ from the run `make corners`, which runs the benches of `signoff run` through
 `signoff sim`, with the core extracted and the input stage and offset buffer
 on the schematic. The model's rows come from the `model` bench of the same
 run, which fits the Verilog-A model to the same lane at each corner. `make
-check` holds the same rows in CI.
+check` holds the same rows in CI. `make corners` ran on the layout before
+row T1's TopMetal2 VSS strap was trimmed by 0.5 um for the kit's TM2.bR
+space; the extraction of the present layout differs from it by 0.01 fF or
+less on two capacitances to VSS, and `signoff run` in CI on it prints every
+row's and the core's figure as given here.
 
 | Row | Limit | Figure | Run and source |
 |---|---|---|---|
