@@ -61,14 +61,17 @@ set fp(trunk_ob)  { 125   5  129 127}
 # tail row carries its own TopMetal1 and TopMetal2 strap (under 28 um wide)
 # over the row, and core.tcl joins the straps and the bias band's star on a
 # TopMetal2 spine on the axis, with the VSS pin between the two tail rows.
-# The two TopMetal2 straps keep 5 um apart (the kit's TM2.bR): each is
-# wider than 5 um and they run side by side for 108 um each side of the
-# spine. Joined, they would make a plate over 35 um by 35 um, which the
-# kit's Slt.i_TM2 wants slit. The kit's KLayout deck runs TM2.bR but
-# reports no such space at 4.5 um, whether the straps are apart or joined
-# by the spine, so this space is kept by the drawing alone.
 set fp(vss_spine) {-10 35 10 100}
 set fp(vss_pin)   {-10 72 10 76}
+
+# The tail rows' TopMetal2 straps keep 5 um apart, the kit's TM2.bR space
+# beside a line wider than 5 um over a run of more than 50 um (108 um each
+# side of the spine). Joined, they would make a plate over 35 um by 35 um,
+# which the kit's Slt.i_TM2 wants slit. The kit's KLayout deck runs TM2.bR
+# but reports no such space at 4.5 um, whether the straps are apart or
+# joined by the spine, so these two boxes alone keep it.
+set fp(vss_tm2_t2) {-118.0 50.5 118.0 71.5}  ;# offset_stage, row T2
+set fp(vss_tm2_t1) {-119.6 76.5 119.6 98.0}  ;# output_stage, row T1
 
 # ---------------------------------------------------------------------------
 # VCC

@@ -290,7 +290,7 @@ proc draw_offset_stage {} {
     # TopVia2 over its whole area so the feet see both layers in parallel.
     # 12 mA each side; the far foot sits 0.18 mV above the spine's edge.
     rect metal6 -118 50.5 118 71.5
-    rect metal7 -118 50.5 118 71.5
+    rect metal7 {*}$fp(vss_tm2_t2)
     rect via6 -117.4 51.1 117.4 70.9
     netlabel 7 -2 50.5 2 52.5 VSS
 }

@@ -244,11 +244,9 @@ proc output_tail_row {} {
 
     # VSS strap over the row, through the reference slot and over the
     # spine: 30 mA on 22 um of TopMetal1 and 21.5 um of TopMetal2 (330 and
-    # 344 mA). The TopMetal2 strap starts at 76.5, 5 um above row T2's
-    # strap, the kit's TM2.bR space beside a line wider than 5 um over a
-    # run of more than 50 um (108 um on each side of the spine here).
+    # 344 mA); the TopMetal2 box is the floorplan's, 5 um above row T2's.
     rect metal6 -119.6 76.0 119.6 98.0
-    rect metal7 -119.6 76.5 119.6 98.0
+    rect metal7 {*}$fp(vss_tm2_t1)
     rect via6 -119.1 90.0 119.1 97.5
     netlabel 7 -2.0 90.0 2.0 97.0 VSS
 }

@@ -930,3 +930,16 @@ followers or the diodes costs the most, and why the extraction costs more
 now, was not traced. The loss is listed here and in datasheet section 9.
 It trades against the group delay of section 34, which the same changes
 brought from 12.40 ps to 7.31 ps at fast_cold.
+
+## 40 TopMetal2 straps of the two tail rows 4.5 um apart
+
+The tail rows' VSS straps on TopMetal2, 21 um and 22 um wide, ran side by
+side for 108 um on each side of the spine 4.5 um apart, under the kit's
+TM2.bR space of 5 um beside a line wider than 5 um over a run of more than
+50 um. The kit's KLayout deck, which `signoff run signoff/core.toml` runs,
+runs TM2.bR but reports no such space, whether the straps are apart or
+joined by the spine, so DRC passed. Row T1's TopMetal2 strap now starts at
+76.5 um (21.5 um wide), and both straps' boxes are set in the floorplan
+next to the rule. The extraction moved by 0.01 fF or less on two
+capacitances to VSS (`signoff extract signoff/core.toml core` on both
+layouts).
