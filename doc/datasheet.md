@@ -639,16 +639,15 @@ corner and the planted layout fault) and `signoff run
 signoff/blodrive.toml` (every row on the extracted core, the own rows, the
 model rows and the two planted circuit faults).
 
-`bash .ci/run` on a fresh clone of the final design beside a read-only
-copy of the shared folder, with an empty HOME, ran all of it in 12.7
-minutes on 8 cores. `make typ` in another fresh clone with an empty HOME
-and no venv took 2.9 minutes on the layout before row T1's TopMetal2 VSS
-strap was trimmed for TM2.bR, and was not rerun after it; nor were `make
-corners`, `make crossed` and `make rlm`, whose tables here ran on that
-layout too, while CI on the present layout prints the same worst figure
-for every row. After the CI
-run only this paragraph and the README's note on it changed. pytest passed
-247 cases, and both runs ended in SIGNOFF PASS, the
+`bash .ci/run` on a fresh clone of the final design, with an empty HOME,
+ran all of it in 14.1 minutes on 8 cores, while `make typ` ran in another
+fresh clone with an empty HOME and no venv and took 6.1 minutes. An earlier
+CI run of the same layout beside a read-only copy of the shared folder also
+passed the lock check. `make corners`, `make crossed` and `make rlm` ran on
+the layout before row T1's TopMetal2 VSS strap was trimmed by 0.5 um for
+TM2.bR and were not rerun; CI on the present layout prints, for every
+row, the worst figure that `make corners` gave. After these runs only this paragraph
+changed. pytest passed 247 cases, and both runs ended in SIGNOFF PASS, the
 core with DRC, LVS, extraction, its bandwidth and the layout fault caught
 by LVS, and the lane with 23 of 23 rows. Both circuit faults were caught at
 all four corners, the long input terminations by `input_match` (-8.6 dB
